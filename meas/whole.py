@@ -1,0 +1,70 @@
+"""whole bench: the filter from reset calibrates, settles, then filters ten tones.
+
+Reads whole.txt (time done vout vthru ivdd vrfp vrfn vcm d0..d5 [i_<block> ...]) and
+whole.par (f0, vdd, t_rst, t_stop). Prints done_us, offset_mhz, insertion_loss_db,
+atten_60mhz_db, power_mw, code, rf_dc_mv and power_<block>_mw for each block current.
+"""
+
+import sys
+
+from .power import power_mw, window_mean
+from .timing import rising_crossing
+from .tones import TONE_WINDOW, filter_figures
+from .wave import MeasError, need, read_par, read_table, run
+
+BITS = [f"d{k}" for k in range(6)]
+RF_DC_LIMIT_MV = 10.0
+SETTLE_BEFORE_TONES = 0.1e-6   # s: the window starts at least this long after done
+
+
+def dac_code(tab, vdd):
+    """DAC code at the end of the record; bit = voltage > vdd/2, d0 the LSB."""
+    return sum(1 << k for k, b in enumerate(BITS) if tab[b][-1] > vdd / 2)
+
+
+def rf_dc_mv(t, tab, t0, t1):
+    """Worst |mean V(rfp or rfn) - mean vcm| over the window, mV."""
+    vcm = window_mean(t, tab["vcm"], t0, t1, "vcm")
+    return max(1000 * abs(window_mean(t, tab[n], t0, t1, n) - vcm) for n in ("vrfp", "vrfn"))
+
+
+def rf_dc_failures(mv):
+    if mv >= RF_DC_LIMIT_MV:
+        return [f"RF line DC off vcm: {mv:.3g} mV, limit {RF_DC_LIMIT_MV:g} mV"]
+    return []
+
+
+def measure(d):
+    path = d / "whole.txt"
+    par = read_par(d / "whole.par", ["f0", "vdd", "t_rst", "t_stop"])
+    tab = read_table(path)
+    need(tab, ["time", "done", "vout", "vthru", "ivdd", "vrfp", "vrfn", "vcm"] + BITS, path)
+    t, vdd, t_stop = tab["time"], par["vdd"], par["t_stop"]
+    t0 = t_stop - TONE_WINDOW
+
+    t_done = rising_crossing(t, tab["done"], vdd / 2, par["t_rst"])
+    if t_done is None:
+        raise MeasError("transient never reached done", code=1)
+    if t0 - t_done < SETTLE_BEFORE_TONES - 1e-12:
+        raise MeasError(f"transient reached done too late: done at {t_done * 1e6:.4g} us, "
+                        f"tone window starts {t0 * 1e6:.4g} us (needs 0.1 us between)", code=1)
+
+    fig = filter_figures(t, tab["vout"], tab["vthru"], par["f0"], t_stop, "whole")
+    mv = rf_dc_mv(t, tab, t0, t_stop)
+    figures = [
+        ("done_us", (t_done - par["t_rst"]) * 1e6),
+        ("offset_mhz", fig["offset_mhz"]),
+        ("insertion_loss_db", fig["insertion_loss_db"]),
+        ("atten_60mhz_db", fig["atten_60mhz_db"]),
+        ("power_mw", power_mw(t, tab["ivdd"], vdd, t0, t_stop, "ivdd")),
+        ("code", dac_code(tab, vdd)),
+        ("rf_dc_mv", mv),
+    ]
+    for n in tab:
+        if n.startswith("i_") and len(n) > 2:
+            figures.append((f"power_{n[2:]}_mw", power_mw(t, tab[n], vdd, t0, t_stop, n)))
+    return figures, rf_dc_failures(mv)
+
+
+if __name__ == "__main__":
+    sys.exit(run(measure))

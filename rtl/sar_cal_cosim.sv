@@ -1,0 +1,25 @@
+// sar_cal_cosim: sar_cal with one input vector and one output vector, the form that
+// ngspice's d_cosim loads (it reorders separate ports). d_cosim maps its port lists
+// most significant bit first:
+//   inputs  [clk rst_n cmp]                      -> in[2] in[1] in[0]
+//   outputs [d5 d4 d3 d2 d1 d0 done strobe chop] <- out[8] ... out[0]
+// The time unit and precision of 1 ps set d_cosim's time step.
+
+`timescale 1ps / 1ps
+
+module sar_cal_cosim (
+  input  wire [2:0] in,
+  output wire [8:0] out
+);
+
+  sar_cal u_sar (
+    .clk   (in[2]),
+    .rst_n (in[1]),
+    .cmp   (in[0]),
+    .d     (out[8:3]),
+    .done  (out[2]),
+    .strobe(out[1]),
+    .chop  (out[0])
+  );
+
+endmodule

@@ -1,0 +1,89 @@
+* cal_loop: the start-up calibration's analog side.
+* A one-slice replica of the shift cells is balanced against two switched-capacitor
+* resistors clocked by the fixed 40 MHz reference: at balance G_rep = f_ref C_ref, so the
+* 8-slice shift cells carry G_m = 8 f_ref C_ref and the passband sits
+* 8 f_ref C_ref / (2 pi C_BB) = 5.0 MHz below f0.
+*
+* Test input: legs hi/lo = vcm +- 50 mV (vdd/4 +- vdd/24, an rppd divider tracking the vcm
+* divider of bias_dac), muxed by chop into tp/tn. The replica sees (tp, tn); each replica
+* output meets one sc_resistor fed from the opposite leg, so the outputs balance at vcm
+* when G_rep R_sc = 1, and their difference is Vd (G_rep R_sc - 1), 1 mV per 1 % of error.
+* chop swaps only the test polarity: the comparator inputs stay fixed and the logic inverts
+* cmp while chop is high, so the mean of the two searches cancels both the replica's and
+* the comparator's offsets.
+* Timing: ck1 (clkref high) charges C_ref from the leg, ck2 (clkref low) dumps it onto the
+* output. The balance holds at the instant ck2 opens, just after clkref rises; the
+* comparator fires on that same edge (clkref AND strobe) through a path of equal delay
+* (two gates against ck2's two), and its SR latch holds cmp for the logic, which samples it
+* at clkref's falling edge.
+*
+* Ports: vtail vcm clkref strobe chop cmp vdd vss
+.subckt cal_loop vtail vcm clkref strobe chop cmp vdd vss
+
+* --- non-overlapping clocks from clkref (kit cells) ---
+xiref  crn  clkref vdd vss sg13g2_inv_1
+xn1    na   crn ck2d vdd vss sg13g2_nor2_1
+xn2    nb   clkref ck1d vdd vss sg13g2_nor2_1
+* buf_2 drives the two 10 um switch gates of each phase and the wire
+xb1    ck1  na vdd vss sg13g2_buf_2
+xb2    ck2  nb vdd vss sg13g2_buf_2
+* feedback taps for the non-overlap gap (about 0.1 ns)
+xd1    ck1d ck1 vdd vss sg13g2_buf_1
+xd2    ck2d ck2 vdd vss sg13g2_buf_1
+* comparator clock: clkref AND strobe (inverter + NOR, the same depth as ck2's fall)
+xis    stn  strobe vdd vss sg13g2_inv_1
+xnc    cclk crn stn vdd vss sg13g2_nor2_1
+
+* --- test legs: vdd - 28.7k - hi - 10k - lo - 8.45k - vss (rppd, w = 1 um) ---
+* Loaded by the two 2.55 kohm SC resistors toward vcm, hi and lo sit near vcm +- 50 mV.
+xrt vdd hi vss rppd w=1u l=110u m=1 b=0
+xrm hi  lo vss rppd w=1u l=38.2u m=1 b=0
+xrb lo  vss vss rppd w=1u l=32.2u m=1 b=0
+* 50 pF on each leg: a C_ref packet (0.5 pC) moves it by 10 mV and the divider (tau 0.25 us)
+* relaxes it almost linearly, so the value at the end of ck1 is the leg's mean within 0.2 mV.
+xchi1 hi vss cap_cmim w=130u l=130u m=1
+xchi2 hi vss cap_cmim w=130u l=130u m=1
+xclo1 lo vss cap_cmim w=130u l=130u m=1
+xclo2 lo vss cap_cmim w=130u l=130u m=1
+
+* --- chop mux: tp = chop ? lo : hi, tn = chop ? hi : lo (4/0.13 um NMOS, gates at vdd) ---
+xic  chn chop vdd vss sg13g2_inv_1
+xm1 hi chn tp vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1
+xm2 lo chop tp vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1
+xm3 lo chn tn vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1
+xm4 hi chop tn vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1
+
+* --- replica: one gm_slice, its own cmfb, output capacitors ---
+xrep tp tn rop ron vtail vctlr vdd vss gm_slice
+xcmr rop ron rop ron vcm vctlr vdd vss cmfb
+* 8 units (7.8 pF) a side: C_out/(C_out + C_ref) = 0.44 a cycle settles a step to 4 % in
+* 4 cycles, and the replica current ramps an output by only 2.5 mV/ns while C_ref is away.
+xco1 rop vss cap_cmim w=25.5u l=25.5u m=1
+xco2 rop vss cap_cmim w=25.5u l=25.5u m=1
+xco3 rop vss cap_cmim w=25.5u l=25.5u m=1
+xco4 rop vss cap_cmim w=25.5u l=25.5u m=1
+xco5 rop vss cap_cmim w=25.5u l=25.5u m=1
+xco6 rop vss cap_cmim w=25.5u l=25.5u m=1
+xco7 rop vss cap_cmim w=25.5u l=25.5u m=1
+xco8 rop vss cap_cmim w=25.5u l=25.5u m=1
+xcn1 ron vss cap_cmim w=25.5u l=25.5u m=1
+xcn2 ron vss cap_cmim w=25.5u l=25.5u m=1
+xcn3 ron vss cap_cmim w=25.5u l=25.5u m=1
+xcn4 ron vss cap_cmim w=25.5u l=25.5u m=1
+xcn5 ron vss cap_cmim w=25.5u l=25.5u m=1
+xcn6 ron vss cap_cmim w=25.5u l=25.5u m=1
+xcn7 ron vss cap_cmim w=25.5u l=25.5u m=1
+xcn8 ron vss cap_cmim w=25.5u l=25.5u m=1
+
+* --- switched-capacitor resistors, each fed from the leg opposite its output's input ---
+xscp tn rop ck1 ck2 vss sc_resistor
+xscn tp ron ck1 ck2 vss sc_resistor
+
+* --- comparator: cmp = 1 when rop > ron (replica too strong while chop = 0) ---
+xcmp rop ron cclk cmp cmpn vdd vss strongarm
+* wire estimates: comparator inputs and the clock nets
+cw1 rop vss 30f
+cw2 ron vss 30f
+cw3 ck1 vss 20f
+cw4 ck2 vss 20f
+.ends cal_loop

@@ -1,0 +1,54 @@
+"""Tone phasors on uneven steps and the peak fit."""
+
+import numpy as np
+import pytest
+
+from meas.tones import peak_fit, phasor
+from meas.wave import MeasError
+
+
+def uneven(t0, t1, lo=1e-12, hi=15e-12, seed=1):
+    """ngspice-like time points: steps drawn between lo and hi, ending exactly at t1."""
+    rng = np.random.default_rng(seed)
+    steps = rng.uniform(lo, hi, int(2.4 * (t1 - t0) / (lo + hi)) + 10)
+    t = t0 + np.concatenate(([0.0], np.cumsum(steps)))
+    return np.append(t[t < t1], t1)
+
+
+@pytest.mark.parametrize("f", [0.3e9, 0.84e9, 0.902e9])
+def test_phasor_of_known_tone_within_0p1_percent(f):
+    t = uneven(0.0, 0.6e-6)
+    x = 0.3 + 0.2 * np.cos(2 * np.pi * f * t + 0.7) + 0.05 * np.cos(2 * np.pi * (f - 2e6) * t)
+    p = phasor(t, x, f, 0.1e-6, 0.6e-6)
+    assert abs(p - 0.2 * np.exp(0.7j)) < 1e-3 * 0.2
+
+
+def bandpass(f, fp, il_db=3.0, b=14e6):
+    """Single-pole bandpass shifted to fp: 1/|H|^2 is a parabola in f."""
+    return 10 ** (-il_db / 20) / (1 + 1j * (f - fp) / b)
+
+
+@pytest.mark.parametrize("shift", [-5.0e6, +3.0e6, -1.3e6])
+def test_peak_fit_signed_offset(shift):
+    f0 = 0.9e9
+    f = f0 + 2e6 * np.arange(-8, 6)
+    f_pk, h_pk = peak_fit(f, bandpass(f, f0 + shift))
+    assert (f0 - f_pk) / 1e6 == pytest.approx(-shift / 1e6, abs=0.05)
+    assert -20 * np.log10(h_pk) == pytest.approx(3.0, abs=0.05)
+
+
+@pytest.mark.parametrize("shift", [+3.0e6, -30e6])
+def test_peak_outside_the_tones_fails(shift):
+    f0 = 0.9e9
+    f = f0 + 2e6 * np.arange(-8, 2)          # the whole bench's grid: f0 - 16 .. f0 + 2 MHz
+    with pytest.raises(MeasError) as e:
+        peak_fit(f, bandpass(f, f0 + shift))
+    assert e.value.code == 1 and "no peak inside its tones" in str(e.value)
+
+
+def test_parabola_opening_downward_fails():
+    # 1/|H|^2 = 5 - 0.1 (f - 4 MHz)^2: a maximum of 1/|H|^2, no peak of |H|
+    f = 2e6 * np.arange(5)
+    with pytest.raises(MeasError) as e:
+        peak_fit(f, 1 / np.sqrt(5 - 0.1 * ((f - 4e6) / 1e6) ** 2))
+    assert e.value.code == 1

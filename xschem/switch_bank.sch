@@ -1,0 +1,158 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -400 -600 0 0 {name=p1 lab=rfp}
+C {iopin.sym} -400 -580 0 0 {name=p2 lab=rfn}
+C {ipin.sym} -400 -560 0 0 {name=p3 lab=g1}
+C {ipin.sym} -400 -540 0 0 {name=p4 lab=g2}
+C {ipin.sym} -400 -520 0 0 {name=p5 lab=g3}
+C {ipin.sym} -400 -500 0 0 {name=p6 lab=g4}
+C {iopin.sym} -400 -480 0 0 {name=p7 lab=b1}
+C {iopin.sym} -400 -460 0 0 {name=p8 lab=b2}
+C {iopin.sym} -400 -440 0 0 {name=p9 lab=b3}
+C {iopin.sym} -400 -420 0 0 {name=p10 lab=b4}
+C {iopin.sym} -400 -400 0 0 {name=p11 lab=vss}
+T {switch_bank: 4-path commutator with RF-line capacitance compensation} -400 -700 0 0 0.4 0.4 {}
+T {Phase k (g_k high): rfp - b_k and rfn - b_(k+2). Drains on the RF line (the shared inner diffusions of an even finger count: the smaller junction on the line). Lines and b nodes at vcm = 0.30 V, gates 0..vdd.
+Compensation (RF-line capacitance C_p): cp onto b1 b4 b3 b2 and cn onto b3 b2 b1 b4 in phases 1..4, the reverse of the lines' order, so the charge the lines carry from phase to phase is cancelled at any f0.
+C_p per line = LNA gate 0.30 pF + 4 off switch drains on the line (94.5 fF each at 160u, tt, from an AC run of one off switch at 0.30 V: junction + overlap) + wire 30 fF = 0.71 pF.
+C_c = cap_cmim 20.8 um x 20.8 um (0.652 pF) + 4 compensation-switch drains (about 14 fF each) + wire 5 fF = 0.71 pF.} -400 -360 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=Mp1 l=0.13u w=160u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 0 {name=l12 sig_type=std_logic lab=rfp}
+C {lab_pin.sym} -20 0 0 0 {name=l13 sig_type=std_logic lab=g1}
+C {lab_pin.sym} 20 30 0 0 {name=l14 sig_type=std_logic lab=b1}
+C {lab_pin.sym} 20 0 0 0 {name=l15 sig_type=std_logic lab=vss}
+T {rfp-b1 in phase 1; 160u/0.13u, 32 fingers: R_on 7.3 ohm tt, 10.6 slow_hot (DC at vcm), gate 0.14..0.25 pF} 60 40 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 0 0 0 {name=Mn1 l=0.13u w=160u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 -30 0 0 {name=l16 sig_type=std_logic lab=rfn}
+C {lab_pin.sym} 340 0 0 0 {name=l17 sig_type=std_logic lab=g1}
+C {lab_pin.sym} 380 30 0 0 {name=l18 sig_type=std_logic lab=b3}
+C {lab_pin.sym} 380 0 0 0 {name=l19 sig_type=std_logic lab=vss}
+T {rfn-b3 in phase 1; same size as Mp1} 420 40 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 0 0 0 {name=Mp2 l=0.13u w=160u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 740 -30 0 0 {name=l20 sig_type=std_logic lab=rfp}
+C {lab_pin.sym} 700 0 0 0 {name=l21 sig_type=std_logic lab=g2}
+C {lab_pin.sym} 740 30 0 0 {name=l22 sig_type=std_logic lab=b2}
+C {lab_pin.sym} 740 0 0 0 {name=l23 sig_type=std_logic lab=vss}
+T {rfp-b2 in phase 2; 160u/0.13u, 32 fingers: R_on 7.3 ohm tt, 10.6 slow_hot (DC at vcm), gate 0.14..0.25 pF} 780 40 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 0 0 0 {name=Mn2 l=0.13u w=160u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1100 -30 0 0 {name=l24 sig_type=std_logic lab=rfn}
+C {lab_pin.sym} 1060 0 0 0 {name=l25 sig_type=std_logic lab=g2}
+C {lab_pin.sym} 1100 30 0 0 {name=l26 sig_type=std_logic lab=b4}
+C {lab_pin.sym} 1100 0 0 0 {name=l27 sig_type=std_logic lab=vss}
+T {rfn-b4 in phase 2; same size as Mp2} 1140 40 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 0 0 0 {name=Mp3 l=0.13u w=160u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1460 -30 0 0 {name=l28 sig_type=std_logic lab=rfp}
+C {lab_pin.sym} 1420 0 0 0 {name=l29 sig_type=std_logic lab=g3}
+C {lab_pin.sym} 1460 30 0 0 {name=l30 sig_type=std_logic lab=b3}
+C {lab_pin.sym} 1460 0 0 0 {name=l31 sig_type=std_logic lab=vss}
+T {rfp-b3 in phase 3; 160u/0.13u, 32 fingers: R_on 7.3 ohm tt, 10.6 slow_hot (DC at vcm), gate 0.14..0.25 pF} 1500 40 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 0 0 0 {name=Mn3 l=0.13u w=160u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 -30 0 0 {name=l32 sig_type=std_logic lab=rfn}
+C {lab_pin.sym} 1780 0 0 0 {name=l33 sig_type=std_logic lab=g3}
+C {lab_pin.sym} 1820 30 0 0 {name=l34 sig_type=std_logic lab=b1}
+C {lab_pin.sym} 1820 0 0 0 {name=l35 sig_type=std_logic lab=vss}
+T {rfn-b1 in phase 3; same size as Mp3} 1860 40 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=Mp4 l=0.13u w=160u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 170 0 0 {name=l36 sig_type=std_logic lab=rfp}
+C {lab_pin.sym} -20 200 0 0 {name=l37 sig_type=std_logic lab=g4}
+C {lab_pin.sym} 20 230 0 0 {name=l38 sig_type=std_logic lab=b4}
+C {lab_pin.sym} 20 200 0 0 {name=l39 sig_type=std_logic lab=vss}
+T {rfp-b4 in phase 4; 160u/0.13u, 32 fingers: R_on 7.3 ohm tt, 10.6 slow_hot (DC at vcm), gate 0.14..0.25 pF} 60 240 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 200 0 0 {name=Mn4 l=0.13u w=160u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 170 0 0 {name=l40 sig_type=std_logic lab=rfn}
+C {lab_pin.sym} 340 200 0 0 {name=l41 sig_type=std_logic lab=g4}
+C {lab_pin.sym} 380 230 0 0 {name=l42 sig_type=std_logic lab=b2}
+C {lab_pin.sym} 380 200 0 0 {name=l43 sig_type=std_logic lab=vss}
+T {rfn-b2 in phase 4; same size as Mp4} 420 240 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=Mcp1 l=0.13u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 370 0 0 {name=l44 sig_type=std_logic lab=cp}
+C {lab_pin.sym} -20 400 0 0 {name=l45 sig_type=std_logic lab=g1}
+C {lab_pin.sym} 20 430 0 0 {name=l46 sig_type=std_logic lab=b1}
+C {lab_pin.sym} 20 400 0 0 {name=l47 sig_type=std_logic lab=vss}
+T {cp onto b1 in phase 1; 24u: about 48 ohm, tau 34 ps with C_c, 8 tau in a 278 ps phase at 0.9 GHz} 60 440 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 400 0 0 {name=Mcn1 l=0.13u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 370 0 0 {name=l48 sig_type=std_logic lab=cn}
+C {lab_pin.sym} 340 400 0 0 {name=l49 sig_type=std_logic lab=g1}
+C {lab_pin.sym} 380 430 0 0 {name=l50 sig_type=std_logic lab=b3}
+C {lab_pin.sym} 380 400 0 0 {name=l51 sig_type=std_logic lab=vss}
+T {cn onto b3 in phase 1; same size} 420 440 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 400 0 0 {name=Mcp2 l=0.13u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 740 370 0 0 {name=l52 sig_type=std_logic lab=cp}
+C {lab_pin.sym} 700 400 0 0 {name=l53 sig_type=std_logic lab=g2}
+C {lab_pin.sym} 740 430 0 0 {name=l54 sig_type=std_logic lab=b4}
+C {lab_pin.sym} 740 400 0 0 {name=l55 sig_type=std_logic lab=vss}
+T {cp onto b4 in phase 2; 24u: about 48 ohm, tau 34 ps with C_c, 8 tau in a 278 ps phase at 0.9 GHz} 780 440 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 400 0 0 {name=Mcn2 l=0.13u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1100 370 0 0 {name=l56 sig_type=std_logic lab=cn}
+C {lab_pin.sym} 1060 400 0 0 {name=l57 sig_type=std_logic lab=g2}
+C {lab_pin.sym} 1100 430 0 0 {name=l58 sig_type=std_logic lab=b2}
+C {lab_pin.sym} 1100 400 0 0 {name=l59 sig_type=std_logic lab=vss}
+T {cn onto b2 in phase 2; same size} 1140 440 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 400 0 0 {name=Mcp3 l=0.13u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1460 370 0 0 {name=l60 sig_type=std_logic lab=cp}
+C {lab_pin.sym} 1420 400 0 0 {name=l61 sig_type=std_logic lab=g3}
+C {lab_pin.sym} 1460 430 0 0 {name=l62 sig_type=std_logic lab=b3}
+C {lab_pin.sym} 1460 400 0 0 {name=l63 sig_type=std_logic lab=vss}
+T {cp onto b3 in phase 3; 24u: about 48 ohm, tau 34 ps with C_c, 8 tau in a 278 ps phase at 0.9 GHz} 1500 440 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 400 0 0 {name=Mcn3 l=0.13u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 370 0 0 {name=l64 sig_type=std_logic lab=cn}
+C {lab_pin.sym} 1780 400 0 0 {name=l65 sig_type=std_logic lab=g3}
+C {lab_pin.sym} 1820 430 0 0 {name=l66 sig_type=std_logic lab=b1}
+C {lab_pin.sym} 1820 400 0 0 {name=l67 sig_type=std_logic lab=vss}
+T {cn onto b1 in phase 3; same size} 1860 440 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=Mcp4 l=0.13u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 570 0 0 {name=l68 sig_type=std_logic lab=cp}
+C {lab_pin.sym} -20 600 0 0 {name=l69 sig_type=std_logic lab=g4}
+C {lab_pin.sym} 20 630 0 0 {name=l70 sig_type=std_logic lab=b2}
+C {lab_pin.sym} 20 600 0 0 {name=l71 sig_type=std_logic lab=vss}
+T {cp onto b2 in phase 4; 24u: about 48 ohm, tau 34 ps with C_c, 8 tau in a 278 ps phase at 0.9 GHz} 60 640 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 600 0 0 {name=Mcn4 l=0.13u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 570 0 0 {name=l72 sig_type=std_logic lab=cn}
+C {lab_pin.sym} 340 600 0 0 {name=l73 sig_type=std_logic lab=g4}
+C {lab_pin.sym} 380 630 0 0 {name=l74 sig_type=std_logic lab=b4}
+C {lab_pin.sym} 380 600 0 0 {name=l75 sig_type=std_logic lab=vss}
+T {cn onto b4 in phase 4; same size} 420 640 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 0 800 0 0 {name=Ccp model=cap_cmim w=20.8e-6 l=20.8e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 0 770 0 0 {name=l76 sig_type=std_logic lab=cp}
+C {lab_pin.sym} 0 830 0 0 {name=l77 sig_type=std_logic lab=vss}
+T {C_c on cp: 0.652 pF cap_cmim; with the 4 switch drains and wire it equals C_p} 60 840 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 360 800 0 0 {name=Ccn model=cap_cmim w=20.8e-6 l=20.8e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 360 770 0 0 {name=l78 sig_type=std_logic lab=cn}
+C {lab_pin.sym} 360 830 0 0 {name=l79 sig_type=std_logic lab=vss}
+T {C_c on cn: same} 420 840 0 0 0.18 0.18 {}
+C {capa.sym} 720 800 0 0 {name=Cwrfp m=1 value=30f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 720 770 0 0 {name=l80 sig_type=std_logic lab=rfp}
+C {lab_pin.sym} 720 830 0 0 {name=l81 sig_type=std_logic lab=vss}
+T {wire estimate: rfp line to the pad and 4 switches, about 200 um} 780 840 0 0 0.18 0.18 {}
+C {capa.sym} 1080 800 0 0 {name=Cwrfn m=1 value=30f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 1080 770 0 0 {name=l82 sig_type=std_logic lab=rfn}
+C {lab_pin.sym} 1080 830 0 0 {name=l83 sig_type=std_logic lab=vss}
+T {wire estimate: rfn line, same} 1140 840 0 0 0.18 0.18 {}
+C {capa.sym} 1440 800 0 0 {name=Cwcp m=1 value=5f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 1440 770 0 0 {name=l84 sig_type=std_logic lab=cp}
+C {lab_pin.sym} 1440 830 0 0 {name=l85 sig_type=std_logic lab=vss}
+T {wire estimate: cp, short local net} 1500 840 0 0 0.18 0.18 {}
+C {capa.sym} 1800 800 0 0 {name=Cwcn m=1 value=5f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 1800 770 0 0 {name=l86 sig_type=std_logic lab=cn}
+C {lab_pin.sym} 1800 830 0 0 {name=l87 sig_type=std_logic lab=vss}
+T {wire estimate: cn, short local net} 1860 840 0 0 0.18 0.18 {}
+C {capa.sym} 0 1000 0 0 {name=Cwg1 m=1 value=20f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 0 970 0 0 {name=l88 sig_type=std_logic lab=g1}
+C {lab_pin.sym} 0 1030 0 0 {name=l89 sig_type=std_logic lab=vss}
+T {wire estimate: g1 from its driver to 4 gates, about 100 um} 60 1040 0 0 0.18 0.18 {}
+C {capa.sym} 360 1000 0 0 {name=Cwg2 m=1 value=20f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 360 970 0 0 {name=l90 sig_type=std_logic lab=g2}
+C {lab_pin.sym} 360 1030 0 0 {name=l91 sig_type=std_logic lab=vss}
+T {wire estimate: g2 from its driver to 4 gates, about 100 um} 420 1040 0 0 0.18 0.18 {}
+C {capa.sym} 720 1000 0 0 {name=Cwg3 m=1 value=20f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 720 970 0 0 {name=l92 sig_type=std_logic lab=g3}
+C {lab_pin.sym} 720 1030 0 0 {name=l93 sig_type=std_logic lab=vss}
+T {wire estimate: g3 from its driver to 4 gates, about 100 um} 780 1040 0 0 0.18 0.18 {}
+C {capa.sym} 1080 1000 0 0 {name=Cwg4 m=1 value=20f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 1080 970 0 0 {name=l94 sig_type=std_logic lab=g4}
+C {lab_pin.sym} 1080 1030 0 0 {name=l95 sig_type=std_logic lab=vss}
+T {wire estimate: g4 from its driver to 4 gates, about 100 um} 1140 1040 0 0 0.18 0.18 {}
