@@ -38,5 +38,33 @@ build/netlist/%.spice: xschem/%.sch
 	@got=$$(grep -m1 -i '^\.subckt' $@ | cut -d' ' -f3-); want="$(PORTS_$*)"; \
 	  [ "$$got" = "$$want" ] || { echo "$*: ports '$$got', architecture wants '$$want'"; rm -f $@; exit 1; }
 
+# The Icarus image of sar_cal that ngspice's d_cosim loads (spice/sar_io.spice).
+logic: build/logic/sar_cal_cosim.vvp
+build/logic/sar_cal_cosim.vvp: rtl/sar_cal.sv rtl/sar_cal_cosim.sv
+	@mkdir -p build/logic
+	iverilog -g2012 -Wall -s sar_cal_cosim -o $@ rtl/sar_cal.sv rtl/sar_cal_cosim.sv
+
+# The main job: the whole circuit from reset at typical, f0 = 0.9 GHz, its figures and a
+# plot of the response (build/sim/whole_response.png).
+SIM_RUN := build/signoff/filter.sim.whole/spec/whole/tt_f0_900000000.0
+sim: all
+	signoff sim signoff/filter.toml whole --corner tt --at f0=9e8 --samples 0
+	$(PYTHON) -m meas.plot_whole $(SIM_RUN) build/sim/whole_response.png
+
+# What CI runs: the build, the measurement tests, the logic benches, then the sign-off.
+# Each step's wall time goes to build/test/times.txt; a failing test or SIGNOFF FAIL fails.
+test: all
+	@mkdir -p build/test; : >build/test/times.txt
+	@t=$$(date +%s); $(PYTHON) -m pytest -q tests; \
+	  echo "pytest: $$(( $$(date +%s) - t )) s" >>build/test/times.txt
+	@t=$$(date +%s); sh tests/logic/run.sh; \
+	  echo "logic benches: $$(( $$(date +%s) - t )) s" >>build/test/times.txt
+	@t=$$(date +%s); signoff run signoff/filter.toml >build/test/signoff.txt 2>&1; rc=$$?; \
+	  cat build/test/signoff.txt; \
+	  echo "signoff run signoff/filter.toml: $$(( $$(date +%s) - t )) s" >>build/test/times.txt; \
+	  last=$$(tail -n 1 build/test/signoff.txt); \
+	  case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) exit 0 ;; \
+	    *) echo "signoff: $$last (exit $$rc)"; exit 1 ;; esac
+
 clean:
 	rm -rf build

@@ -12,7 +12,7 @@ import numpy as np
 from .wave import MeasError, clip
 
 TONE_WINDOW = 0.5e-6          # s: the last 0.5 us of the record
-GRID = [2e6 * k for k in range(-8, 2)]   # Hz from f0: f0 + 2k MHz, k = -8..+1
+GRID = [2e6 * k for k in range(-9, 0)]   # Hz from f0: f0 + 2k MHz, k = -9..-1 (none at f0)
 FAR = -60e6                   # Hz from f0: the attenuation tone
 FIT_TONES = 5                 # tones in the peak fit: the largest |H| and its 4 nearest
 

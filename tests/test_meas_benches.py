@@ -7,6 +7,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from meas.tones import GRID
+
 ROOT = Path(__file__).resolve().parent.parent
 F0, VDD, T_RST, T_STOP = 0.9e9, 1.2, 20e-9, 2.0e-6
 
@@ -49,7 +51,7 @@ def whole_cols(fp=F0 - 5e6, t_done=T_RST + 1.2e-6, rfp_mv=3.0, rfn_mv=-7.0):
     t = np.concatenate((np.arange(0, 1.49e-6, 1e-9), [t_done, t_done + 30e-12],
                         uneven(1.49e-6, T_STOP, 2e-12, 20e-12)))
     t = np.unique(t)
-    tones = [F0 + 2e6 * k for k in range(-8, 2)] + [F0 - 60e6]
+    tones = [F0 + g for g in GRID] + [F0 - 60e6]
     phase = np.random.default_rng(5).uniform(0, 2 * np.pi, len(tones))
     vthru = np.full_like(t, 0.3)
     vout = np.full_like(t, 0.3)
@@ -108,6 +110,15 @@ def test_rf_dc_off_vcm_prints_then_fails(tmp_path):
     rc, figs, err = bench("whole", whole_dir(tmp_path, whole_cols(rfp_mv=12.0)))
     assert rc != 0 and "RF line DC off vcm" in err
     assert figs["rf_dc_mv"] == pytest.approx(12.0, abs=0.01) and "offset_mhz" in figs
+
+
+def test_whole_offset_leak_at_f0_ignored(tmp_path, base):
+    # A DC offset on the b nodes is mixed up to f0: 1 mV at f0 (5 % of a 20 mV tone) must
+    # not move the fitted peak, since no fit tone lies at f0.
+    cols = dict(base, vout=base["vout"] + 1e-3 * np.cos(2 * np.pi * F0 * base["time"]))
+    rc, figs, err = bench("whole", whole_dir(tmp_path, cols))
+    assert rc == 0, err
+    assert figs["offset_mhz"] == pytest.approx(5.0, abs=0.05)
 
 
 @pytest.mark.parametrize("fp", [F0 + 3e6, F0 - 30e6])

@@ -1,0 +1,198 @@
+* cmfb: AC loop gain of every CMFB loop, broken at the cmfb output, each loaded by its next stage.
+* Method: Middlebrook's double injection (exact for a bilateral break, no DC break needed).
+* At the break a 0 V source vz runs from the cells' gate line vctl (load side, node b) to the
+* cmfb output vco (driver side, node a), and a current source iz feeds node b.
+*   run 1 (vz ac 1, iz ac 0): Tv = -v(a)/v(b)
+*   run 2 (vz ac 0, iz ac 1): Ti = i(vz)/(1 - i(vz)), current into the driver over current
+*                             into the load
+*   L = (Tv Ti - 1)/(Tv + Ti + 2); closed loop = 1/(1 + L)
+* The loop stays closed at DC (vz is 0 V), so the operating point is the circuit's own.
+* The break needs the node between the cmfb and its load, which the levels keep inside:
+* core_brk and cal_brk below are spice/filter_core.spice and spice/cal_loop.spice (analog
+* part) net for net, with only that node split. Keep them in step with those files.
+* Cases, each with its own bias_dac at code 32 (d5 high through 1 kohm) fed by iref 10 uA
+* with 1 Mohm beside it, so that no loop's injection reaches another:
+*   off     main loop, p1..p4 low through 50 ohm: all switches open
+*   p1on    main loop, p1 high through 50 ohm: b1, b3 on the rfp/rfn lines with their
+*           50 ohm through 1 nF and the LNA load (20 pF, 5 kohm, 0.3 pF)
+*   replica replica loop of cal_loop during calibration: chop low, strobe low (strongarm in
+*           reset, its inputs on the outputs), output caps and wires as drawn. Each
+*           sc_resistor stands as its mean conductance f_ref C_ref = 1/2.55 kohm (a kit rppd
+*           resistor): an AC analysis has no clock, and with a static clock the SC resistors
+*           carry no DC current, the test legs sit at their unloaded 0.47/0.21 V and the
+*           replica outputs rail (0.60 V and 0.02 V at tt), far from calibration. The mean
+*           conductance holds for loop frequencies well below f_ref = 40 MHz.
+* Writes cmfb_<case>.txt (frequency lr li) for meas.cmfb (phase_margin_deg, pm_<case>_deg).
+
+* --- filter_core with the cmfb output split from the cells' vctl line ---
+.subckt core_brk rfp rfn p1 p2 p3 p4 vtail vcm vco vctl vdd vss
+rsdrv vdd vdd_drv 0.5
+rssc  vdd vdd_sc  0.5
+xd1 p1 g1 vdd_drv vss phase_driver
+xd2 p2 g2 vdd_drv vss phase_driver
+xd3 p3 g3 vdd_drv vss phase_driver
+xd4 p4 g4 vdd_drv vss phase_driver
+xsw rfp rfn g1 g2 g3 g4 b1 b2 b3 b4 vss switch_bank
+xc1 b1 vss bb_cap
+xc2 b2 vss bb_cap
+xc3 b3 vss bb_cap
+xc4 b4 vss bb_cap
+xsi b4 b2 b1 b3 vtail vctl vdd_sc vss shift_cell
+xsq b1 b3 b2 b4 vtail vctl vdd_sc vss shift_cell
+xcm b1 b2 b3 b4 vcm vco vdd_sc vss cmfb
+cwt vtail vss 60f
+cwc vctl vss 60f
+.ends core_brk
+
+* --- cal_loop's analog side with the replica cmfb output split from the replica's vctlr ---
+.subckt cal_brk vtail vcm clkref strobe chop vco vctlr vdd vss
+xiref  crn  clkref vdd vss sg13g2_inv_1
+xn1    na   crn ck2d vdd vss sg13g2_nor2_1
+xn2    nb   clkref ck1d vdd vss sg13g2_nor2_1
+xb1    ck1  na vdd vss sg13g2_buf_2
+xb2    ck2  nb vdd vss sg13g2_buf_2
+xd1    ck1d ck1 vdd vss sg13g2_buf_1
+xd2    ck2d ck2 vdd vss sg13g2_buf_1
+xis    stn  strobe vdd vss sg13g2_inv_1
+xnc    cclk crn stn vdd vss sg13g2_nor2_1
+xrt vdd hi vss rppd w=1u l=110u m=1 b=0
+xrm hi  lo vss rppd w=1u l=38.2u m=1 b=0
+xrb lo  vss vss rppd w=1u l=32.2u m=1 b=0
+xchi1 hi vss cap_cmim w=130u l=130u m=1
+xchi2 hi vss cap_cmim w=130u l=130u m=1
+xclo1 lo vss cap_cmim w=130u l=130u m=1
+xclo2 lo vss cap_cmim w=130u l=130u m=1
+xic  chn chop vdd vss sg13g2_inv_1
+xm1 hi chn tp vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1
+xm2 lo chop tp vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1
+xm3 lo chn tn vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1
+xm4 hi chop tn vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1
+xrep tp tn rop ron vtail vctlr vdd vss gm_slice
+xcmr rop ron rop ron vcm vco vdd vss cmfb
+xco1 rop vss cap_cmim w=25.5u l=25.5u m=1
+xco2 rop vss cap_cmim w=25.5u l=25.5u m=1
+xco3 rop vss cap_cmim w=25.5u l=25.5u m=1
+xco4 rop vss cap_cmim w=25.5u l=25.5u m=1
+xco5 rop vss cap_cmim w=25.5u l=25.5u m=1
+xco6 rop vss cap_cmim w=25.5u l=25.5u m=1
+xco7 rop vss cap_cmim w=25.5u l=25.5u m=1
+xco8 rop vss cap_cmim w=25.5u l=25.5u m=1
+xcn1 ron vss cap_cmim w=25.5u l=25.5u m=1
+xcn2 ron vss cap_cmim w=25.5u l=25.5u m=1
+xcn3 ron vss cap_cmim w=25.5u l=25.5u m=1
+xcn4 ron vss cap_cmim w=25.5u l=25.5u m=1
+xcn5 ron vss cap_cmim w=25.5u l=25.5u m=1
+xcn6 ron vss cap_cmim w=25.5u l=25.5u m=1
+xcn7 ron vss cap_cmim w=25.5u l=25.5u m=1
+xcn8 ron vss cap_cmim w=25.5u l=25.5u m=1
+* the two sc_resistors as their mean conductance f_ref C_ref (2.55 kohm, rppd w=1u l=9.65u),
+* see the head
+xscp tn rop vss rppd w=1u l=9.65u m=1 b=0
+xscn tp ron vss rppd w=1u l=9.65u m=1 b=0
+xcmp rop ron cclk cmp cmpn vdd vss strongarm
+cw1 rop vss 30f
+cw2 ron vss 30f
+cw3 ck1 vss 20f
+cw4 ck2 vss 20f
+.ends cal_brk
+
+* --- bias: bias_dac at code 32 from iref 10 uA with 1 Mohm beside it ---
+.subckt bias32 vtail vcm vdd vss
+Iref vss iref 10u
+Rir iref vss 1meg
+Rd0 d0 vss 1k
+Rd1 d1 vss 1k
+Rd2 d2 vss 1k
+Rd3 d3 vss 1k
+Rd4 d4 vss 1k
+Rd5 d5 vdd 1k
+xdac iref d0 d1 d2 d3 d4 d5 vtail vcm vdd vss bias_dac
+* the vtail and vcm lines of npath_filter
+cwt vtail vss 150f
+cwv vcm vss 150f
+.ends bias32
+
+* --- the RF fixture of one core: 50 ohm through 1 nF per side, LNA load per side ---
+.subckt rfload rfp rfn vss
+Rsp vss sp 50
+Csp sp rfp 1n
+Rsn vss sn 50
+Csn sn rfn 1n
+Cgp rfp vss 0.3p
+Ccp rfp lp 20p
+Rlp lp vss 5k
+Cgn rfn vss 0.3p
+Ccn rfn ln 20p
+Rln ln vss 5k
+.ends rfload
+
+Vdd vdd 0 {vdd}
+Vhi phi 0 {vdd}
+
+* case off: all phases low through 50 ohm
+xb_off vt_off vc_off vdd 0 bias32
+xl_off rfp_off rfn_off 0 rfload
+Rq1_off 0 p1_off 50
+Rq2_off 0 p2_off 50
+Rq3_off 0 p3_off 50
+Rq4_off 0 p4_off 50
+xf_off rfp_off rfn_off p1_off p2_off p3_off p4_off vt_off vc_off a_off b_off vdd 0 core_brk
+vz_off b_off a_off dc 0 ac 1
+iz_off 0 b_off dc 0 ac 0
+
+* case p1on: p1 high through 50 ohm, the others low
+xb_p1 vt_p1 vc_p1 vdd 0 bias32
+xl_p1 rfp_p1 rfn_p1 0 rfload
+Rq1_p1 phi p1_p1 50
+Rq2_p1 0 p2_p1 50
+Rq3_p1 0 p3_p1 50
+Rq4_p1 0 p4_p1 50
+xf_p1 rfp_p1 rfn_p1 p1_p1 p2_p1 p3_p1 p4_p1 vt_p1 vc_p1 a_p1 b_p1 vdd 0 core_brk
+vz_p1 b_p1 a_p1 dc 0 ac 1
+iz_p1 0 b_p1 dc 0 ac 0
+
+* case replica: clkref, strobe and chop low through 50 ohm
+xb_rep vt_rep vc_rep vdd 0 bias32
+Rck_rep 0 ck_rep 50
+Rst_rep 0 st_rep 50
+Rch_rep 0 ch_rep 50
+xr_rep vt_rep vc_rep ck_rep st_rep ch_rep a_rep b_rep vdd 0 cal_brk
+vz_rep b_rep a_rep dc 0 ac 1
+iz_rep 0 b_rep dc 0 ac 0
+
+.options method=gear reltol=1e-3
+.control
+set num_threads=1
+* run 1: voltage injection, Tv = -v(a)/v(b)
+ac dec 20 10 10g
+let tv_off = -v(a_off)/v(b_off)
+let tv_p1 = -v(a_p1)/v(b_p1)
+let tv_rep = -v(a_rep)/v(b_rep)
+alter @vz_off[acmag] = 0
+alter @vz_p1[acmag] = 0
+alter @vz_rep[acmag] = 0
+alter @iz_off[acmag] = 1
+alter @iz_p1[acmag] = 1
+alter @iz_rep[acmag] = 1
+* run 2: current injection, Ti = i_driver/i_load = i(vz)/(1 - i(vz))
+ac dec 20 10 10g
+let ti_off = i(vz_off)/(1 - i(vz_off))
+let ti_p1 = i(vz_p1)/(1 - i(vz_p1))
+let ti_rep = i(vz_rep)/(1 - i(vz_rep))
+* L = (Tv Ti - 1)/(Tv + Ti + 2)
+let l_off = (ac1.tv_off*ti_off - 1)/(ac1.tv_off + ti_off + 2)
+let l_p1 = (ac1.tv_p1*ti_p1 - 1)/(ac1.tv_p1 + ti_p1 + 2)
+let l_rep = (ac1.tv_rep*ti_rep - 1)/(ac1.tv_rep + ti_rep + 2)
+set wr_vecnames
+set wr_singlescale
+let lr = real(l_off)
+let li = imag(l_off)
+wrdata cmfb_off.txt lr li
+let lr = real(l_p1)
+let li = imag(l_p1)
+wrdata cmfb_p1on.txt lr li
+let lr = real(l_rep)
+let li = imag(l_rep)
+wrdata cmfb_replica.txt lr li
+.endc
+.end

@@ -1,0 +1,153 @@
+* noise: noise figure at the passband peak (f0 - 5 MHz), an ESTIMATE from .noise, not a
+* periodic noise analysis. The 4-path is time-varying; its noise is combined by hand from
+* three linear time-invariant runs on the project's blocks:
+*  1. the shift cells' short-circuit noise: both shift_cell blocks, the cmfb and the four
+*     bb_cap, with the switch_bank and its phase_driver blocks off (phases low), biased by
+*     bias_dac at code 32 from iref 10 uA. Each b node is held at AC ground by 1 F through
+*     a 0 V probe (open at DC: the operating point is the circuit's own). S_I is the PSD of
+*     i_I = i(b1) - i(b3), the I cell's differential output current, at the baseband offset
+*     df = 5 MHz of the passband peak (the Q cell gives the same).
+*  2. the switch's on resistance R_sw: switch_bank with g1 driven high by its phase_driver,
+*     b nodes held at 0.305 V (the b nodes' level in run 1), 100 uA into rfp.
+*  3. kT from the noise of an ideal 1 kohm resistor (the header sets the temperature), and a
+*     check that the kit's rppd resistor makes noise (the shift cells' degeneration).
+* Combination (R_s = 50 ohm a side, R = R_s + R_sw; differential source EMF noise 4kT 2R_s):
+*  - a differential EMF of amplitude a at f0 - df with the b nodes at AC ground drives
+*    i_I = a (sqrt(2)/pi)/R (each b node takes the RF current for a quarter period, from
+*    rfp in its phase and from rfn two phases later), and i_Q the same in quadrature.
+*    Referred to the source EMF, the cells' current noise (independent in I and Q, half of
+*    it at -df where the shifted filter keeps it) is e_n^2 = S_I R^2 pi^2/4 (V^2/Hz).
+*  - the source and switch noise at the odd harmonics k f0 - df, k = -3, 5, -7, ... folds
+*    onto the same baseband with weight 1/k^2: sum = pi^2/8 (0.91 dB for four paths).
+*  F = (pi^2/8) (1 + R_sw/R_s) + e_n^2/(4 kT 2 R_s);  nf_db = 10 log10(F)
+* The signal and the cells' noise are both Norton currents into the b nodes, so their
+* ratio does not depend on the b nodes' impedance: the AC ground of run 1 loses nothing.
+* Left out: the LNA load (5 kohm with 0.3 pF beside the line, under 1 % of the source
+* current at f0), the 1 nF coupling (0.2 ohm at 0.9 GHz), the phase drivers' edge noise
+* and the switches' flicker noise. KLU breaks .noise: this deck uses the Sparse solver.
+* Prints nf_db, nf_passive_db, en_cells_nv (cells' input-referred EMF noise, nV/rtHz),
+* r_sw_ohm and rppd_noise_ratio (measured over 4kTR).
+
+* --- filter_core from its leaves with the b nodes as ports (switches open in this deck) ---
+.subckt core_nz rfp rfn p1 p2 p3 p4 b1 b2 b3 b4 vtail vcm vdd vss
+rsdrv vdd vdd_drv 0.5
+rssc  vdd vdd_sc  0.5
+xd1 p1 g1 vdd_drv vss phase_driver
+xd2 p2 g2 vdd_drv vss phase_driver
+xd3 p3 g3 vdd_drv vss phase_driver
+xd4 p4 g4 vdd_drv vss phase_driver
+xsw rfp rfn g1 g2 g3 g4 b1 b2 b3 b4 vss switch_bank
+xc1 b1 vss bb_cap
+xc2 b2 vss bb_cap
+xc3 b3 vss bb_cap
+xc4 b4 vss bb_cap
+xsi b4 b2 b1 b3 vtail vctl vdd_sc vss shift_cell
+xsq b1 b3 b2 b4 vtail vctl vdd_sc vss shift_cell
+xcm b1 b2 b3 b4 vcm vctl vdd_sc vss cmfb
+cwt vtail vss 60f
+cwc vctl vss 60f
+.ends core_nz
+
+Vdd vdd 0 {vdd}
+
+* --- run 1: the shift cells' noise ---
+Iref 0 iref 10u
+Rir iref 0 1meg
+Rd0 d0 0 1k
+Rd1 d1 0 1k
+Rd2 d2 0 1k
+Rd3 d3 0 1k
+Rd4 d4 0 1k
+Rd5 d5 vdd 1k
+xdac iref d0 d1 d2 d3 d4 d5 vtail vcm vdd 0 bias_dac
+cwt vtail 0 150f
+cwv vcm 0 150f
+Rq1 0 p1 50
+Rq2 0 p2 50
+Rq3 0 p3 50
+Rq4 0 p4 50
+Rsp 0 sp 50
+Csp sp rfp 1n
+Rsn 0 sn 50
+Csn sn rfn 1n
+Cgp rfp 0 0.3p
+Ccp rfp lp 20p
+Rlp lp 0 5k
+Cgn rfn 0 0.3p
+Ccn rfn ln 20p
+Rln ln 0 5k
+xcore rfp rfn p1 p2 p3 p4 b1 b2 b3 b4 vtail vcm vdd 0 core_nz
+Vm1 b1 c1 0
+Vm2 b2 c2 0
+Vm3 b3 c3 0
+Vm4 b4 c4 0
+Cg1 c1 0 1
+Cg2 c2 0 1
+Cg3 c3 0 1
+Cg4 c4 0 1
+* probe: v(ii) = i(Vm1) - i(Vm3), noiseless controlled sources outside the circuit
+H1 ii mid Vm1 1
+H3 0 mid Vm3 1
+Rii mid 0 1g
+* .noise wants an input source; this one drives nothing of the circuit
+Vnin nin 0 dc 0 ac 1
+Rnin nin 0 1k
+
+* --- run 2: switch on resistance ---
+xds phi gs1 vdd 0 phase_driver
+Rph vdd phi 50
+Rg2 gs2 0 1k
+Rg3 gs3 0 1k
+Rg4 gs4 0 1k
+xsws rs rn gs1 gs2 gs3 gs4 bs bs bs bs 0 switch_bank
+Vbs bs 0 0.305
+Irs 0 rs 100u
+
+* --- run 3: kT and the rppd check ---
+Vk nk 0 dc 0 ac 1
+Ck nk rk 1f
+Rk rk 0 1k
+Vp np 0 dc 0 ac 1
+Cp np rp 1f
+xrp rp 0 0 rppd w=1u l=6.5u m=1 b=0
+Vpd pd 0 0.2
+xrpd pd 0 0 rppd w=1u l=6.5u m=1 b=0
+
+.options sparse
+.control
+set num_threads=1
+op
+let r_sw = (v(rs) - 0.305)/100e-6
+let r_pp = 0.2/abs(i(vpd))
+let vb = (v(b1) + v(b2) + v(b3) + v(b4))/4
+noise v(ii) vnin lin 3 4.9e6 5.1e6
+let s_i = (onoise_spectrum[1])^2
+noise v(rk) vk lin 3 4.9e6 5.1e6
+let kt = (onoise_spectrum[1])^2/(4*1e3)
+noise v(rp) vp lin 3 4.9e6 5.1e6
+let pp_ratio = (onoise_spectrum[1])^2/(4*kt*r_pp)
+let rs = 50
+let rr = rs + r_sw
+let en2 = s_i*rr*rr*pi*pi/4
+let f_pass = (pi*pi/8)*(1 + r_sw/rs)
+let f_tot = f_pass + en2/(4*kt*2*rs)
+let nf = 10*log10(f_tot)
+let nf_pass = 10*log10(f_pass)
+let en_nv = sqrt(en2)*1e9
+echo "noise: an estimate from .noise on the project's blocks, not a periodic noise analysis"
+echo "b node level $&vb V, kT $&kt J"
+if pp_ratio < 0.5
+  echo "ERROR: the rppd resistor makes no noise in .noise; no estimate"
+  quit 1
+end
+if r_sw <= 0
+  echo "ERROR: switch on resistance not measured; no estimate"
+  quit 1
+end
+echo "r_sw_ohm = $&r_sw"
+echo "rppd_noise_ratio = $&pp_ratio"
+echo "en_cells_nv = $&en_nv"
+echo "nf_passive_db = $&nf_pass"
+echo "nf_db = $&nf"
+.endc
+.end

@@ -1,0 +1,26 @@
+* sar_io: the SAR logic (rtl/sar_cal.sv) inside the analog netlist.
+* Icarus Verilog runs sar_cal_cosim (one input vector, one output vector) in ngspice's
+* d_cosim; adc_bridge turns clk, rst_n and cmp into logic levels at vdd/2, dac_bridge gives
+* the logic's outputs 50 ps edges, and kit standard-cell buffers (transistor netlists)
+* drive every output into the analog blocks, so no bridge drives an analog node.
+* The deck that includes this file defines the model sar_vl, because only the deck knows
+* where the build put the Icarus image:
+*   .model sar_vl d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/sar_cal_cosim.vvp"]
+* Ports: clk rst_n cmp d0 d1 d2 d3 d4 d5 done strobe chop vdd vss
+.subckt sar_io clk rst_n cmp d0 d1 d2 d3 d4 d5 done strobe chop vdd vss
+.model sar_in adc_bridge in_low={0.5*vdd-0.01} in_high={0.5*vdd+0.01} rise_delay=1p fall_delay=1p
+.model sar_out dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=50p t_fall=50p
+ain [clk rst_n cmp] [lclk lrst lcmp] sar_in
+asar [lclk lrst lcmp] [l5 l4 l3 l2 l1 l0 ldone lstrobe lchop] sar_vl
+aout [l0 l1 l2 l3 l4 l5 ldone lstrobe lchop] [q0 q1 q2 q3 q4 q5 qdone qstrobe qchop] sar_out
+* kit buffers: the logic's outputs reach the DAC switches and the loop through real gates
+xb0 d0 q0 vdd vss sg13g2_buf_1
+xb1 d1 q1 vdd vss sg13g2_buf_1
+xb2 d2 q2 vdd vss sg13g2_buf_1
+xb3 d3 q3 vdd vss sg13g2_buf_1
+xb4 d4 q4 vdd vss sg13g2_buf_1
+xb5 d5 q5 vdd vss sg13g2_buf_1
+xbd done qdone vdd vss sg13g2_buf_1
+xbs strobe qstrobe vdd vss sg13g2_buf_1
+xbc chop qchop vdd vss sg13g2_buf_1
+.ends sar_io

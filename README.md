@@ -1,0 +1,66 @@
+# avert-blocker: 4-path shifted channel-select filter (IHP SG13G2, sg13_lv)
+
+A differential one-port 4-path (N-path) channel-select filter for sub-GHz receivers, at
+transistor level on the open IHP SG13G2 kit (sg13_lv devices, 1.2 V). It sits on the line
+from the antenna-side source (50 ohm per side) to the LNA's gate input. A 2f0 clock gives
+four 25 % phases at f0 = 0.3 to 0.9 GHz; two shift cells cross-couple the I and Q baseband
+capacitors, so the passband sits G_m/(2 pi C_BB) below f0. At start-up a calibration
+against a switched-capacitor resistor clocked by a fixed 40 MHz reference sets
+G_m = 8 f_ref C_ref, so the shift is
+
+    df = 8 f_ref C_ref / (2 pi C_BB) = 8 * 40 MHz * 9.8 pF / (2 pi * 100 pF) = 4.99 MHz
+
+at every corner, a ratio of two cap_cmim arrays and one fixed frequency: no bias is
+retuned by hand.
+
+## Block diagram
+
+    rfp/rfn (50 ohm source via 1 nF) ──┬── LNA gate (20 pF, 5 kohm, 0.3 pF per side)
+                                       │
+        filter_core ── switch_bank: rfp->b_k on g_k, rfn->b_k+2 on g_k, compensation c+/c-
+          │              b1..b4: bb_cap 100 pF each, DC = vcm
+          │              shift_cell I: (b4, b2) -> (b1, b3); shift_cell Q: (b1, b3) -> (b2, b4)
+          │              cmfb: senses b1..b4, drives both cells' loads
+          └─ 4 x phase_driver <─ p1..p4 <─ phase_gen (en = done) <─ clk2x
+        clkref (40 MHz) ─> cal_loop: replica gm_slice + own cmfb + 2 sc_resistor + strongarm
+                               │ cmp
+        rst_n ─> sar_cal (SystemVerilog, Icarus in d_cosim) ─> d[5:0] ─> bias_dac ─> vtail
+        iref 10 uA ─> bias_dac ─> vtail (17 slices), vcm = 0.30 V             └─> done
+
+Leaves are xschem schematics in `xschem/` (switch_bank, bb_cap, phase_gen, phase_driver,
+gm_slice, cmfb, shift_cell, bias_dac, sc_resistor, strongarm); the levels above are
+hand-written SPICE in `spice/` (filter_core, cal_loop, sar_io, npath_filter); the SAR
+logic is `rtl/sar_cal.sv`. Benches are plain ngspice decks in `benches/`; the
+measurement code they use is `meas/`, with its tests in `tests/`.
+
+## Results
+
+RESULTS_TABLE
+
+## Commands (fresh machine)
+
+    make sim     # the main job: whole circuit from reset at typical, f0 = 0.9 GHz;
+                 # prints its figures and writes build/sim/whole_response.png
+    make test    # what CI runs: build, measurement tests, logic benches, sign-off
+
+`make` alone builds every netlist (xschem, with the kit's xschemrc through
+`xschem/xschemrc`) and the Icarus image of sar_cal into `build/`; nothing built is
+committed.
+
+The project needs `signoff`, the sign-off tool installed on the machine: `make test`
+runs `signoff run signoff/filter.toml`, which simulates every bench at every corner and
+holds each figure to the locked limits. Its last line is the verdict, and only
+**SIGNOFF PASS** is signed off; SIGNOFF OPEN means that everything that failed stands in
+`signoff/pending`, the one list of what is not met or not built yet, which CI prints.
+Other tools used: ngspice (with d_cosim and Icarus's libvvp), xschem, Icarus Verilog,
+Python 3 with numpy, matplotlib and pytest.
+
+## Speed (one run, one corner, one thread)
+
+SPEED_TABLE
+
+## Documents
+- `docs/design-review.md`: each design-review finding (R1 to R10), its test or run, status.
+- `doc/design_review.rst`: cases of the second plan review and how each stands.
+- `docs/failures.md`: design failures met on the way, with cause and fix.
+- `signoff/pending`: every unmet row and every part not built yet.
