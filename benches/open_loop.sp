@@ -10,8 +10,9 @@
 * 30 ps edges; iref 10 uA with 1 Mohm beside it. A thru arm (same source and LNA load, no
 * filter) gives the insertion loss reference in the same transient.
 * Tones as in whole: 2.5 mV peak per side at f0 + 2k MHz, k = -9..-1, and at f0 - 60 MHz,
-* on for the whole run. Settling to t_stop - 0.5 us, then the 0.5 us tone window; the
-* figures move by less than 0.01 MHz when the window moves 0.1 us later.
+* on for the whole run. Settling to t_stop - 0.5 us, then the 0.5 us tone window.
+* t_stop = 0.8 us is not yet shown to be settled: in the first run (1.0 us, tt) the RF line
+* DC still crept toward vcm with a time constant of about 5 us.
 * Writes open_loop.txt and open_loop.par for meas.open_loop, which prints offset_mhz,
 * insertion_loss_db, atten_60mhz_db, code and rf_dc_mv (it fails the run at 10 mV or more).
 .param t_en=5n t_stop=0.8u
@@ -98,7 +99,7 @@ Rtdn tn 0 1g
 + v(d0) v(d1) v(d2) v(d3) v(d4) v(d5)
 .csparam f0c={f0}
 .csparam vddc={vdd}
-.tran 20p 1.0u 0 50p
+.tran 20p 0.8u 0 50p
 
 .control
 set num_threads=1
@@ -112,6 +113,6 @@ set wr_singlescale
 wrdata open_loop.txt vout vthru vrfp vrfn v(vcm) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5)
 echo "f0 $&f0c" > open_loop.par
 echo "vdd $&vddc" >> open_loop.par
-echo "t_stop 1.0e-6" >> open_loop.par
+echo "t_stop 0.8e-6" >> open_loop.par
 .endc
 .end

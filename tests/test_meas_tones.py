@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from meas.tones import peak_fit, phasor
+from meas.tones import GRID, peak_fit, phasor
 from meas.wave import MeasError
 
 
@@ -40,7 +40,7 @@ def test_peak_fit_signed_offset(shift):
 @pytest.mark.parametrize("shift", [+3.0e6, -30e6])
 def test_peak_outside_the_tones_fails(shift):
     f0 = 0.9e9
-    f = f0 + 2e6 * np.arange(-8, 2)          # the whole bench's grid: f0 - 16 .. f0 + 2 MHz
+    f = f0 + np.array(GRID)                  # the whole bench's grid: f0 - 18 .. f0 - 2 MHz
     with pytest.raises(MeasError) as e:
         peak_fit(f, bandpass(f, f0 + shift))
     assert e.value.code == 1 and "no peak inside its tones" in str(e.value)

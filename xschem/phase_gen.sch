@@ -303,42 +303,42 @@ C {lab_pin.sym} 1820 1800 0 0 {name=l220 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 2000 0 0 {name=MNA1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1970 0 0 {name=l221 sig_type=std_logic lab=nA1}
 C {lab_pin.sym} -20 2000 0 0 {name=l222 sig_type=std_logic lab=ck_d}
-C {lab_pin.sym} 20 2030 0 0 {name=l223 sig_type=std_logic lab=nB2}
+C {lab_pin.sym} 20 2030 0 0 {name=l223 sig_type=std_logic lab=Qbl}
 C {lab_pin.sym} 20 2000 0 0 {name=l224 sig_type=std_logic lab=vss}
-T {latch A: nA1 <- nB2 (not Q) while ck_d is high} 60 2040 0 0 0.18 0.18 {}
+T {latch A: nA1 <- Qbl (= nB2, buffered) while ck_d is high; each latch is written from the other latch's 2 um output gates, not from its weak keepers} 60 2040 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 360 2000 0 0 {name=MPA1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 2030 0 0 {name=l225 sig_type=std_logic lab=nA1}
 C {lab_pin.sym} 340 2000 0 0 {name=l226 sig_type=std_logic lab=ckb_d}
-C {lab_pin.sym} 380 1970 0 0 {name=l227 sig_type=std_logic lab=nB2}
+C {lab_pin.sym} 380 1970 0 0 {name=l227 sig_type=std_logic lab=Qbl}
 C {lab_pin.sym} 380 2000 0 0 {name=l228 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 2000 0 0 {name=MNA2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 1970 0 0 {name=l229 sig_type=std_logic lab=nA2}
 C {lab_pin.sym} 700 2000 0 0 {name=l230 sig_type=std_logic lab=ck_d}
-C {lab_pin.sym} 740 2030 0 0 {name=l231 sig_type=std_logic lab=nB1}
+C {lab_pin.sym} 740 2030 0 0 {name=l231 sig_type=std_logic lab=Ql}
 C {lab_pin.sym} 740 2000 0 0 {name=l232 sig_type=std_logic lab=vss}
-T {latch A: nA2 <- nB1, both sides driven} 780 2040 0 0 0.18 0.18 {}
+T {latch A: nA2 <- Ql (= nB1, buffered), both sides driven} 780 2040 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1080 2000 0 0 {name=MPA2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1100 2030 0 0 {name=l233 sig_type=std_logic lab=nA2}
 C {lab_pin.sym} 1060 2000 0 0 {name=l234 sig_type=std_logic lab=ckb_d}
-C {lab_pin.sym} 1100 1970 0 0 {name=l235 sig_type=std_logic lab=nB1}
+C {lab_pin.sym} 1100 1970 0 0 {name=l235 sig_type=std_logic lab=Ql}
 C {lab_pin.sym} 1100 2000 0 0 {name=l236 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1440 2000 0 0 {name=MNAk1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 2000 0 0 {name=MNAk1 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1460 1970 0 0 {name=l237 sig_type=std_logic lab=nA2}
 C {lab_pin.sym} 1420 2000 0 0 {name=l238 sig_type=std_logic lab=nA1}
 C {lab_pin.sym} 1460 2030 0 0 {name=l239 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1460 2000 0 0 {name=l240 sig_type=std_logic lab=vss}
-T {cross-coupled pair: holds A and drives latch B through its TGs; NMOS 2x stronger than the PMOS so the driving side wins} 1500 2040 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 2000 0 0 {name=MPAk1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {keepers 0.3/0.5 um: weak, so the 1 um TGs fed by 2 um gates overwrite them in one clock phase (equal-size keepers could not be written)} 1500 2040 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 2000 0 0 {name=MPAk1 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 2030 0 0 {name=l241 sig_type=std_logic lab=nA2}
 C {lab_pin.sym} 1780 2000 0 0 {name=l242 sig_type=std_logic lab=nA1}
 C {lab_pin.sym} 1820 1970 0 0 {name=l243 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1820 2000 0 0 {name=l244 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2200 0 0 {name=MNAk2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2200 0 0 {name=MNAk2 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 2170 0 0 {name=l245 sig_type=std_logic lab=nA1}
 C {lab_pin.sym} -20 2200 0 0 {name=l246 sig_type=std_logic lab=nA2}
 C {lab_pin.sym} 20 2230 0 0 {name=l247 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 2200 0 0 {name=l248 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 360 2200 0 0 {name=MPAk2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 360 2200 0 0 {name=MPAk2 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 2230 0 0 {name=l249 sig_type=std_logic lab=nA1}
 C {lab_pin.sym} 340 2200 0 0 {name=l250 sig_type=std_logic lab=nA2}
 C {lab_pin.sym} 380 2170 0 0 {name=l251 sig_type=std_logic lab=vdd}
@@ -352,42 +352,42 @@ T {reset: nA1 = 0 (I = 0) while en_s is low; ck_d is low then, so A's TGs are of
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 2400 0 0 {name=MNB1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 2370 0 0 {name=l257 sig_type=std_logic lab=nB1}
 C {lab_pin.sym} -20 2400 0 0 {name=l258 sig_type=std_logic lab=ckb_d}
-C {lab_pin.sym} 20 2430 0 0 {name=l259 sig_type=std_logic lab=nA1}
+C {lab_pin.sym} 20 2430 0 0 {name=l259 sig_type=std_logic lab=Il}
 C {lab_pin.sym} 20 2400 0 0 {name=l260 sig_type=std_logic lab=vss}
-T {latch B: nB1 <- nA1 while ck_d is low} 60 2440 0 0 0.18 0.18 {}
+T {latch B: nB1 <- Il (= nA1, buffered) while ck_d is low} 60 2440 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 360 2400 0 0 {name=MPB1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 2430 0 0 {name=l261 sig_type=std_logic lab=nB1}
 C {lab_pin.sym} 340 2400 0 0 {name=l262 sig_type=std_logic lab=ck_d}
-C {lab_pin.sym} 380 2370 0 0 {name=l263 sig_type=std_logic lab=nA1}
+C {lab_pin.sym} 380 2370 0 0 {name=l263 sig_type=std_logic lab=Il}
 C {lab_pin.sym} 380 2400 0 0 {name=l264 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 2400 0 0 {name=MNB2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 2370 0 0 {name=l265 sig_type=std_logic lab=nB2}
 C {lab_pin.sym} 700 2400 0 0 {name=l266 sig_type=std_logic lab=ckb_d}
-C {lab_pin.sym} 740 2430 0 0 {name=l267 sig_type=std_logic lab=nA2}
+C {lab_pin.sym} 740 2430 0 0 {name=l267 sig_type=std_logic lab=Ibl}
 C {lab_pin.sym} 740 2400 0 0 {name=l268 sig_type=std_logic lab=vss}
-T {latch B: nB2 <- nA2} 780 2440 0 0 0.18 0.18 {}
+T {latch B: nB2 <- Ibl (= nA2, buffered)} 780 2440 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1080 2400 0 0 {name=MPB2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1100 2430 0 0 {name=l269 sig_type=std_logic lab=nB2}
 C {lab_pin.sym} 1060 2400 0 0 {name=l270 sig_type=std_logic lab=ck_d}
-C {lab_pin.sym} 1100 2370 0 0 {name=l271 sig_type=std_logic lab=nA2}
+C {lab_pin.sym} 1100 2370 0 0 {name=l271 sig_type=std_logic lab=Ibl}
 C {lab_pin.sym} 1100 2400 0 0 {name=l272 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1440 2400 0 0 {name=MNBk1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 2400 0 0 {name=MNBk1 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1460 2370 0 0 {name=l273 sig_type=std_logic lab=nB2}
 C {lab_pin.sym} 1420 2400 0 0 {name=l274 sig_type=std_logic lab=nB1}
 C {lab_pin.sym} 1460 2430 0 0 {name=l275 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1460 2400 0 0 {name=l276 sig_type=std_logic lab=vss}
-T {cross-coupled pair of latch B} 1500 2440 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 2400 0 0 {name=MPBk1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {weak keepers of latch B} 1500 2440 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 2400 0 0 {name=MPBk1 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 2430 0 0 {name=l277 sig_type=std_logic lab=nB2}
 C {lab_pin.sym} 1780 2400 0 0 {name=l278 sig_type=std_logic lab=nB1}
 C {lab_pin.sym} 1820 2370 0 0 {name=l279 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1820 2400 0 0 {name=l280 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2600 0 0 {name=MNBk2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2600 0 0 {name=MNBk2 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 2570 0 0 {name=l281 sig_type=std_logic lab=nB1}
 C {lab_pin.sym} -20 2600 0 0 {name=l282 sig_type=std_logic lab=nB2}
 C {lab_pin.sym} 20 2630 0 0 {name=l283 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 2600 0 0 {name=l284 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 360 2600 0 0 {name=MPBk2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 360 2600 0 0 {name=MPBk2 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 2630 0 0 {name=l285 sig_type=std_logic lab=nB1}
 C {lab_pin.sym} 340 2600 0 0 {name=l286 sig_type=std_logic lab=nB2}
 C {lab_pin.sym} 380 2570 0 0 {name=l287 sig_type=std_logic lab=vdd}
