@@ -35,7 +35,24 @@ measurement code they use is `meas/`, with its tests in `tests/`.
 
 ## Results
 
-RESULTS_TABLE
+All figures are schematic-level ngspice runs (`signoff sim signoff/filter.toml BENCH --corner C`);
+no layout is drawn yet and no model exists yet. 'pending' = not yet measured with a valid figure.
+
+| row | limit | tt | slow_cold | slow_hot | fast_cold | source |
+|---|---|---|---|---|---|---|
+| function_tt / function / offset | 4.25..5.75 MHz | pending (RF line DC 43 mV off vcm, run fails) | pending | pending | pending | schematic |
+| offset_mismatch | 4.25..5.75 MHz | pending | - | - | - | schematic |
+| insertion_loss | <= 5 dB | pending | pending | pending | pending | extracted core (not drawn) |
+| attenuation | >= 8 dB | pending | pending | pending | pending | schematic |
+| blocker | <= 1 dB | pending (bench over 30 min) | pending | pending | pending | schematic |
+| cmfb_pm | >= 50 deg | 84.6 | 92.5 | 92.9 | 79.0 | schematic, cmfb bench |
+| cal_time | <= 2 us | pending | pending | pending | pending | schematic |
+| power | <= 11 mW | pending | - | - | - | schematic |
+| startup | <= 1 us | 2 (missed) | 2 (missed) | pending | pending | schematic, startup bench |
+| noise_figure (stretch, estimate from .noise) | <= 6 dB | 4.89 | 4.87 | 5.38 | 4.50 | schematic, noise bench |
+| logic_bench / logic_reset | 0 | 0 / 0 | - | - | - | RTL, Icarus |
+| model_*, flow_* | see limits | pending (not built) | | | | |
+
 
 ## Commands (fresh machine)
 
@@ -57,7 +74,15 @@ Python 3 with numpy, matplotlib and pytest.
 
 ## Speed (one run, one corner, one thread)
 
-SPEED_TABLE
+| bench | target | measured (tt, one thread) |
+|---|---|---|
+| whole | 6 min | 29 min (2.0 us transient) |
+| blocker | 5 min | over 30 min (stopped by signoff) |
+| open_loop | 4 min | about 10 min (1.0 us) |
+| cmfb | 2 min | 4 s |
+| startup | 2 min | 2 min |
+| noise | 2 min | 2 s |
+
 
 ## Documents
 - `docs/design-review.md`: each design-review finding (R1 to R10), its test or run, status.
