@@ -17,8 +17,11 @@ ngspice runs at the typical corner unless stated.
   until done, only switch leakage sets their DC. When the phases start, the shared CMFB
   would have to recharge 2 x 1 nF of coupling capacitance through the switches, far beyond
   its 0.1 us settling budget, and the R3 check |V(rfp) - vcm| < 10 mV would fail.
-- Fix: 20 kohm rhigh from each line to vcm in filter_core. It carries no DC current, and
-  beside the 50 ohm source it costs 0.25 % of signal and noise.
+- Tried: 20 kohm rhigh from each line to vcm in filter_core (no DC current; 0.25 % of
+  signal and noise beside the 50 ohm source). Not enough: the next whole run at tt still
+  read 43.3 mV off vcm in the tone window and printed no figure.
+- Fix: still open (signoff/pending, function_tt). The lines' DC must be right before the
+  phases start, or the phases must run during calibration.
 
 ## 3. Whole deck too slow: XSPICE forces trtol = 1
 - Seen: 0.2 us of the whole deck took 186 s (62 to 100 time points per ns); the log says
@@ -34,3 +37,22 @@ ngspice runs at the typical corner unless stated.
   near vcm, and the switched-capacitor resistors pull the legs toward the output CM.
 - Fix: pending (see signoff/pending); the mean of the two chopped searches still balances
   G_rep against f_ref C_ref, since the comparison is differential.
+
+## 5. Phase generator's divide-by-two never toggled
+- Seen: first whole run at tt: power_drivers_mw = 3e-5, insertion loss 17.4 dB, attenuation
+  -0.02 dB; a phase_path block run showed g1 high for good after en and g2..g4 low.
+- Cause: each latch of the divider was written through 1 um transmission gates from the
+  other latch's keepers, which were the same size as its own keepers: a 1:1 fight that
+  never flipped.
+- Fix: each latch is now written from the other latch's 2 um output gates (Il, Ibl, Ql,
+  Qbl) and its keepers are weak (0.3/0.5 um). The phase_path block run then showed all
+  four gates switching (duty about 21 to 26 % by sample count); not yet judged by the
+  whole bench.
+
+## 6. The peak fit printed an offset for a filter that did not filter
+- Seen: the same first whole run printed offset_mhz = 4.84 (inside 4.25..5.75) while the
+  response was flat (attenuation -0.02 dB) because the phases were stuck.
+- Cause: meas.tones fits a parabola to 1/|H|^2 and accepts any vertex inside its tones; on a
+  nearly flat response the vertex is noise.
+- Fix: not yet made; listed in signoff/pending (meas_flat_response). The fit needs to fail
+  when the peak does not stand clear of the far tone.
