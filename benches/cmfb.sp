@@ -160,7 +160,11 @@ xr_rep vt_rep vc_rep ck_rep st_rep ch_rep a_rep b_rep vdd 0 cal_brk
 vz_rep b_rep a_rep dc 0 ac 1
 iz_rep 0 b_rep dc 0 ac 0
 
-.options method=gear reltol=1e-3
+* rshunt: 1 Tohm from every node to ground (1 pA per volt, far below any bias current here).
+* The RF lines and baseband nodes have no DC path but the switches and the cmfb loop; without
+* it the operating point fails Newton, gmin and source stepping at slow_cold and only the
+* transient fallback lands, at a point that is not settled. With it source stepping converges.
+.options method=gear reltol=1e-3 rshunt=1e12
 .control
 set num_threads=1
 * run 1: voltage injection, Tv = -v(a)/v(b)

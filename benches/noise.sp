@@ -124,7 +124,9 @@ xrh rh 0 0 rhigh w=0.5u l=73.5u m=1 b=0
 Vhd hd 0 0.2
 xrhd hd 0 0 rhigh w=0.5u l=73.5u m=1 b=0
 
-.options sparse
+* rshunt: 1 Tohm to ground at every node, see benches/cmfb.sp; it lets the operating point
+* converge by source stepping instead of the transient fallback.
+.options sparse rshunt=1e12
 .csparam f0c={f0}
 .control
 set num_threads=1
