@@ -233,6 +233,23 @@ def test_startup_worst_over_cases_and_nodes(tmp_path, slow_first):
     assert figs["settle_us"] == pytest.approx(0.15 * np.log(50), rel=0.01)
 
 
+@pytest.mark.parametrize("low_in_empty", [True, False])
+def test_startup_cases_ending_apart_fail(tmp_path, low_in_empty):
+    # vcm creeps in one case (tau 20 us, inside its own 1 % band over the last 5 %) and
+    # ends 60 mV below the other case: not settled, so no figure
+    t_r = 1e-6
+    t = uneven(0, 3e-6, 0.5e-9, 2e-9)
+    good = settling(t, t_r, 0.0, 0.30, 0.05e-6)
+    creep = 0.30 - 0.07 * np.exp(-(t - t[0]) / 20e-6)
+    a, b = (creep, good) if low_in_empty else (good, creep)
+    write_wrdata(tmp_path / "startup_empty.txt", {"time": t, "vcm": a})
+    write_wrdata(tmp_path / "startup_charged.txt", {"time": t, "vcm": b})
+    write_par(tmp_path / "startup.par", {"t_ramp_end": t_r})
+    rc, figs, err = bench("startup", tmp_path)
+    assert rc != 0 and figs == {}
+    assert "not settled" in err
+
+
 def test_startup_missing_par_fails(tmp_path):
     t = np.linspace(0, 2e-6, 100)
     write_wrdata(tmp_path / "startup_empty.txt", {"time": t, "vcm": 0.3 + 0 * t})
