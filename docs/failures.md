@@ -56,3 +56,22 @@ ngspice runs at the typical corner unless stated.
   nearly flat response the vertex is noise.
 - Fix: not yet made; listed in signoff/pending (meas_flat_response). The fit needs to fail
   when the peak does not stand clear of the far tone.
+
+## 7. The b nodes were 0.1 V above vcm at done, and dragged the RF lines 38 mV off
+- Seen: whole at tt (schematic, run with the b nodes and vctl saved, 1.6 us, KLU): the
+  RF lines sat 38.5 mV above vcm in the tone window, so the bench printed no figure. The
+  b nodes' mean rose from 0.29 V to 0.45..0.53 V after the first code step and was still
+  0.41 V at done (0.95 us); when the phases started, the lines' 1 nF couplings shared that
+  charge and the cmfb then pulled all of it back only slowly.
+- Cause: the cmfb's output slewed at 9 uA into its 60 pF (0.15 V/us) and its mid-band gain
+  gm RZ was 0.36, while each code step of the search moves the slices' tails by up to a
+  third and vctl must follow by up to 0.1 V. A block run of filter_core with bias_dac
+  stepping through a 14-step search (phases off) showed the b nodes 66 mV below vcm and
+  still 11 mV off 1.1 us later.
+- Fix: cmfb tails 36 uA, degeneration 10 kohm, RZ 6 kohm, CZ 30 pF (slew 1.2 V/us, gain
+  0.85, zero 0.9 MHz). The same block run: 30 mV at worst, within 2 to 5 mV by 1.1 us.
+  cmfb bench: PM 66 to 73 deg at the four corners (was 79 to 93). Not yet judged by the
+  whole bench.
+- Also seen: the operating point of the whole bench is solved before the SAR's reset
+  code reaches the DAC (the co-simulated outputs read 0 there), so the analog part starts
+  settled at code 0 and steps to code 32 at 1 ns.
