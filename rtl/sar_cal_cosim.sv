@@ -2,7 +2,11 @@
 // ngspice's d_cosim loads (it reorders separate ports). d_cosim maps its port lists
 // most significant bit first:
 //   inputs  [clk rst_n cmp]                      -> in[2] in[1] in[0]
-//   outputs [d5 d4 d3 d2 d1 d0 done strobe chop] <- out[8] ... out[0]
+//   outputs [d5n d4 d3 d2 d1 d0 done strobe chop] <- out[8] ... out[0]
+// The MSB leaves inverted (d5n) and sar_io turns it back with a kit inverter: d_cosim's
+// outputs read 0 until its first evaluation, which ngspice's operating point comes
+// before, so all-zero outputs then give code 32, the reset code, with done, strobe and
+// chop low: the analog part starts settled in the reset state.
 // The time unit and precision of 1 ps set d_cosim's time step.
 
 `timescale 1ps / 1ps
@@ -12,11 +16,16 @@ module sar_cal_cosim (
   output wire [8:0] out
 );
 
+  wire [5:0] d;
+
+  assign out[8]   = ~d[5];
+  assign out[7:3] = d[4:0];
+
   sar_cal u_sar (
     .clk   (in[2]),
     .rst_n (in[1]),
     .cmp   (in[0]),
-    .d     (out[8:3]),
+    .d     (d),
     .done  (out[2]),
     .strobe(out[1]),
     .chop  (out[0])
