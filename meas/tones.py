@@ -15,6 +15,8 @@ TONE_WINDOW = 0.5e-6          # s: the last 0.5 us of the record
 GRID = [2e6 * k for k in range(-9, 0)]   # Hz from f0: f0 + 2k MHz, k = -9..-1 (none at f0)
 FAR = -60e6                   # Hz from f0: the attenuation tone
 FIT_TONES = 5                 # tones in the peak fit: the largest |H| and its 4 nearest
+PEAK_RISE = 0.02              # 1/|H|^2 must rise by 2 % (0.09 dB) from the vertex to the
+                              # highest tone of the fit, or no peak stands clear of the rest
 
 
 def phasor(t, x, f, t0, t1, what="signal"):
@@ -51,7 +53,8 @@ def peak_fit(f, H):
 
     Uses the tone with the largest |H| and its nearest neighbours (FIT_TONES in all).
     Returns (f_pk, |H_pk|). Fails (code 1) unless the parabola opens upward with its
-    vertex inside the span of the tones used."""
+    vertex inside the span of the tones used, and the tones used fall by PEAK_RISE or more
+    (in 1/|H|^2) from the vertex: on a flat response the vertex is only noise."""
     f = np.asarray(f, float)
     mag = np.abs(np.asarray(H))
     if len(f) < 3:
@@ -70,6 +73,10 @@ def peak_fit(f, H):
     if not x.min() <= xv <= x.max():
         raise MeasError(f"no peak inside its tones (vertex at {f[i] + xv * 1e6:.6g} Hz, tones "
                         f"{f[use].min():.6g}..{f[use].max():.6g} Hz)", code=1)
+    rise = y.max() / yv - 1
+    if not rise >= PEAK_RISE:
+        raise MeasError(f"no peak stands clear of its tones (1/|H|^2 rises {100 * rise:.3g} % "
+                        f"across them, at least {100 * PEAK_RISE:g} % wanted)", code=1)
     return float(f[i] + xv * 1e6), float(1 / np.sqrt(yv))
 
 

@@ -52,3 +52,25 @@ def test_parabola_opening_downward_fails():
     with pytest.raises(MeasError) as e:
         peak_fit(f, 1 / np.sqrt(5 - 0.1 * ((f - 4e6) / 1e6) ** 2))
     assert e.value.code == 1
+
+
+@pytest.mark.parametrize("fc", [-10e6, -12e6])
+def test_flat_response_fails(fc):
+    # phases stuck: |H| flat to 0.1 % with a slight bowl whose vertex lies inside the tones
+    f0 = 0.9e9
+    f = f0 + np.array(GRID)
+    mag = 0.9 / np.sqrt(1 + 1e-4 * ((f - f0 - fc) / 1e6) ** 2)
+    with pytest.raises(MeasError) as e:
+        peak_fit(f, mag)
+    assert e.value.code == 1 and "stands clear" in str(e.value)
+
+
+def test_narrow_enough_peak_passes_and_a_broader_one_fails():
+    # single pole, tones 2 MHz apart, fit span +-4 MHz: 1/|H|^2 rises (4/b)^2 at the edge,
+    # 3.3 % for b = 22 MHz (passes) and 1.0 % for b = 40 MHz (fails)
+    f0 = 0.9e9
+    f = f0 + np.array(GRID)
+    f_pk, _ = peak_fit(f, bandpass(f, f0 - 10e6, b=22e6))
+    assert (f0 - f_pk) / 1e6 == pytest.approx(10.0, abs=0.05)
+    with pytest.raises(MeasError):
+        peak_fit(f, bandpass(f, f0 - 10e6, b=40e6))

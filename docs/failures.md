@@ -54,8 +54,10 @@ ngspice runs at the typical corner unless stated.
   response was flat (attenuation -0.02 dB) because the phases were stuck.
 - Cause: meas.tones fits a parabola to 1/|H|^2 and accepts any vertex inside its tones; on a
   nearly flat response the vertex is noise.
-- Fix: not yet made; listed in signoff/pending (meas_flat_response). The fit needs to fail
-  when the peak does not stand clear of the far tone.
+- Fix: meas.tones.peak_fit now also fails (no figure) unless 1/|H|^2 rises by 2 % or more
+  from the vertex to the highest tone of the fit; tests: a flat response with a slight bowl
+  inside the tones fails, a single-pole peak of 22 MHz half-width passes and one of 40 MHz
+  fails.
 
 ## 7. The b nodes were 0.1 V above vcm at done, and dragged the RF lines 38 mV off
 - Seen: whole at tt (schematic, run with the b nodes and vctl saved, 1.6 us, KLU): the
