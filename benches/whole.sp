@@ -8,7 +8,9 @@
 * after the mixing, nor on another tone's image. The window is the last 0.5 us.
 * Writes whole.txt and whole.par for meas.whole, which prints done_us, offset_mhz,
 * insertion_loss_db, atten_60mhz_db, power_mw, code, rf_dc_mv and power by block.
-.param t_rst=20n t_stop=2.0u
+* t_stop: done comes at about 0.96 us on the 40 MHz reference at every corner (the search
+* counts reference cycles), so the tone window starts 0.14 us after done
+.param t_rst=20n t_stop=1.6u
 .include $ROOT/spice/sar_io.spice
 .include $ROOT/spice/cal_loop.spice
 .include $ROOT/spice/filter_core.spice
@@ -69,13 +71,14 @@ Rtln tln 0 5k
 Rtdp tp 0 1g
 Rtdn tn 0 1g
 
-.options method=gear reltol=1e-3
+* KLU: about 1.2x faster than Sparse 1.3 in a 0.1 us run of filter_core with its phases on
+.options method=gear reltol=1e-3 klu
 .save v(done) v(lp) v(ln) v(tlp) v(tln) i(vdd) v(rfp) v(rfn) v(xdut.vcm)
 + v(xdut.d0) v(xdut.d1) v(xdut.d2) v(xdut.d3) v(xdut.d4) v(xdut.d5) v(vdd)
 + v(xdut.vdd_ph) v(xdut.vdd_cal) v(xdut.vdd_lg) v(xdut.xcore.vdd_drv) v(xdut.xcore.vdd_sc)
 .csparam f0c={f0}
 .csparam vddc={vdd}
-.tran 20p 2.0u 0 50p
+.tran 20p 1.6u 0 50p
 
 .control
 set num_threads=1
@@ -105,6 +108,6 @@ wrdata whole.txt v(done) vout vthru ivdd vrfp vrfn vcm d0 d1 d2 d3 d4 d5 i_phase
 echo "f0 $&f0c" > whole.par
 echo "vdd $&vddc" >> whole.par
 echo "t_rst 20e-9" >> whole.par
-echo "t_stop 2.0e-6" >> whole.par
+echo "t_stop 1.6e-6" >> whole.par
 .endc
 .end
