@@ -11,11 +11,12 @@
 * filter) gives the insertion loss reference in the same transient.
 * Tones as in whole: 2.5 mV peak per side at f0 + 2k MHz, k = -9..-1, and at f0 - 60 MHz,
 * on for the whole run. Settling to t_stop - 0.5 us, then the 0.5 us tone window.
-* t_stop = 0.8 us is not yet shown to be settled: in the first run (1.0 us, tt) the RF line
-* DC still crept toward vcm with a time constant of about 5 us.
+* t_stop = 0.65 us: the window starts 0.145 us after en. A 0.4 us run at tt with the lines
+* and b nodes saved (before the faster cmfb) had the RF lines within 0.6 mV of vcm from
+* 20 ns on; the passband's half-width is about 20 MHz (time constant under 10 ns).
 * Writes open_loop.txt and open_loop.par for meas.open_loop, which prints offset_mhz,
 * insertion_loss_db, atten_60mhz_db, code and rf_dc_mv (it fails the run at 10 mV or more).
-.param t_en=5n t_stop=0.8u
+.param t_en=5n t_stop=0.65u
 .include $ROOT/spice/cal_loop.spice
 .include $ROOT/spice/filter_core.spice
 
@@ -94,12 +95,12 @@ Rtln tln 0 5k
 Rtdp tp 0 1g
 Rtdn tn 0 1g
 
-.options method=gear reltol=1e-3
+.options method=gear reltol=1e-3 klu
 .save v(lp) v(ln) v(tlp) v(tln) v(rfp) v(rfn) v(vcm)
 + v(d0) v(d1) v(d2) v(d3) v(d4) v(d5)
 .csparam f0c={f0}
 .csparam vddc={vdd}
-.tran 20p 0.8u 0 50p
+.tran 20p 0.65u 0 50p
 
 .control
 set num_threads=1
@@ -113,6 +114,6 @@ set wr_singlescale
 wrdata open_loop.txt vout vthru vrfp vrfn v(vcm) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5)
 echo "f0 $&f0c" > open_loop.par
 echo "vdd $&vddc" >> open_loop.par
-echo "t_stop 0.8e-6" >> open_loop.par
+echo "t_stop 0.65e-6" >> open_loop.par
 .endc
 .end
