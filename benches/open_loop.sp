@@ -13,7 +13,7 @@
 * on for the whole run. Settling to t_stop - 0.5 us, then the 0.5 us tone window.
 * t_stop = 0.65 us: the window starts 0.145 us after en. A 0.4 us run at tt with the lines
 * and b nodes saved (before the faster cmfb) had the RF lines within 0.6 mV of vcm from
-* 20 ns on; the passband's half-width is about 20 MHz (time constant under 10 ns).
+* 20 ns on; the passband falls only 2.4 dB 14 MHz from its peak (time constant about 10 ns).
 * Writes open_loop.txt and open_loop.par for meas.open_loop, which prints offset_mhz,
 * insertion_loss_db, atten_60mhz_db, code and rf_dc_mv (it fails the run at 10 mV or more).
 .param t_en=5n t_stop=0.65u
