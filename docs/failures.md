@@ -77,3 +77,24 @@ ngspice runs at the typical corner unless stated.
 - Also seen: the operating point of the whole bench is solved before the SAR's reset
   code reaches the DAC (the co-simulated outputs read 0 there), so the analog part starts
   settled at code 0 and steps to code 32 at 1 ns.
+
+## 8. The calibrated passband sits 1.2 MHz too close to f0
+- Seen: whole at tt, 0.9 GHz (schematic, after fixes 7 and the reset-state operating
+  point): done 0.956 us, code 30, RF lines 5.2 mV off vcm, offset_mhz = 3.78 against
+  4.25..5.75, insertion loss 2.55 dB, attenuation 7.96 dB, power 7.71 mW.
+- Checked: an operating-point run of one shift cell at code 30 with its outputs held at
+  vcm gives G_m = 3.14 mS a cell (0.392 mS a slice, within 0.1 % of f_ref C_ref, and
+  within 2 % up to 100 mV differential); an AC run of bb_cap gives 97.9 pF. So the
+  calibration lands where it should, and G_m/(2 pi C_BB) = 5.1 MHz.
+- Checked: filter_core alone at code 30 with phases from pulse sources through 50 ohm
+  (0.6 us, tt): offset 3.63 MHz with the compensation nodes, 5.51 MHz with their
+  capacitors cut to 1 um x 1 um. The compensation removes 1.9 MHz, close to
+  f0 C_p/(pi C_BB) = 2.0 MHz for C_p = 0.71 pF, so it works as drawn; what remains is a
+  peak at 0.73 of G_m/(2 pi C_BB). The response is broad (2.4 dB down 14 MHz from its
+  peak; the far tone at f0 - 60 MHz 7.5 dB down), so the peak of |H| is not pinned to
+  the rotation frequency.
+- Cause: not yet found. Open leads: the skirt that the switch resistance, the shift
+  cells' output resistance and the doubled line loss of the compensation add under the
+  peak; the phase gaps of the drivers.
+- Fix: not yet made; function_tt, function, offset and attenuation stay in
+  signoff/pending with these figures.
