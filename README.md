@@ -38,21 +38,28 @@ measurement code they use is `meas/`, with its tests in `tests/`.
 All figures are schematic-level ngspice runs (`signoff sim signoff/filter.toml BENCH --corner C`);
 no layout is drawn yet and no model exists yet. 'pending' = not yet measured with a valid figure.
 
-| row | limit | tt | slow_cold | slow_hot | fast_cold | source |
+| row | limit | tt | slow_cold | slow_hot | fast_cold | source, run |
 |---|---|---|---|---|---|---|
-| function_tt / function / offset | 4.25..5.75 MHz | pending (RF line DC 43 mV off vcm, run fails) | pending | pending | pending | schematic |
-| offset_mismatch | 4.25..5.75 MHz | pending | - | - | - | schematic |
-| insertion_loss | <= 5 dB | pending | pending | pending | pending | extracted core (not drawn) |
-| attenuation | >= 8 dB | pending | pending | pending | pending | schematic |
-| blocker | <= 1 dB | pending (bench over 30 min) | pending | pending | pending | schematic |
-| cmfb_pm | >= 50 deg | 84.6 | 92.5 | 92.9 | 79.0 | schematic, cmfb bench |
-| cal_time | <= 2 us | pending | pending | pending | pending | schematic |
-| power | <= 11 mW | pending | - | - | - | schematic |
-| startup | <= 1 us | 2 (missed) | 2 (missed) | pending | pending | schematic, startup bench |
-| noise_figure (stretch, estimate from .noise) | <= 6 dB | 4.89 | 4.87 | 5.38 | 4.50 | schematic, noise bench |
-| logic_bench / logic_reset | 0 | 0 / 0 | - | - | - | RTL, Icarus |
+| function_tt / function / offset (0.9 GHz) | 4.25..5.75 MHz | 3.78 (missed) | pending | pending | pending | schematic, whole |
+| offset (0.3 GHz) | 4.25..5.75 MHz | pending | pending | pending | pending | schematic, whole |
+| offset_mismatch (0.3 GHz, 4 draws) | 4.25..5.75 MHz | pending | - | - | - | schematic, whole |
+| insertion_loss | <= 5 dB | 2.55 on the schematic; row pending (binds the extracted core, not drawn) | pending | pending | pending | schematic, whole |
+| attenuation | >= 8 dB | 7.96 (missed) | pending | pending | pending | schematic, whole |
+| blocker | <= 1 dB | pending | pending | pending | pending | schematic, blocker |
+| cmfb_pm | >= 50 deg | 69.4 | 71.8 | 72.2 | 66.1 | schematic, cmfb |
+| cal_time | <= 2 us | 0.956 | pending | pending | pending | schematic, whole |
+| power | <= 11 mW | 7.71 | - | - | - | schematic, whole |
+| startup | <= 1 us | no figure (vcm not settled from empty) | pending | pending | pending | schematic, startup |
+| noise_figure (stretch, estimate from .noise) | <= 6 dB | 4.89 | 4.87 | 5.38 | 4.50 | schematic, noise (before the cmfb change; tt rerun after: 4.89) |
+| logic_bench / logic_reset | 0 | 0 / 0 | - | - | - | RTL, Icarus, logic |
 | model_*, flow_* | see limits | pending (not built) | | | | |
 
+Whole at tt, 0.9 GHz (schematic, `signoff sim signoff/filter.toml whole --corner tt --at
+f0=9e8 --samples 0`, 1.6 us): done 0.956 us, code 30, RF lines 5.2 mV off vcm; power
+7.71 mW, split by supply strap: phase drivers 4.60, shift cells with cmfb 2.16, phase
+generator 0.51, bias and calibration 0.44, logic buffers 0.0001 mW (the Icarus logic
+itself draws nothing in this run). Why the passband sits at 3.78 MHz and not 5.0:
+`docs/failures.md`, entry 8.
 
 ## Commands (fresh machine)
 
@@ -76,13 +83,12 @@ Python 3 with numpy, matplotlib and pytest.
 
 | bench | target | measured (tt, one thread) |
 |---|---|---|
-| whole | 6 min | 29 min (2.0 us transient) |
-| blocker | 5 min | over 30 min (stopped by signoff) |
-| open_loop | 4 min | about 10 min (1.0 us) |
+| whole | 6 min | 18.4 min (1.6 us transient, KLU) |
+| blocker | 5 min | pending at its 1.7 us record (the 2.0 us record ran over 30 min) |
+| open_loop | 4 min | pending at its 0.65 us record (a 0.4 us run took 7 min with Sparse) |
 | cmfb | 2 min | 4 s |
-| startup | 2 min | 2 min |
+| startup | 2 min | 2.2 min |
 | noise | 2 min | 2 s |
-
 
 ## Documents
 - `docs/design-review.md`: each design-review finding (R1 to R10), its test or run, status.
