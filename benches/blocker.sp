@@ -1,6 +1,6 @@
 * blocker: npath_filter calibrated from reset, a tone at f_sig = f0 - 5 MHz, then a -5 dBm
 * blocker at f_bl = f0 + 80 MHz added in the same transient at t_b.
-* The full calibration runs in this transient (reset released at t_rst, done about 0.96 us
+* The full calibration runs in this transient (reset released at t_rst, done about 1.2 us
 * later), so the filter works at the code it calibrates to at this corner.
 * Fixture (architecture): 50 ohm per side through 1 nF; the LNA gate input per side (20 pF
 * coupling, 5 kohm to its bias, 0.3 pF on the line); clk2x and clkref through 50 ohm with
@@ -13,7 +13,7 @@
 * The deck itself prints done_us, code (the DAC code at the end) and rf_dc_mv (the worst
 * |mean V(rfp or rfn) - mean vcm| over the two windows), and exits 1 if calibration is not
 * done 0.1 us before the first window or if rf_dc_mv reaches 10 mV.
-.param t_rst=20n t_b=1.3u t_stop=1.7u
+.param t_rst=20n t_b=1.55u t_stop=1.95u
 .include $ROOT/spice/sar_io.spice
 .include $ROOT/spice/cal_loop.spice
 .include $ROOT/spice/filter_core.spice
@@ -55,7 +55,7 @@ Rln ln 0 5k
 + v(xdut.d0) v(xdut.d1) v(xdut.d2) v(xdut.d3) v(xdut.d4) v(xdut.d5)
 .csparam f0c={f0}
 .csparam vddc={vdd}
-.tran 20p 1.7u 0 50p
+.tran 20p 1.95u 0 50p
 
 .control
 set num_threads=1
@@ -68,12 +68,12 @@ echo "f0 $&f0c" > blocker.par
 echo "vdd $&vddc" >> blocker.par
 let fsig = f0c - 5e6
 echo "f_sig $&fsig" >> blocker.par
-echo "t_b 1.3e-6" >> blocker.par
-echo "t_stop 1.7e-6" >> blocker.par
+echo "t_b 1.55e-6" >> blocker.par
+echo "t_stop 1.95e-6" >> blocker.par
 echo "window 0.2e-6" >> blocker.par
 * calibration done: v(done) high from 0.1 us before the first window to the end
 let half = vddc/2
-meas tran done_min min v(done) from=1.0u to=1.7u
+meas tran done_min min v(done) from=1.25u to=1.95u
 let t_done = -1
 meas tran t_done when v(done)=half rise=1
 let done_us = (t_done - 20e-9)*1e6
@@ -91,12 +91,12 @@ let code = code + 16*(v(xdut.d4)[n] > half)
 let code = code + 32*(v(xdut.d5)[n] > half)
 echo "code = $&code"
 * RF line DC against vcm over the two windows
-meas tran rp1 avg v(rfp) from=1.1u to=1.3u
-meas tran rn1 avg v(rfn) from=1.1u to=1.3u
-meas tran cm1 avg v(xdut.vcm) from=1.1u to=1.3u
-meas tran rp2 avg v(rfp) from=1.5u to=1.7u
-meas tran rn2 avg v(rfn) from=1.5u to=1.7u
-meas tran cm2 avg v(xdut.vcm) from=1.5u to=1.7u
+meas tran rp1 avg v(rfp) from=1.35u to=1.55u
+meas tran rn1 avg v(rfn) from=1.35u to=1.55u
+meas tran cm1 avg v(xdut.vcm) from=1.35u to=1.55u
+meas tran rp2 avg v(rfp) from=1.75u to=1.95u
+meas tran rn2 avg v(rfn) from=1.75u to=1.95u
+meas tran cm2 avg v(xdut.vcm) from=1.75u to=1.95u
 let e1 = abs(rp1 - cm1)
 let e2 = abs(rn1 - cm1)
 let e3 = abs(rp2 - cm2)

@@ -98,3 +98,15 @@ ngspice runs at the typical corner unless stated.
   peak; the phase gaps of the drivers.
 - Fix: not yet made; function_tt, function, offset and attenuation stay in
   signoff/pending with these figures.
+
+## 9. At tt the search took some decisions one or two reference cycles early
+- Seen: whole at tt (schematic): the DAC code changed 126, 226, 326, 426, 476, 551, 626,
+  701, 751, 826, 901 and 951 ns after the start, and done rose at 0.956 us; the logic
+  takes every decision 4 clk cycles (100 ns) after the previous one, and at slow_cold the
+  same bench showed exactly that (151, 251, ... 1101 ns, done at 1.201 us).
+- Cause: not yet found. The logic counts edges of sclk (clkref through a kit inverter,
+  then the adc_bridge at vdd/2 +- 10 mV); an early decision means extra edges reached the
+  logic at tt. The calibrated code (30) was still a sensible one.
+- Fix: not yet made; the benches now place their windows for done at 1.2 us (whole
+  records 1.85 us, blocker 1.95 us), and the case stands in signoff/pending
+  (sar_clock_tt).
