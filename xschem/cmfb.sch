@@ -72,13 +72,13 @@ C {lab_pin.sym} 480 -420 0 0 {name=l29 lab=vcm}
 C {lab_pin.sym} 520 -450 0 0 {name=l30 lab=t2}
 C {lab_pin.sym} 520 -390 0 0 {name=l31 lab=vctl}
 C {lab_pin.sym} 520 -420 0 0 {name=l32 lab=t2}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 -260 0 0 {name=M3 l=2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {mirror, L = 2 um: output resistance for DC gain about 60; W = 8 um for 36 uA} 260 -300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -260 0 0 {name=M3 l=2u w=5.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {mirror, L = 2 um: output resistance for DC gain about 60. W = 5.5 um puts the diode M3 near vctl, so both mirror drains sit alike: static b-node CM -4.5 to +3.3 mV (W = 5 um) and -2 to +5.4 mV (W = 6 um) from vcm over the four corners in a filter_core block run; 8 um gave +4 to +9 mV} 260 -300 0 0 0.2 0.2 {}
 C {lab_pin.sym} 180 -260 0 0 {name=l33 lab=d1}
 C {lab_pin.sym} 220 -290 0 0 {name=l34 lab=d1}
 C {lab_pin.sym} 220 -230 0 0 {name=l35 lab=vss}
 C {lab_pin.sym} 220 -260 0 0 {name=l36 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 -260 0 0 {name=M4 l=2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 -260 0 0 {name=M4 l=2u w=5.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 -260 0 0 {name=l37 lab=d1}
 C {lab_pin.sym} 520 -290 0 0 {name=l38 lab=vctl}
 C {lab_pin.sym} 520 -230 0 0 {name=l39 lab=vss}

@@ -11,7 +11,7 @@ the run that made each figure is named.
 | R2 | passband moved up, not down | `offset` rows (signed offset_mhz); `tests/test_meas_tones.py::test_peak_fit_signed_offset` (peaks 5 MHz below, 3 MHz above, 1.3 MHz above: signs held) | fit test: met. Sign held on transistors: the passband lies below f0 (offset_mhz = +3.78 at tt, whole, schematic), but 0.47 MHz short of 4.25 (docs/failures.md entry 8). Deck with one cell reversed (latch): not built yet (`case_reversed_cell`) |
 | R3 | RF line DC fought the CMFB | meas.whole, meas.open_loop and the blocker deck print rf_dc_mv and fail the run when \|V(rfp or rfn) - vcm\| >= 10 mV; tests `test_rf_dc_*` | met at tt: 5.2 mV (whole, schematic), after the faster cmfb and the reset-state operating point (docs/failures.md entry 7); it was 38.5 to 43.3 mV before. Other corners not run by hand |
 | R4 | phase power could not fit | `power` row at typical; per-block power (power_<block>_mw) printed by the whole bench | met at tt: 7.71 mW (limit 11): phase drivers 4.60, shift cells with cmfb 2.16, phase generator 0.51, bias and calibration 0.44 mW (whole, schematic). Phase path 5.11 mW against its 6.5 mW budget |
-| R5 | CMFB bench measured a frozen state; two CMFBs fought | one cmfb owns b1..b4 (spice/filter_core.spice), the replica has its own (spice/cal_loop.spice); `cmfb` bench with switches off and one phase on, worst taken | cmfb_pm met: 69.4 / 71.8 / 72.2 / 66.1 deg at tt / slow_cold / slow_hot / fast_cold (cmfb bench, schematic, after the cmfb was made faster). CM step while filtering: not built yet (`case_cm_step`); a block run of filter_core with bias_dac stepping through a search (phases off) is recorded in docs/failures.md entry 7 |
+| R5 | CMFB bench measured a frozen state; two CMFBs fought | one cmfb owns b1..b4 (spice/filter_core.spice), the replica has its own (spice/cal_loop.spice); `cmfb` bench with switches off and one phase on, worst taken | cmfb_pm met: 69.4 / 71.7 / 72.5 / 66.1 deg at tt / slow_cold / slow_hot / fast_cold (cmfb bench, schematic, after the cmfb was made faster). CM step while filtering: not built yet (`case_cm_step`); a block run of filter_core with bias_dac stepping through a search (phases off) is recorded in docs/failures.md entry 7 |
 | R6 | DAC could not reach slow_hot | code printed by whole and open_loop at every corner | code 30 at tt (whole, schematic); other corners not run by hand. Crossings not run (`case_crossings`) |
 | R7 | comparator offset swamped the signal | two chopped searches, chop swapping only the test polarity, mean code kept; `offset_mismatch` row; logic bench with a signed loop offset | logic bench: met (failures = 0). offset_mismatch: not run by hand yet. Deck with a forced comparator offset: not built yet (`case_cmp_offset_deck`) |
 | R8 | SAR stopped its clock at done | done freezes the state by an enable, no clock gating; Icarus reset test `tests/logic/tb_reset.sv` (reset mid-search and after done; logic_reset row) | Icarus: met (reset_unknowns = 0, failures = 0; `signoff sim signoff/filter.toml logic`). ngspice reset-mid-calibration deck: not built yet (`case_reset_mid_cal`) |
