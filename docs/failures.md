@@ -110,3 +110,12 @@ ngspice runs at the typical corner unless stated.
 - Fix: not yet made; the benches now place their windows for done at 1.2 us (whole
   records 1.85 us, blocker 1.95 us), and the case stands in signoff/pending
   (sar_clock_tt).
+- Follow-up (entry 8): the line's own charge moves the passband 1.5 MHz per pF (a run
+  with the LNA's 0.3 pF taken off the lines: 3.63 -> 3.18 MHz), the compensation nodes'
+  -2.5 to -2.9 MHz per pF (C_c cut: 5.51 MHz; C_c 27.7 um: 2.39 MHz): a line hangs on the
+  50 ohm source through 1 nF and hands on only part of its charge, the isolated
+  compensation node all of it. With C_c equal to C_p the compensation took back twice what
+  the line added. Fix: C_c drawn 14.6 um (0.38 pF with its switch drains, 0.53 C_p). The
+  same filter_core run (pulse phases, code 30, tt): 4.58 MHz at 0.9 GHz and 4.72 MHz at
+  0.3 GHz, attenuation 7.92 and 10.05 dB, insertion loss 1.88 and 1.78 dB. Whole bench
+  at tt with this change: see the README's results.
