@@ -5,7 +5,7 @@
 * not run here: a run from reset takes 1.2 us before done and the whole record did not
 * finish within signoff's 30 minutes. So the cells run at code 32 at every corner, not at
 * the code their corner calibrates to (30 at tt); the tail current differs by the ratio
-* of (code + 14), 4 % at tt.
+* of (code + 14), about 5 % at tt.
 * Fixture (architecture): 50 ohm per side through 1 nF; the LNA gate input per side (20 pF
 * coupling, 5 kohm to its bias, 0.3 pF on the line); clk2x and clkref through 50 ohm with
 * 30 ps edges; iref 10 uA with 1 Mohm beside it.
