@@ -6,6 +6,9 @@ PDK      := ihp-sg13g2
 export PDK_ROOT PDK
 XSCHEMRC := $(CURDIR)/xschem/xschemrc
 PYTHON   ?= python3
+# Runs signoff starts at once: one a core. Each transient is single-threaded and CPU-bound;
+# more runs than cores only stretch every run toward its time-out.
+JOBS     ?= $(shell nproc)
 
 # xschem/xschemrc sources the kit's xschemrc and adds xschem/ for the project's symbols.
 # Leaf blocks (xschem) and the port order that the architecture fixes for each.
@@ -59,7 +62,7 @@ test: all
 	  echo "pytest: $$(( $$(date +%s) - t )) s" >>build/test/times.txt
 	@t=$$(date +%s); sh tests/logic/run.sh; \
 	  echo "logic benches: $$(( $$(date +%s) - t )) s" >>build/test/times.txt
-	@t=$$(date +%s); signoff run signoff/filter.toml >build/test/signoff.txt 2>&1; rc=$$?; \
+	@t=$$(date +%s); signoff run signoff/filter.toml -j $(JOBS) >build/test/signoff.txt 2>&1; rc=$$?; \
 	  cat build/test/signoff.txt; \
 	  echo "signoff run signoff/filter.toml: $$(( $$(date +%s) - t )) s" >>build/test/times.txt; \
 	  last=$$(tail -n 1 build/test/signoff.txt); \
