@@ -83,12 +83,14 @@ Python 3 with numpy, matplotlib and pytest.
 
 | bench | target | measured (tt, one thread) |
 |---|---|---|
-| whole | 6 min | 18.4 min (1.6 us transient, KLU) |
-| blocker | 5 min | pending at its 1.7 us record (the 2.0 us record ran over 30 min) |
-| open_loop | 4 min | pending at its 0.65 us record (a 0.4 us run took 7 min with Sparse) |
+| whole | 6 min | 18.4 min for a 1.6 us record (KLU); the record is now 1.85 us |
+| blocker | 5 min | over 30 min for the 2.0 us record from reset; now 0.75 us with the DAC held at code 32, time in the sign-off log |
+| open_loop | 4 min | a 0.4 us run took 7 min (Sparse); now 0.65 us with KLU, time in the sign-off log |
 | cmfb | 2 min | 4 s |
 | startup | 2 min | 2.2 min |
 | noise | 2 min | 2 s |
+
+The sign-off starts one run a core (`JOBS`, default `nproc`); each ngspice run is single-threaded.
 
 ## Documents
 - `docs/design-review.md`: each design-review finding (R1 to R10), its test or run, status.
