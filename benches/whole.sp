@@ -8,10 +8,10 @@
 * after the mixing, nor on another tone's image. The window is the last 0.5 us.
 * Writes whole.txt and whole.par for meas.whole, which prints done_us, offset_mhz,
 * insertion_loss_db, atten_60mhz_db, power_mw, code, rf_dc_mv and power by block.
-* t_stop: the search counts reference cycles, so done comes 1.2 us after reset at 40 MHz
-* (seen at slow_cold; at tt it came at 0.96 us, docs/failures.md entry 9); the tone window
-* starts at 1.35 us, 0.15 us after done
-.param t_rst=20n t_stop=1.85u
+* t_stop: the search counts reference cycles, so done comes 1.2 to 1.25 us after reset at
+* 40 MHz (48 to 50 edges; seen at slow_cold, fast_cold and slow_hot; at tt it came
+* earlier, docs/failures.md entry 9); the tone window starts at 1.4 us, 0.13 us after done
+.param t_rst=20n t_stop=1.9u
 .include $ROOT/spice/sar_io.spice
 .include $ROOT/spice/cal_loop.spice
 .include $ROOT/spice/filter_core.spice
@@ -79,7 +79,7 @@ Rtdn tn 0 1g
 + v(xdut.vdd_ph) v(xdut.vdd_cal) v(xdut.vdd_lg) v(xdut.xcore.vdd_drv) v(xdut.xcore.vdd_sc)
 .csparam f0c={f0}
 .csparam vddc={vdd}
-.tran 20p 1.85u 0 50p
+.tran 20p 1.9u 0 50p
 
 .control
 set num_threads=1
@@ -109,6 +109,6 @@ wrdata whole.txt v(done) vout vthru ivdd vrfp vrfn vcm d0 d1 d2 d3 d4 d5 i_phase
 echo "f0 $&f0c" > whole.par
 echo "vdd $&vddc" >> whole.par
 echo "t_rst 20e-9" >> whole.par
-echo "t_stop 1.85e-6" >> whole.par
+echo "t_stop 1.9e-6" >> whole.par
 .endc
 .end

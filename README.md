@@ -83,7 +83,7 @@ Python 3 with numpy, matplotlib and pytest.
 
 | bench | target | measured (tt, one thread) |
 |---|---|---|
-| whole | 6 min | 18.4 min for a 1.6 us record (KLU); the record is now 1.85 us |
+| whole | 6 min | 18.4 min for a 1.6 us record (KLU); the record is now 1.9 us |
 | blocker | 5 min | over 30 min for the 2.0 us record from reset; now 0.75 us with the DAC held at code 32, time in the sign-off log |
 | open_loop | 4 min | a 0.4 us run took 7 min (Sparse); now 0.65 us with KLU, time in the sign-off log |
 | cmfb | 2 min | 4 s |

@@ -108,7 +108,7 @@ ngspice runs at the typical corner unless stated.
   then the adc_bridge at vdd/2 +- 10 mV); an early decision means extra edges reached the
   logic at tt. The calibrated code (30) was still a sensible one.
 - Fix: not yet made; the benches now place their windows for done at 1.2 us (whole
-  records 1.85 us, blocker 1.95 us), and the case stands in signoff/pending
+  records 1.9 us for done at up to 1.25 us; the blocker bench no longer calibrates), and the case stands in signoff/pending
   (sar_clock_tt).
 - Follow-up (entry 8): the line's own charge moves the passband 1.5 MHz per pF (a run
   with the LNA's 0.3 pF taken off the lines: 3.63 -> 3.18 MHz), the compensation nodes'
