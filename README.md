@@ -35,31 +35,35 @@ measurement code they use is `meas/`, with its tests in `tests/`.
 
 ## Results
 
-All figures are schematic-level ngspice runs (`signoff sim signoff/filter.toml BENCH --corner C`);
-no layout is drawn yet and no model exists yet. 'pending' = not yet measured with a valid figure.
+All figures are schematic-level ngspice runs; no layout is drawn yet and no model exists
+yet. Whole-circuit figures come from the sign-off run of `.ci/run` on a clean clone (22
+December 2026; `signoff run signoff/filter.toml`, whole bench with a 1.9 us record);
+cmfb, startup and noise from `signoff sim signoff/filter.toml BENCH --corner C`. 'pending'
+= not yet measured with a valid figure.
 
 | row | limit | tt | slow_cold | slow_hot | fast_cold | source, run |
 |---|---|---|---|---|---|---|
-| function_tt / function / offset (0.9 GHz) | 4.25..5.75 MHz | 3.78 (missed) | pending | pending | pending | schematic, whole |
-| offset (0.3 GHz) | 4.25..5.75 MHz | pending | pending | pending | pending | schematic, whole |
-| offset_mismatch (0.3 GHz, 4 draws) | 4.25..5.75 MHz | pending | - | - | - | schematic, whole |
-| insertion_loss | <= 5 dB | 2.55 on the schematic; row pending (binds the extracted core, not drawn) | pending | pending | pending | schematic, whole |
-| attenuation | >= 8 dB | 7.96 (missed) | pending | pending | pending | schematic, whole |
-| blocker | <= 1 dB | pending | pending | pending | pending | schematic, blocker |
+| function_tt / function / offset (0.9 GHz) | 4.25..5.75 MHz | 4.732 | 4.217 (missed) | 4.317 | 5.254 | schematic, whole |
+| offset (0.3 GHz) | 4.25..5.75 MHz | 4.764 | 4.469 | 4.493 | 5.080 | schematic, whole |
+| offset_mismatch (0.3 GHz, 4 draws) | 4.25..5.75 MHz | first draw 4.784; see signoff/pending | - | - | - | schematic, whole |
+| insertion_loss | <= 5 dB | 2.18 on the schematic; row pending (binds the extracted core, not drawn) | 1.72 | 1.98 | 2.44 | schematic, whole |
+| attenuation | >= 8 dB | 8.40 | 6.76 (missed) | 6.93 (missed) | 8.79 | schematic, whole |
+| blocker | <= 1 dB | pending | pending | pending | pending | schematic, blocker (DAC held at code 32) |
 | cmfb_pm | >= 50 deg | 69.4 | 71.7 | 72.5 | 66.1 | schematic, cmfb |
-| cal_time | <= 2 us | 0.956 | pending | pending | pending | schematic, whole |
-| power | <= 11 mW | 7.71 | - | - | - | schematic, whole |
+| cal_time | <= 2 us | 0.956 | 1.181 | 1.231 | 1.231 | schematic, whole |
+| power | <= 11 mW | 7.73 | - | - | - | schematic, whole |
 | startup | <= 1 us | no figure (vcm not settled from empty) | pending | pending | pending | schematic, startup |
-| noise_figure (stretch, estimate from .noise) | <= 6 dB | 4.89 | 4.87 | 5.38 | 4.50 | schematic, noise (before the cmfb change; tt rerun after: 4.89) |
+| noise_figure (stretch, estimate from .noise) | <= 6 dB | 4.89 | 4.87 | 5.38 | 4.50 | schematic, noise (the corners before the last cmfb change) |
 | logic_bench / logic_reset | 0 | 0 / 0 | - | - | - | RTL, Icarus, logic |
 | model_*, flow_* | see limits | pending (not built) | | | | |
 
-Whole at tt, 0.9 GHz (schematic, `signoff sim signoff/filter.toml whole --corner tt --at
-f0=9e8 --samples 0`, 1.6 us): done 0.956 us, code 30, RF lines 5.2 mV off vcm; power
-7.71 mW, split by supply strap: phase drivers 4.60, shift cells with cmfb 2.16, phase
-generator 0.51, bias and calibration 0.44, logic buffers 0.0001 mW (the Icarus logic
-itself draws nothing in this run). Why the passband sits at 3.78 MHz and not 5.0:
-`docs/failures.md`, entry 8.
+Calibrated codes: 30 at tt, 31 at slow_cold, 53 at slow_hot, 13 at fast_cold (all inside
+4..59). RF lines against vcm: 1.7 (tt), 5.2, 5.3 and 8.3 mV at 0.9 GHz (limit 10).
+Power at tt, 0.9 GHz, split by supply strap (whole, schematic, an earlier run with the
+same blocks but the wider cmfb mirror and larger compensation capacitors, 7.71 mW in
+all): phase drivers 4.60, shift cells with cmfb 2.16, phase generator 0.51, bias and
+calibration 0.44, logic buffers 0.0001 mW (the Icarus logic itself draws nothing in a
+simulation). `make sim` prints the split of the present design.
 
 ## Commands (fresh machine)
 
