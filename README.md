@@ -45,20 +45,22 @@ cmfb, startup and noise from `signoff sim signoff/filter.toml BENCH --corner C`.
 |---|---|---|---|---|---|---|
 | function_tt / function / offset (0.9 GHz) | 4.25..5.75 MHz | 4.732 | 4.217 (missed) | 4.317 | 5.254 | schematic, whole |
 | offset (0.3 GHz) | 4.25..5.75 MHz | 4.764 | 4.469 | 4.493 | 5.080 | schematic, whole |
-| offset_mismatch (0.3 GHz, 4 draws) | 4.25..5.75 MHz | first draw 4.784; see signoff/pending | - | - | - | schematic, whole |
+| offset_mismatch (0.3 GHz, 4 draws) | 4.25..5.75 MHz | 4.784, 4.723, 4.746, 4.829 | - | - | - | schematic, whole |
 | insertion_loss | <= 5 dB | 2.18 on the schematic; row pending (binds the extracted core, not drawn) | 1.72 | 1.98 | 2.44 | schematic, whole |
 | attenuation | >= 8 dB | 8.40 | 6.76 (missed) | 6.93 (missed) | 8.79 | schematic, whole |
 | blocker | <= 1 dB | pending | pending | pending | pending | schematic, blocker (DAC held at code 32) |
 | cmfb_pm | >= 50 deg | 69.4 | 71.7 | 72.5 | 66.1 | schematic, cmfb |
 | cal_time | <= 2 us | 0.956 | 1.181 | 1.231 | 1.231 | schematic, whole |
 | power | <= 11 mW | 7.73 | - | - | - | schematic, whole |
-| startup | <= 1 us | no figure (vcm not settled from empty) | pending | pending | pending | schematic, startup |
+| startup | <= 1 us | no figure: vcm not settled (0.237 V from empty, 0.301 V charged) | no figure (0.237 / 0.258 V) | no figure (0.223 / 0.286 V) | see signoff/pending | schematic, startup |
 | noise_figure (stretch, estimate from .noise) | <= 6 dB | 4.89 | 4.87 | 5.38 | 4.50 | schematic, noise (the corners before the last cmfb change) |
 | logic_bench / logic_reset | 0 | 0 / 0 | - | - | - | RTL, Icarus, logic |
 | model_*, flow_* | see limits | pending (not built) | | | | |
 
 Calibrated codes: 30 at tt, 31 at slow_cold, 53 at slow_hot, 13 at fast_cold (all inside
-4..59). RF lines against vcm: 1.7 (tt), 5.2, 5.3 and 8.3 mV at 0.9 GHz (limit 10).
+4..59). RF lines against vcm: 1.7 (tt), 5.2, 5.3 and 8.3 mV at 0.9 GHz (limit 10). Before
+calibration (open_loop, DAC at code 32, stretch row): 4.82 MHz at tt, 4.24 at slow_cold,
+3.61 at slow_hot.
 Power at tt, 0.9 GHz, split by supply strap (whole, schematic, an earlier run with the
 same blocks but the wider cmfb mirror and larger compensation capacitors, 7.71 mW in
 all): phase drivers 4.60, shift cells with cmfb 2.16, phase generator 0.51, bias and
