@@ -48,7 +48,7 @@ cmfb, startup and noise from `signoff sim signoff/filter.toml BENCH --corner C`.
 | offset_mismatch (0.3 GHz, 4 draws) | 4.25..5.75 MHz | 4.784, 4.723, 4.746, 4.829 | - | - | - | schematic, whole |
 | insertion_loss | <= 5 dB | 2.18 on the schematic; row pending (binds the extracted core, not drawn) | 1.72 | 1.98 | 2.44 | schematic, whole |
 | attenuation | >= 8 dB | 8.40 | 6.76 (missed) | 6.93 (missed) | 8.79 | schematic, whole |
-| blocker | <= 1 dB | pending | pending | pending | pending | schematic, blocker (DAC held at code 32) |
+| blocker | <= 1 dB | -0.004 (tone grows; not accepted) | -0.041 (same) | -0.041 (same) | see signoff/pending | schematic, blocker (DAC held at code 32) |
 | cmfb_pm | >= 50 deg | 69.4 | 71.7 | 72.5 | 66.1 | schematic, cmfb |
 | cal_time | <= 2 us | 0.956 | 1.181 | 1.231 | 1.231 | schematic, whole |
 | power | <= 11 mW | 7.73 | - | - | - | schematic, whole |
