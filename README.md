@@ -46,9 +46,9 @@ cmfb, startup and noise from `signoff sim signoff/filter.toml BENCH --corner C`.
 | function_tt / function / offset (0.9 GHz) | 4.25..5.75 MHz | 4.732 | 4.217 (missed) | 4.317 | 5.254 | schematic, whole |
 | offset (0.3 GHz) | 4.25..5.75 MHz | 4.764 | 4.469 | 4.493 | 5.080 | schematic, whole |
 | offset_mismatch (0.3 GHz, 4 draws) | 4.25..5.75 MHz | 4.784, 4.723, 4.746, 4.829 | - | - | - | schematic, whole |
-| insertion_loss | <= 5 dB | 2.18 on the schematic; row pending (binds the extracted core, not drawn) | 1.72 | 1.98 | 2.44 | schematic, whole |
+| insertion_loss | <= 5 dB | 2.18 | 1.72 | 1.98 | 2.44 | schematic, whole (the row binds the extracted core, not drawn yet) |
 | attenuation | >= 8 dB | 8.40 | 6.76 (missed) | 6.93 (missed) | 8.79 | schematic, whole |
-| blocker | <= 1 dB | -0.004 (tone grows; not accepted) | -0.041 (same) | -0.041 (same) | see signoff/pending | schematic, blocker (DAC held at code 32) |
+| blocker | <= 1 dB | -0.004 | -0.041 | -0.041 | -0.058 | schematic, blocker (DAC held at code 32; the tone comes out slightly larger with the blocker on) |
 | cmfb_pm | >= 50 deg | 69.4 | 71.7 | 72.5 | 66.1 | schematic, cmfb |
 | cal_time | <= 2 us | 0.956 | 1.181 | 1.231 | 1.231 | schematic, whole |
 | power | <= 11 mW | 7.73 | - | - | - | schematic, whole |
@@ -87,14 +87,17 @@ Python 3 with numpy, matplotlib and pytest.
 
 ## Speed (one run, one corner, one thread)
 
-| bench | target | measured (tt, one thread) |
+| bench | target | measured (tt, one thread, in the sign-off run of 22 December 2026) |
 |---|---|---|
-| whole | 6 min | 18.4 min for a 1.6 us record (KLU); the record is now 1.9 us |
-| blocker | 5 min | over 30 min for the 2.0 us record from reset; now 0.75 us with the DAC held at code 32, time in the sign-off log |
-| open_loop | 4 min | a 0.4 us run took 7 min (Sparse); now 0.65 us with KLU, time in the sign-off log |
+| whole | 6 min | 22.9 min at 0.9 GHz, 11.0 min at 0.3 GHz (1.9 us record, KLU) |
+| blocker | 5 min | 13.8 min (0.75 us, DAC held at code 32) |
+| open_loop | 4 min | 11.7 min (0.65 us) |
 | cmfb | 2 min | 4 s |
-| startup | 2 min | 2.2 min |
+| startup | 2 min | 2.1 min |
 | noise | 2 min | 2 s |
+
+The whole sign-off (`signoff run signoff/filter.toml`, 32 runs, eight at a time) took
+2290 s; CI in all 2303 s. All targets but cmfb and noise are missed (signoff/pending, speed).
 
 The sign-off starts one run a core (`JOBS`, default `nproc`); each ngspice run is single-threaded.
 
