@@ -96,7 +96,7 @@ Python 3 with numpy, matplotlib and pytest.
 | startup | 2 min | 2.1 min |
 | noise | 2 min | 2 s |
 
-The whole sign-off (`signoff run signoff/filter.toml`, 32 runs, eight at a time) took
+The whole sign-off (`signoff run signoff/filter.toml`, about 30 runs, eight at a time) took
 2290 s; CI in all 2303 s. All targets but cmfb and noise are missed (signoff/pending, speed).
 
 The sign-off starts one run a core (`JOBS`, default `nproc`); each ngspice run is single-threaded.

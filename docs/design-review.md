@@ -16,4 +16,4 @@ the run that made each figure is named.
 | R7 | comparator offset swamped the signal | two chopped searches, chop swapping only the test polarity, mean code kept; `offset_mismatch` row; logic bench with a signed loop offset | logic bench: met (failures = 0). offset_mismatch: not run by hand yet. Deck with a forced comparator offset: not built yet (`case_cmp_offset_deck`) |
 | R8 | SAR stopped its clock at done | done freezes the state by an enable, no clock gating; Icarus reset test `tests/logic/tb_reset.sv` (reset mid-search and after done; logic_reset row) | Icarus: met (reset_unknowns = 0, failures = 0; `signoff sim signoff/filter.toml logic`). ngspice reset-mid-calibration deck: not built yet (`case_reset_mid_cal`) |
 | R9 | RF-line capacitance shifts the passband with f0 | two compensation nodes in switch_bank commutated in reverse order; `offset` row at 0.3 and 0.9 GHz | filter_core with pulse phases, tt, code 30: the line moves the passband 1.5 MHz per pF and the compensation nodes -2.5 to -2.9 MHz per pF, so C_c = C_p overcompensated (3.63 MHz); C_c is now 0.53 C_p (14.6 um): 4.58 MHz at 0.9 GHz and 4.72 MHz at 0.3 GHz (docs/failures.md entry 8). Whole at 0.3 and 0.9 GHz: from the sign-off run. Deck in the product's benches and the model's f0 term: not built yet (`case_no_compensation`, `model`) |
-| R10 | CI time did not add up | `.ci/run` prints each step's wall time; README speed table | missed: whole 18.4 min against 6 (1.6 us, KLU, tt, one thread, schematic); blocker and open_loop retimed and not yet timed; README speed table |
+| R10 | CI time did not add up | `.ci/run` prints each step's wall time; README speed table | per run missed: whole 22.9 min at 0.9 GHz against 6, blocker 13.8 against 5, open_loop 11.7 against 4 (tt, one thread, in the sign-off run). The whole sign-off took 2290 s with eight runs at a time; CI in all 2303 s |

@@ -72,8 +72,10 @@ ngspice runs at the typical corner unless stated.
   still 11 mV off 1.1 us later.
 - Fix: cmfb tails 36 uA, degeneration 10 kohm, RZ 6 kohm, CZ 30 pF (slew 1.2 V/us, gain
   0.85, zero 0.9 MHz). The same block run: 30 mV at worst, within 2 to 5 mV by 1.1 us.
-  cmfb bench: PM 66 to 73 deg at the four corners (was 79 to 93). Not yet judged by the
-  whole bench.
+  cmfb bench: PM 66 to 73 deg at the four corners (was 79 to 93). The mirror was then
+  narrowed to 5.5 um so that its two drains sit alike (static CM offset within 5 mV of vcm
+  at the corners, +9 mV at slow_cold before). In the sign-off run the RF lines sat 0.4 to
+  8.3 mV from vcm in every whole run.
 - Also seen: the operating point of the whole bench is solved before the SAR's reset
   code reaches the DAC (the co-simulated outputs read 0 there), so the analog part starts
   settled at code 0 and steps to code 32 at 1 ns.
