@@ -92,7 +92,6 @@ echo "f_sig $&fsig" >> blocker.par
 echo "t_b 0.35e-6" >> blocker.par
 echo "t_stop 0.75e-6" >> blocker.par
 echo "window 0.2e-6" >> blocker.par
-echo "code = 32"
 * RF line DC against vcm over the two windows
 meas tran rp1 avg v(rfp) from=0.15u to=0.35u
 meas tran rn1 avg v(rfn) from=0.15u to=0.35u

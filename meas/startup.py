@@ -42,7 +42,7 @@ def measure(d):
             ts, final = settle_time(t, tab[n], par["t_ramp_end"], BAND)
             if abs(final) < MIN_FINAL:
                 raise MeasError(f"{p}: node {n} ends at {final:.3g} V; 1 % of that is no band")
-            finals.setdefault(n, []).append((p.stem[len("startup_"):], final))
+            finals.setdefault(n, []).append((case, final))
             if worst_node is None or ts > worst:
                 worst, worst_node = ts, n
         print(f"meas: startup {case}: slowest node {worst_node}", file=sys.stderr)

@@ -62,7 +62,8 @@ mid-band gain gm RZ is near 0.85} 380 -560 0 0 0.2 0.2 {}
 C {lab_pin.sym} 350 -560 0 0 {name=l23 lab=t1}
 C {lab_pin.sym} 350 -500 0 0 {name=l24 lab=t2}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -420 0 0 {name=M1 l=0.5u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {pair, inputs near 0.3 V: PMOS} 260 -460 0 0 0.2 0.2 {}
+T {pair, inputs near 0.3 V: PMOS. W = 16 um: four times the width for four times the
+current of the first cut (4 um at 9 uA), so the same current density and Vsg} 260 -460 0 0 0.2 0.2 {}
 C {lab_pin.sym} 180 -420 0 0 {name=l25 lab=sc}
 C {lab_pin.sym} 220 -450 0 0 {name=l26 lab=t1}
 C {lab_pin.sym} 220 -390 0 0 {name=l27 lab=d1}

@@ -98,7 +98,7 @@ ngspice runs at the typical corner unless stated.
 - Cause: not yet found. Open leads: the skirt that the switch resistance, the shift
   cells' output resistance and the doubled line loss of the compensation add under the
   peak; the phase gaps of the drivers.
-- Fix: not yet made; function_tt, function, offset and attenuation stay in
+- Fix: see the follow-up below (compensation resized); function, offset and attenuation stay in
   signoff/pending with these figures.
 
 ## 9. At tt the search took some decisions one or two reference cycles early
@@ -121,3 +121,32 @@ ngspice runs at the typical corner unless stated.
   same filter_core run (pulse phases, code 30, tt): 4.58 MHz at 0.9 GHz and 4.72 MHz at
   0.3 GHz, attenuation 7.92 and 10.05 dB, insertion loss 1.88 and 1.78 dB. Whole bench
   at tt with this change: see the README's results.
+
+## 10. The planted RZ fault gave no value at slow_cold
+- Seen: CI sign-off: the fault cmfb_zero_resistor_short failed as a check because the
+  cmfb bench's operating point at slow_cold failed (Newton, gmin and source stepping,
+  then the transient fallback), so cmfb_pm had no value to go from pass to fail.
+- Cause: the RF lines and baseband nodes have no DC path but the switches and the cmfb
+  loop; the three cases in one deck made the operating point marginal (the nominal
+  circuit landed only through the transient fallback).
+- Fix: `.options rshunt=1e12` (1 pA per volt) in the cmfb and noise benches; source
+  stepping then converges in 6 s, and the faulted copy gives PM 16 to 22 deg.
+
+## 11. Whole and blocker records placed for done at 0.96 us
+- Seen: with the record cut to 1.6 us for done at 0.96 us (tt), whole at slow_cold
+  printed no figure (done at 1.20 us, window from 1.1 us); cut to 1.85 us, the 0.3 GHz
+  runs at slow_cold, slow_hot and fast_cold ended done at 1.25 us, 0.099 us before the
+  window. The from-reset blocker record (1.95 us) did not finish in 30 minutes.
+- Cause: the early done at tt (entry 9) was taken for the design's timing; the logic
+  takes 48 to 50 reference edges.
+- Fix: whole records 1.9 us (window from 1.4 us); the blocker bench holds the DAC at
+  code 32 and records 0.75 us.
+
+## 12. vcm sags at start-up from empty
+- Seen: startup bench at every corner after the cross-case check of meas.startup: vcm
+  ends at 0.237 V from empty against 0.301 V from charged at tt, still creeping; the
+  earlier settle figures had taken the sagging value for the final one.
+- Cause: the 20 kohm line-bias resistors hang on vcm (7.5 kohm, vdd/4 divider) and the
+  lines' 1 nF couplings charge through them with a 20 us time constant.
+- Fix: not yet made; listed in signoff/pending (startup). It needs a line precharge while
+  done is low, or line bias that does not load vcm.
