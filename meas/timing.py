@@ -15,6 +15,13 @@ def rising_crossing(t, x, level, after):
     return None
 
 
+def rising_edges(t, x, level, t0, t1):
+    """Times in (t0, t1] at which x rises through `level`."""
+    up = np.nonzero((x[:-1] < level) & (x[1:] >= level))[0]
+    tc = t[up] + (level - x[up]) / (x[up + 1] - x[up]) * (t[up + 1] - t[up])
+    return tc[(tc > t0) & (tc <= t1)]
+
+
 def final_value(t, x, tail=0.05):
     """Mean over the last `tail` of the record's time span."""
     return window_mean(t, x, t[-1] - tail * (t[-1] - t[0]), t[-1])

@@ -11,8 +11,8 @@ import numpy as np
 
 from .wave import MeasError, clip
 
-TONE_WINDOW = 0.5e-6          # s: the last 0.5 us of the record
-GRID = [2e6 * k for k in range(-9, 0)]   # Hz from f0: f0 + 2k MHz, k = -9..-1 (none at f0)
+TONE_WINDOW = 1e-6 / 3        # s: the last 1/3 us of the record, a 3 MHz grid
+GRID = [3e6 * k for k in range(-6, 0)]   # Hz from f0: f0 + 3k MHz, k = -6..-1 (none at f0)
 FAR = -60e6                   # Hz from f0: the attenuation tone
 FIT_TONES = 5                 # tones in the peak fit: the largest |H| and its 4 nearest
 PEAK_RISE = 0.02              # 1/|H|^2 must rise by 2 % (0.09 dB) from the vertex to the
@@ -81,11 +81,14 @@ def peak_fit(f, H):
 
 
 def filter_figures(t, vout, vthru, f0, t_stop, what="filter"):
-    """offset_mhz, insertion_loss_db, atten_60mhz_db from the tones in the last 0.5 us."""
+    """offset_mhz, insertion_loss_db, atten_60mhz_db from the tones in the last window.
+
+    f0 itself must lie on the grid too: the cells' offsets land there after the mixing,
+    and only a whole number of its periods keeps them out of the tones."""
     t0, t1 = t_stop - TONE_WINDOW, t_stop
     freqs = [f0 + d for d in GRID]
     far = f0 + FAR
-    check_whole_periods(freqs + [far], TONE_WINDOW, what)
+    check_whole_periods([f0] + freqs + [far], TONE_WINDOW, what)
     H = []
     for f in freqs + [far]:
         th = phasor(t, vthru, f, t0, t1, what + " vthru")

@@ -60,6 +60,9 @@ def whole_cols(fp=F0 - 5e6, t_done=T_RST + 1.2e-6, rfp_mv=3.0, rfn_mv=-7.0):
         vthru += 0.02 * np.cos(2 * np.pi * f * t + p)
         vout += 0.02 * abs(h) * np.cos(2 * np.pi * f * t + p + np.angle(h))
     code = 28                                   # d4 d3 d2 high at the end
+    # logic clock: rising edges at 25 ns + k 25 ns; strobe pulses every 4th period
+    ck = VDD * ((t % 25e-9) < 12.5e-9)
+    strobe = VDD * (((t - T_RST) % 100e-9) > 75e-9) * (t > T_RST) * (t < t_done)
     bits = {f"d{k}": np.where(t > t_done, VDD * ((code >> k) & 1), VDD * ((32 >> k) & 1))
             for k in range(6)}
     return {
@@ -70,6 +73,7 @@ def whole_cols(fp=F0 - 5e6, t_done=T_RST + 1.2e-6, rfp_mv=3.0, rfn_mv=-7.0):
         "vrfp": 0.3 + rfp_mv * 1e-3 + 0.01 * np.cos(2 * np.pi * F0 * t),
         "vrfn": 0.3 + rfn_mv * 1e-3 - 0.01 * np.cos(2 * np.pi * F0 * t),
         "vcm": np.full_like(t, 0.3),
+        "sclk": ck, "strobe": strobe,
         **bits,
         "i_phase": np.full_like(t, 2e-3),                     # 2.4 mW
     }
@@ -82,7 +86,8 @@ def base():
 
 def whole_dir(d, cols, **par):
     write_wrdata(d / "whole.txt", cols)
-    write_par(d / "whole.par", {"f0": F0, "vdd": VDD, "t_rst": T_RST, "t_stop": T_STOP, **par})
+    write_par(d / "whole.par", {"f0": F0, "vdd": VDD, "t_rst": T_RST, "t_ck": 0.2e-9,
+                                "t_stop": T_STOP, **par})
     return d
 
 
@@ -97,6 +102,18 @@ def test_whole_known_answers(tmp_path, base):
     assert figs["power_phase_mw"] == pytest.approx(2.4, rel=1e-3)
     assert figs["code"] == 28
     assert figs["rf_dc_mv"] == pytest.approx(7.0, abs=0.01)
+    # edges at 25 ns .. 1.2 us before done at 1.22 us; strobes at 95 ns + k 100 ns
+    assert figs["done_edge"] == 48 and figs["decisions"] == 12
+
+
+def test_an_extra_clock_edge_is_counted(tmp_path, base):
+    # one glitch on the logic clock (a dip and back inside a high phase) adds one edge
+    t = base["time"]
+    ck = base["sclk"].copy()
+    ck[(t > 505e-9) & (t < 507e-9)] = 0.0
+    rc, figs, err = bench("whole", whole_dir(tmp_path, dict(base, sclk=ck)))
+    assert rc == 0, err
+    assert figs["done_edge"] == 49
 
 
 def test_rf_dc_worst_of_both_lines(tmp_path):
@@ -134,9 +151,15 @@ def test_done_never_rises(tmp_path, base):
 
 
 def test_done_too_close_to_window(tmp_path):
-    # done at 1.45 us: the window starts at 1.5 us, less than 0.1 us later
-    rc, figs, err = bench("whole", whole_dir(tmp_path, whole_cols(t_done=1.45e-6)))
+    # done at 1.6 us: the window starts at 1.667 us, less than 0.1 us later
+    rc, figs, err = bench("whole", whole_dir(tmp_path, whole_cols(t_done=1.6e-6)))
     assert rc != 0 and figs == {}
+
+
+def test_clock_too_late_for_window(tmp_path, base):
+    # done in time, but clk2x arrives at 1.6 us: the phases run from then on
+    rc, figs, err = bench("whole", whole_dir(tmp_path, base, t_ck=1.6e-6))
+    assert rc != 0 and figs == {} and "started too late" in err
 
 
 def test_missing_file_column_garble(tmp_path, base):
@@ -172,17 +195,42 @@ def test_open_loop(tmp_path, base):
     assert figs["offset_mhz"] == pytest.approx(5.0, abs=0.05) and figs["code"] == 28
 
 
-def test_blocker_compression(tmp_path):
-    f_sig, f_b, t_b, t_stop, w = F0 - 5e6, F0 + 80e6, 0.5e-6, 1.0e-6, 0.2e-6
+def blocker_dir(d, t_done=1.245e-6, a_after=0.09, rfp_mv=2.0):
+    f_sig, f_b, t_b, t_stop, w = F0 - 5e6, F0 + 80e6, 1.55e-6, 1.8e-6, 0.2e-6
     t = uneven(0, t_stop, 2e-12, 20e-12)
-    a = np.where(t < t_b, 0.1, 0.09)                    # 0.915 dB of compression
+    a = np.where(t < t_b, 0.1, a_after)
     v = 0.3 + a * np.cos(2 * np.pi * f_sig * t) + np.where(t < t_b, 0, 0.05) * np.cos(2 * np.pi * f_b * t)
-    write_wrdata(tmp_path / "blocker.txt", {"time": t, "vout": v})
-    write_par(tmp_path / "blocker.par", {"f0": F0, "vdd": VDD, "f_sig": f_sig, "t_b": t_b,
-                                         "t_stop": t_stop, "window": w})
-    rc, figs, err = bench("blocker", tmp_path)
+    code = 13
+    bits = {f"d{k}": np.where(t > t_done, VDD * ((code >> k) & 1), VDD * ((32 >> k) & 1))
+            for k in range(6)}
+    write_wrdata(d / "blocker.txt", {
+        "time": t, "done": VDD * (t > t_done), "vout": v,
+        "vrfp": np.full_like(t, 0.3 + rfp_mv * 1e-3), "vrfn": np.full_like(t, 0.3),
+        "vcm": np.full_like(t, 0.3), **bits})
+    write_par(d / "blocker.par", {"f0": F0, "vdd": VDD, "f_sig": f_sig, "t_rst": T_RST,
+                                  "t_ck": 1.2e-6, "t_b": t_b, "t_stop": t_stop, "window": w})
+    return d
+
+
+@pytest.mark.parametrize("a_after", [0.09, 0.11])
+def test_blocker_compression(tmp_path, a_after):
+    # 0.915 dB of compression, or 0.83 dB of expansion: the sign is kept
+    rc, figs, err = bench("blocker", blocker_dir(tmp_path, a_after=a_after))
     assert rc == 0, err
-    assert figs["compression_db"] == pytest.approx(20 * np.log10(0.1 / 0.09), abs=0.01)
+    assert figs["compression_db"] == pytest.approx(20 * np.log10(0.1 / a_after), abs=0.01)
+    assert figs["code"] == 13
+    assert figs["done_us"] == pytest.approx(1.225, abs=1e-3)
+    assert figs["rf_dc_mv"] == pytest.approx(2.0, abs=0.01)
+
+
+def test_blocker_done_too_late_fails(tmp_path):
+    rc, figs, err = bench("blocker", blocker_dir(tmp_path, t_done=1.3e-6))
+    assert rc != 0 and figs == {} and "too late" in err
+
+
+def test_blocker_rf_dc_off_fails(tmp_path):
+    rc, figs, err = bench("blocker", blocker_dir(tmp_path, rfp_mv=11.0))
+    assert rc != 0 and "RF line DC off vcm" in err
 
 
 def two_pole(pm_deg, fc=10e6, p1=1e3):

@@ -1,0 +1,43 @@
+* fixture: the filter's bench surroundings
+* Every bench of the filter includes this one rig: the 50 ohm source per side through
+* 1 nF, the LNA gate input per side (20 pF coupling, 5 kohm to its bias, 0.3 pF on the
+* line), a thru arm with the same source and load and no filter (the insertion loss
+* reference), clk2x and clkref through 50 ohm with 30 ps edges, iref 10 uA with 1 Mohm
+* beside it. ep and en are the source EMFs, which the bench writes.
+* clk2x stays low until t_ck: a clock that arrives late is a real case, and the
+* calibrating benches use it to skip the phases' edges before done.
+.subckt fixture ep en rfp rfn lp ln tlp tln clk2x clkref iref params: t_ck=0.2n
+* filter arm
+Rsp ep sp 50
+Csp sp rfp 1n
+Rsn en sn 50
+Csn sn rfn 1n
+Cgp rfp 0 0.3p
+Ccp rfp lp 20p
+Rlp lp 0 5k
+Cgn rfn 0 0.3p
+Ccn rfn ln 20p
+Rln ln 0 5k
+* thru arm
+Rtp ep tsp 50
+Ctp tsp tp 1n
+Rtn en tsn 50
+Ctn tsn tn 1n
+Ctgp tp 0 0.3p
+Ctcp tp tlp 20p
+Rtlp tlp 0 5k
+Ctgn tn 0 0.3p
+Ctcn tn tln 20p
+Rtln tln 0 5k
+* the thru line has no DC path through its capacitors: 1 Gohm sets its level
+Rtdp tp 0 1g
+Rtdn tn 0 1g
+* clocks
+Vck2 ck2s 0 pulse(0 {vdd} {t_ck} 30p 30p {0.25/f0-30p} {0.5/f0})
+Rck2 ck2s clk2x 50
+Vckr ckrs 0 pulse(0 {vdd} 12.5n 30p 30p 12.47n 25n)
+Rckr ckrs clkref 50
+* iref
+Iref 0 iref 10u
+Rir iref 0 1meg
+.ends fixture
