@@ -5,8 +5,9 @@
 * reference), clk2x and clkref through 50 ohm with 30 ps edges, iref 10 uA with 1 Mohm
 * beside it. ep and en are the source EMFs, which the bench writes.
 * clk2x stays low until t_ck: a clock that arrives late is a real case, and the
-* calibrating benches use it to skip the phases' edges before done.
-.subckt fixture ep en rfp rfn lp ln tlp tln clk2x clkref iref params: t_ck=0.2n
+* calibrating benches use it to skip the phases' edges before done. clkref rises first
+* at t_ref.
+.subckt fixture ep en rfp rfn lp ln tlp tln clk2x clkref iref params: t_ck=0.2n t_ref=12.5n
 * filter arm
 Rsp ep sp 50
 Csp sp rfp 1n
@@ -35,7 +36,7 @@ Rtdn tn 0 1g
 * clocks
 Vck2 ck2s 0 pulse(0 {vdd} {t_ck} 30p 30p {0.25/f0-30p} {0.5/f0})
 Rck2 ck2s clk2x 50
-Vckr ckrs 0 pulse(0 {vdd} 12.5n 30p 30p 12.47n 25n)
+Vckr ckrs 0 pulse(0 {vdd} {t_ref} 30p 30p 12.47n 25n)
 Rckr ckrs clkref 50
 * iref
 Iref 0 iref 10u

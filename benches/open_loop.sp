@@ -1,32 +1,19 @@
 * open_loop: the filter with the DAC held at code 32, phases on
 * The analog blocks of npath_filter with the logic's outputs from kit buffers: code 32,
-* strobe and chop low, done rising at t_en. The window of 1/3 us starts 0.1 us later.
-.param t_en=5n t_stop=0.4384u
+* strobe and chop low, done rising at t_en. The window of 1/3 us starts 65 ns later.
+.param t_en=5n t_stop=0.4034u
 .include $ROOT/spice/cal_loop.spice
 .include $ROOT/spice/filter_core.spice
 .include $ROOT/spice/npath_analog.spice
 .include $ROOT/benches/fixture.sp
 .include $ROOT/benches/tones.sp
+.include $ROOT/benches/held.sp
 
 Vdd vdd 0 {vdd}
 xana rfp rfn clk2x clkref d0 d1 d2 d3 d4 d5 done strobe chop cmp iref vdd 0 npath_analog
 xfx ep en rfp rfn lp ln tlp tln clk2x clkref iref fixture
 xtn ep en tones
-* code 32 and the idle calibration controls, through kit buffers from tie nodes
-Rhi vdd thi 1k
-Rlo tlo 0 1k
-xb0 d0 tlo vdd 0 sg13g2_buf_1
-xb1 d1 tlo vdd 0 sg13g2_buf_1
-xb2 d2 tlo vdd 0 sg13g2_buf_1
-xb3 d3 tlo vdd 0 sg13g2_buf_1
-xb4 d4 tlo vdd 0 sg13g2_buf_1
-xb5 d5 thi vdd 0 sg13g2_buf_1
-xbs strobe tlo vdd 0 sg13g2_buf_1
-xbc chop tlo vdd 0 sg13g2_buf_1
-* done through a kit buffer, rising at t_en
-Ven ens 0 pwl(0 0 {t_en} 0 {t_en+30p} {vdd})
-Ren ens en_in 50
-xbd done en_in vdd 0 sg13g2_buf_1
+xhd d0 d1 d2 d3 d4 d5 strobe chop done vdd 0 held t_en={t_en}
 
 .options method=gear reltol=1e-3 klu
 .save v(lp) v(ln) v(tlp) v(tln) v(rfp) v(rfn) v(xana.vcm)

@@ -17,7 +17,7 @@ from .wave import MeasError, need, read_par, read_table, run
 
 BITS = [f"d{k}" for k in range(6)]
 RF_DC_LIMIT_MV = 10.0
-SETTLE_BEFORE_TONES = 0.1e-6   # s: the window starts at least this long after done
+SETTLE_BEFORE_TONES = 60e-9    # s: the window starts at least this long after the phases do
 
 
 def dac_code(tab, vdd):
@@ -53,7 +53,7 @@ def measure(d):
     if t0 - t_run < SETTLE_BEFORE_TONES - 1e-12:
         raise MeasError(f"the filter started too late: done at {t_done * 1e6:.4g} us, clk2x "
                         f"from {par['t_ck'] * 1e6:.4g} us, tone window from {t0 * 1e6:.4g} us "
-                        "(needs 0.1 us between)", code=1)
+                        f"(needs {SETTLE_BEFORE_TONES * 1e9:.0f} ns between)", code=1)
     # the logic clock's edges from reset release; done rises just after its edge
     edges = rising_edges(t, tab["sclk"], vdd / 2, par["t_rst"], t_done)
     strobes = rising_edges(t, tab["strobe"], vdd / 2, par["t_rst"], t_done)

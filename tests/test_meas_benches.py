@@ -151,14 +151,14 @@ def test_done_never_rises(tmp_path, base):
 
 
 def test_done_too_close_to_window(tmp_path):
-    # done at 1.6 us: the window starts at 1.667 us, less than 0.1 us later
-    rc, figs, err = bench("whole", whole_dir(tmp_path, whole_cols(t_done=1.6e-6)))
+    # done at 1.62 us: the window starts at 1.667 us, less than 60 ns later
+    rc, figs, err = bench("whole", whole_dir(tmp_path, whole_cols(t_done=1.62e-6)))
     assert rc != 0 and figs == {}
 
 
 def test_clock_too_late_for_window(tmp_path, base):
-    # done in time, but clk2x arrives at 1.6 us: the phases run from then on
-    rc, figs, err = bench("whole", whole_dir(tmp_path, base, t_ck=1.6e-6))
+    # done in time, but clk2x arrives at 1.62 us: the phases run from then on
+    rc, figs, err = bench("whole", whole_dir(tmp_path, base, t_ck=1.62e-6))
     assert rc != 0 and figs == {} and "started too late" in err
 
 

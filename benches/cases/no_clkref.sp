@@ -1,0 +1,39 @@
+* no_clkref: clkref held low, clk2x running
+* Without the reference the logic sees no clock edge, so done and every phase must stay
+* low. f0 = 0.3 GHz keeps the record cheap.
+.param t_rst=20n t_stop=1u
+.include $ROOT/spice/sar_io.spice
+.include $ROOT/spice/cal_loop.spice
+.include $ROOT/spice/filter_core.spice
+.include $ROOT/spice/npath_analog.spice
+.include $ROOT/spice/npath_filter.spice
+.include $ROOT/benches/fixture.sp
+.model sar_vl d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/sar_cal_cosim.vvp"]
+
+Vdd vdd 0 {vdd}
+xdut rfp rfn clk2x clkref rst_n done iref vdd 0 npath_filter
+xfx 0 0 rfp rfn lp ln tlp tln clk2x clkref iref fixture t_ref=1
+Vrst rsts 0 pwl(0 0 {t_rst} 0 {t_rst+100p} {vdd})
+Rrst rsts rst_n 1k
+
+.options method=gear reltol=1e-3 klu
+.save v(done) v(clk2x) v(xdut.xana.xcore.g1) v(xdut.xana.xcore.g2) v(xdut.xana.xcore.g3)
++ v(xdut.xana.xcore.g4)
+.tran 20p {t_stop} 0 50p
+
+.control
+set num_threads=1
+set xtrtol=7
+run
+meas tran done_max_v max v(done) from=0 to={t_stop}
+meas tran clk2x_max_v max v(clk2x) from=0 to={t_stop}
+let gmax = 0
+foreach g g1 g2 g3 g4
+  meas tran gm max v(xdut.xana.xcore.$g) from=0 to={t_stop}
+  if gm > gmax
+    let gmax = gm
+  end
+end
+echo "gate_max_v = $&gmax"
+.endc
+.end
