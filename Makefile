@@ -27,7 +27,7 @@ PORTS_strongarm    := inp inn clk outp outn vdd vss
 
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all netlists logic sim test clean
+.PHONY: all netlists logic sim test clean mismatch crossings cases whole-empty
 all: netlists logic
 
 netlists: $(NETLISTS)
@@ -69,6 +69,37 @@ test: all
 	  last=$$(tail -n 1 build/test/signoff.txt); \
 	  case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) exit 0 ;; \
 	    *) echo "signoff: $$last (exit $$rc)"; exit 1 ;; esac
+
+# Longer runs, outside CI; each records its printed result under build/ and, where said,
+# a generated page in doc/.
+# 16 fixed-seed mismatch draws of whole at 0.9 GHz, tt; doc/mismatch.md from the run.
+mismatch: all
+	signoff sim signoff/filter.toml whole --corner tt --at f0=9e8 --samples 16 -j $(JOBS) \
+	  --out build/mismatch | tee build/mismatch.txt
+	$(PYTHON) tools/mismatch_report.py build/mismatch doc/mismatch.md
+
+# Each block's shortest bench once at the crossings of benches/crossings.toml;
+# doc/crossings.md from the runs.
+CROSSINGS := ff_hot_lv,ss_cold_pbcs,ff_cold_pwcs
+crossings: all
+	signoff sim benches/crossings.toml open_loop startup cmfb --corner $(CROSSINGS) \
+	  -j $(JOBS) --out build/crossings | tee build/crossings.txt
+	$(PYTHON) tools/crossings_report.py build/crossings doc/crossings.md
+
+# The review cases (benches/cases/), each a short deck at tt.
+cases: all
+	signoff sim benches/cases/cases.toml reset_mid_cal no_clkref cm_step --corner tt \
+	  --at f0=9e8 -j 3 --out build/cases/run | tee build/cases.txt
+
+# whole from empty nodes at slow_cold: no operating point, reset released after 1 us.
+whole-empty: all
+	@mkdir -p build/cases
+	sed -e 's/^\.tran \(.*\)$$/.tran \1 uic/' \
+	    -e 's/^\.param t_rst=20n t_ck=1.4u t_stop=1.85u$$/.param t_rst=1u t_ck=2.38u t_stop=2.83u/' \
+	    benches/whole.sp >build/cases/whole_empty.sp
+	grep -q '^\.param t_rst=1u' build/cases/whole_empty.sp
+	signoff sim benches/cases/cases.toml whole_empty --corner slow_cold --at f0=9e8 \
+	  --out build/cases/empty | tee build/cases/whole_empty.txt
 
 clean:
 	rm -rf build

@@ -30,7 +30,9 @@ Ben en 0 V = -v(ep)
 .csparam t_ckc={t_ck}
 .csparam t_bc={t_b}
 .csparam t_stopc={t_stop}
-.tran 20p {t_stop} 0 50p
+* max step 0.2 ns: the phases' edges set the step once they run; before done a
+* 50 ps cap only added 19,000 quiet points (offset within 0.002 MHz of it at tt)
+.tran 20p {t_stop} 0 200p
 
 .control
 set num_threads=1

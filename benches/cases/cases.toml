@@ -17,3 +17,11 @@ name = "cm_step"
 deck = "benches/cases/cm_step.sp"
 post = "python3 -m meas.cm_step"
 minutes = 20
+
+# whole from empty nodes (no operating point), reset held for 1 us: `make whole-empty`
+# writes this deck from benches/whole.sp into build/cases/.
+[[bench]]
+name = "whole_empty"
+deck = "build/cases/whole_empty.sp"
+post = "python3 -m meas.whole"
+minutes = 40

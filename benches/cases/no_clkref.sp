@@ -19,7 +19,7 @@ Rrst rsts rst_n 1k
 .options method=gear reltol=1e-3 klu
 .save v(done) v(clk2x) v(xdut.xana.xcore.g1) v(xdut.xana.xcore.g2) v(xdut.xana.xcore.g3)
 + v(xdut.xana.xcore.g4)
-.tran 20p {t_stop} 0 50p
+.tran 20p {t_stop} 0 200p
 
 .control
 set num_threads=1
