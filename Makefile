@@ -27,7 +27,7 @@ PORTS_strongarm    := inp inn clk outp outn vdd vss
 
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all netlists logic sim test clean mismatch crossings cases whole-empty
+.PHONY: all netlists logic sim tools-check test clean mismatch crossings cases whole-empty
 all: netlists logic
 
 netlists: $(NETLISTS)
@@ -48,12 +48,23 @@ build/logic/sar_cal_cosim.vvp: rtl/sar_cal.sv rtl/sar_cal_cosim.sv
 	@mkdir -p build/logic
 	iverilog -g2012 -Wall -s sar_cal_cosim -o $@ rtl/sar_cal.sv rtl/sar_cal_cosim.sv
 
-# The main job: the whole circuit from reset at typical, f0 = 0.9 GHz, its figures and a
-# plot of the response (build/sim/whole_response.png).
-SIM_RUN := build/signoff/filter.sim.whole/spec/whole/tt_f0_900000000.0
-sim: all
-	signoff sim signoff/filter.toml whole --corner tt --at f0=9e8 --samples 0
+# The main job: the whole circuit from reset at typical, f0 = 0.9 GHz, with clk2x running
+# from the start (the benches let it arrive 50 ns before done), its figures and a plot of
+# the response (build/sim/whole_response.png). About 20 minutes on one thread.
+SIM_RUN := build/sim/run/spec/whole_clock/tt_f0_900000000.0
+sim: tools-check all
+	@mkdir -p build/sim
+	sed -e 's/^\.param t_rst=20n t_ck=1.4u /.param t_rst=20n t_ck=0.2n /' benches/whole.sp >build/sim/whole_clock.sp
+	grep -q '^\.param t_rst=20n t_ck=0.2n ' build/sim/whole_clock.sp
+	signoff sim benches/cases/cases.toml whole_clock --corner tt --at f0=9e8 --out build/sim/run
 	$(PYTHON) -m meas.plot_whole $(SIM_RUN) build/sim/whole_response.png
+
+# The tools that `make sim` needs, checked before its long run.
+tools-check:
+	@for t in ngspice xschem iverilog vvp signoff; do \
+	  command -v $$t >/dev/null || { echo "$$t not found: see the README's set-up"; exit 1; }; done
+	@$(PYTHON) -c "import numpy, matplotlib" 2>/dev/null || \
+	  { echo "numpy and matplotlib not found for $(PYTHON): see the README's set-up"; exit 1; }
 
 # What CI runs: the build, the measurement tests, the logic benches, then the sign-off.
 # Each step's wall time goes to build/test/times.txt; a failing test or SIGNOFF FAIL fails.

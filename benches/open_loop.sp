@@ -17,6 +17,7 @@ xhd d0 d1 d2 d3 d4 d5 strobe chop done vdd 0 held t_en={t_en}
 
 .options method=gear reltol=1e-3 klu
 .save v(lp) v(ln) v(tlp) v(tln) v(rfp) v(rfn) v(xana.vcm)
++ v(xana.xcore.b1) v(xana.xcore.b2) v(xana.xcore.b3) v(xana.xcore.b4)
 + v(d0) v(d1) v(d2) v(d3) v(d4) v(d5)
 .csparam f0c={f0}
 .csparam vddc={vdd}
@@ -32,9 +33,11 @@ let vthru = v(tlp) - v(tln)
 let vrfp = v(rfp)
 let vrfn = v(rfn)
 let vcm = v(xana.vcm)
+let b13 = v(xana.xcore.b1) - v(xana.xcore.b3)
+let b24 = v(xana.xcore.b2) - v(xana.xcore.b4)
 set wr_vecnames
 set wr_singlescale
-wrdata open_loop.txt vout vthru vrfp vrfn vcm v(d0) v(d1) v(d2) v(d3) v(d4) v(d5)
+wrdata open_loop.txt vout vthru vrfp vrfn vcm b13 b24 v(d0) v(d1) v(d2) v(d3) v(d4) v(d5)
 echo "f0 $&f0c" > open_loop.par
 echo "vdd $&vddc" >> open_loop.par
 echo "t_stop $&t_stopc" >> open_loop.par

@@ -24,7 +24,7 @@ xtn ep en tones
 .options method=gear reltol=1e-3 klu
 .save v(done) v(lp) v(ln) v(tlp) v(tln) i(vdd) v(rfp) v(rfn) v(xdut.xana.vcm)
 + v(xdut.d0) v(xdut.d1) v(xdut.d2) v(xdut.d3) v(xdut.d4) v(xdut.d5) v(xdut.sclk) v(xdut.strobe)
-+ v(vdd) v(xdut.xana.vdd_ph) v(xdut.xana.vdd_cal) v(xdut.vdd_lg) v(xdut.xana.vdd_core)
++ v(vdd) v(xdut.xana.vdd_ph) v(xdut.xana.vdd_cal) v(xdut.vdd_lg)
 .csparam f0c={f0}
 .csparam vddc={vdd}
 .csparam t_rstc={t_rst}
@@ -55,9 +55,10 @@ let d5 = v(xdut.d5)
 let sclk = v(xdut.sclk)
 let strobe = v(xdut.strobe)
 let i_phase_gen = (v(vdd) - v(xdut.xana.vdd_ph))/0.5
-let i_core = (v(vdd) - v(xdut.xana.vdd_core))/0.5
 let i_bias_cal = (v(vdd) - v(xdut.xana.vdd_cal))/0.5
 let i_logic = (v(vdd) - v(xdut.vdd_lg))/0.5
+* the core on vdd itself: the rest of the supply current
+let i_core = ivdd - i_phase_gen - i_bias_cal - i_logic
 set wr_vecnames
 set wr_singlescale
 wrdata whole.txt v(done) vout vthru ivdd vrfp vrfn vcm d0 d1 d2 d3 d4 d5 sclk strobe i_phase_gen i_core i_bias_cal i_logic

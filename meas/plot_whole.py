@@ -32,8 +32,9 @@ def main(argv):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    x = (np.array(freqs) - f0) / 1e6
-    y = 20 * np.log10(np.abs(H))
+    order = np.argsort(freqs)
+    x = (np.array(freqs)[order] - f0) / 1e6
+    y = 20 * np.log10(np.abs(np.array(H)[order]))
     fig_, ax = plt.subplots(figsize=(6, 3.6), dpi=100)
     ax.plot(x, y, "o-", label="tones (vout / thru arm)")
     ax.axvline(-fig["offset_mhz"], color="r", ls="--",

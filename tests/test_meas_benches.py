@@ -185,14 +185,31 @@ def test_record_shorter_than_t_stop(tmp_path, base):
     assert rc == 2 and figs == {}
 
 
+def open_loop_dir(d, cols):
+    t = cols["time"]
+    cols = {k: v for k, v in cols.items() if k not in ("done", "ivdd", "i_phase", "sclk", "strobe")}
+    cols["b13"] = np.full_like(t, 0.004) + 0.01 * np.cos(2 * np.pi * F0 * t)
+    cols["b24"] = np.full_like(t, -0.012)
+    write_wrdata(d / "open_loop.txt", cols)
+    write_par(d / "open_loop.par", {"f0": F0, "vdd": VDD, "t_stop": T_STOP})
+    return d
+
+
 def test_open_loop(tmp_path, base):
-    cols = {k: v for k, v in base.items() if k not in ("done", "ivdd", "i_phase")}
-    write_wrdata(tmp_path / "open_loop.txt", cols)
-    write_par(tmp_path / "open_loop.par", {"f0": F0, "vdd": VDD, "t_stop": T_STOP})
-    rc, figs, err = bench("open_loop", tmp_path)
+    rc, figs, err = bench("open_loop", open_loop_dir(tmp_path, base))
     assert rc == 0, err
-    assert set(figs) == {"offset_mhz", "insertion_loss_db", "atten_60mhz_db", "code", "rf_dc_mv"}
+    assert set(figs) == {"b_split_mv", "offset_mhz", "insertion_loss_db", "atten_60mhz_db",
+                         "code", "rf_dc_mv"}
     assert figs["offset_mhz"] == pytest.approx(5.0, abs=0.05) and figs["code"] == 28
+    # the larger split by magnitude: 12 mV of b24, not the 4 mV of b13
+    assert figs["b_split_mv"] == pytest.approx(12.0, abs=0.01)
+
+
+def test_open_loop_latched_prints_split_and_fails(tmp_path):
+    # no peak among the tones (as from a latched loop): the split alone, then a failure
+    rc, figs, err = bench("open_loop", open_loop_dir(tmp_path, whole_cols(fp=F0 + 30e6)))
+    assert rc == 1 and set(figs) == {"b_split_mv"} and "no peak" in err
+    assert figs["b_split_mv"] == pytest.approx(12.0, abs=0.01)
 
 
 def blocker_dir(d, t_done=1.245e-6, a_after=0.09, rfp_mv=2.0):

@@ -25,3 +25,10 @@ name = "whole_empty"
 deck = "build/cases/whole_empty.sp"
 post = "python3 -m meas.whole"
 minutes = 40
+
+# whole with clk2x from the start: `make sim` writes this deck from benches/whole.sp.
+[[bench]]
+name = "whole_clock"
+deck = "build/sim/whole_clock.sp"
+post = "python3 -m meas.whole"
+minutes = 40

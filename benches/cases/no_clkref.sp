@@ -25,15 +25,16 @@ Rrst rsts rst_n 1k
 set num_threads=1
 set xtrtol=7
 run
-meas tran done_max_v max v(done) from=0 to={t_stop}
-meas tran clk2x_max_v max v(clk2x) from=0 to={t_stop}
-let gmax = 0
-foreach g g1 g2 g3 g4
-  meas tran gm max v(xdut.xana.xcore.$g) from=0 to={t_stop}
-  if gm > gmax
-    let gmax = gm
-  end
-end
+meas tran done_max_v max v(done)
+meas tran clk2x_max_v max v(clk2x)
+meas tran g1m max v(xdut.xana.xcore.g1)
+meas tran g2m max v(xdut.xana.xcore.g2)
+meas tran g3m max v(xdut.xana.xcore.g3)
+meas tran g4m max v(xdut.xana.xcore.g4)
+* larger of two: (a + b + |a - b|)/2
+let g12 = (g1m + g2m + abs(g1m - g2m))/2
+let g34 = (g3m + g4m + abs(g3m - g4m))/2
+let gmax = (g12 + g34 + abs(g12 - g34))/2
 echo "gate_max_v = $&gmax"
 .endc
 .end
