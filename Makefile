@@ -27,7 +27,7 @@ PORTS_strongarm    := inp inn clk outp outn vdd vss
 
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all netlists logic sim tools-check test clean mismatch crossings cases whole-empty
+.PHONY: all netlists logic sim tools-check test clean phase-path mismatch crossings cases whole-empty
 all: netlists logic
 
 netlists: $(NETLISTS)
@@ -87,7 +87,7 @@ test: all
 mismatch: all
 	signoff sim signoff/filter.toml whole --corner tt --at f0=9e8 --samples 16 -j $(JOBS) \
 	  --out build/mismatch | tee build/mismatch.txt
-	$(PYTHON) tools/mismatch_report.py build/mismatch doc/mismatch.md
+	$(PYTHON) tools/runs_report.py mismatch build/mismatch.txt doc/mismatch.md
 
 # Each block's shortest bench once at the crossings of benches/crossings.toml;
 # doc/crossings.md from the runs.
@@ -95,7 +95,11 @@ CROSSINGS := ff_hot_lv,ss_cold_pbcs,ff_cold_pwcs
 crossings: all
 	signoff sim benches/crossings.toml open_loop startup cmfb --corner $(CROSSINGS) \
 	  -j $(JOBS) --out build/crossings | tee build/crossings.txt
-	$(PYTHON) tools/crossings_report.py build/crossings doc/crossings.md
+	$(PYTHON) tools/runs_report.py crossings build/crossings.txt doc/crossings.md
+
+# The phase path alone at the four corners, 0.3 and 0.9 GHz (also part of the sign-off).
+phase-path: all
+	signoff sim signoff/filter.toml phase_path -j $(JOBS) --out build/phase_path
 
 # The review cases (benches/cases/), each a short deck at tt.
 cases: all

@@ -19,7 +19,7 @@ T {switch_bank: 4-path commutator with RF-line capacitance compensation} -400 -7
 T {Phase k (g_k high): rfp - b_k and rfn - b_(k+2). Drains on the RF line (the shared inner diffusions of an even finger count: the smaller junction on the line). Lines and b nodes at vcm = 0.30 V, gates 0..vdd.
 Compensation (RF-line capacitance C_p): cp onto b1 b4 b3 b2 and cn onto b3 b2 b1 b4 in phases 1..4, the reverse of the lines' order, so the charge the lines carry from phase to phase is cancelled at any f0.
 C_p per line = LNA gate 0.30 pF + 4 off switch drains on the line (94.5 fF each at 160u, tt, from an AC run of one off switch at 0.30 V: junction + overlap) + wire 30 fF = 0.71 pF.
-C_c = cap_cmim 14.6 um x 14.6 um (0.32 pF) + 4 compensation-switch drains (about 14 fF each) + wire 5 fF = 0.38 pF, about 0.53 C_p:
+C_c = cap_cmim 14.8 um x 14.8 um (0.33 pF) + 4 compensation-switch drains (about 12 fF each at 20 um) + wire 5 fF = 0.38 pF, about 0.53 C_p:
 the lines hand on only part of their charge (each line hangs on the 50 ohm source through 1 nF), the isolated compensation nodes all of theirs.
 Measured at 0.9 GHz, tt, code 30 (filter_core with pulse phases): the passband moves 1.5 MHz per pF of line capacitance and -2.5 to -2.9 MHz per pF of C_c;
 with C_c = C_p (20.8 um) the offset was 3.63 MHz, with 14.6 um 4.58 MHz.} -400 -360 0 0 0.22 0.22 {}
@@ -71,59 +71,59 @@ C {lab_pin.sym} 340 200 0 0 {name=l41 sig_type=std_logic lab=g4}
 C {lab_pin.sym} 380 230 0 0 {name=l42 sig_type=std_logic lab=b2}
 C {lab_pin.sym} 380 200 0 0 {name=l43 sig_type=std_logic lab=vss}
 T {rfn-b2 in phase 4; same size as Mp4} 420 240 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=Mcp1 l=0.13u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=Mcp1 l=0.13u w=20u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 370 0 0 {name=l44 sig_type=std_logic lab=cp}
 C {lab_pin.sym} -20 400 0 0 {name=l45 sig_type=std_logic lab=g1}
 C {lab_pin.sym} 20 430 0 0 {name=l46 sig_type=std_logic lab=b1}
 C {lab_pin.sym} 20 400 0 0 {name=l47 sig_type=std_logic lab=vss}
-T {cp onto b1 in phase 1; 24u: about 48 ohm, tau 18 ps with C_c, 15 tau in a 278 ps phase at 0.9 GHz} 60 440 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 360 400 0 0 {name=Mcn1 l=0.13u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {cp onto b1 in phase 1; 20u: about 58 ohm, tau 22 ps with C_c, 12 tau in a 278 ps phase at 0.9 GHz; no wider, to spare the drivers gate charge} 60 440 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 400 0 0 {name=Mcn1 l=0.13u w=20u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 370 0 0 {name=l48 sig_type=std_logic lab=cn}
 C {lab_pin.sym} 340 400 0 0 {name=l49 sig_type=std_logic lab=g1}
 C {lab_pin.sym} 380 430 0 0 {name=l50 sig_type=std_logic lab=b3}
 C {lab_pin.sym} 380 400 0 0 {name=l51 sig_type=std_logic lab=vss}
 T {cn onto b3 in phase 1; same size} 420 440 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 400 0 0 {name=Mcp2 l=0.13u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 400 0 0 {name=Mcp2 l=0.13u w=20u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 370 0 0 {name=l52 sig_type=std_logic lab=cp}
 C {lab_pin.sym} 700 400 0 0 {name=l53 sig_type=std_logic lab=g2}
 C {lab_pin.sym} 740 430 0 0 {name=l54 sig_type=std_logic lab=b4}
 C {lab_pin.sym} 740 400 0 0 {name=l55 sig_type=std_logic lab=vss}
-T {cp onto b4 in phase 2; 24u: about 48 ohm, tau 18 ps with C_c, 15 tau in a 278 ps phase at 0.9 GHz} 780 440 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1080 400 0 0 {name=Mcn2 l=0.13u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {cp onto b4 in phase 2; 20u: about 58 ohm, tau 22 ps with C_c, 12 tau in a 278 ps phase at 0.9 GHz; no wider, to spare the drivers gate charge} 780 440 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 400 0 0 {name=Mcn2 l=0.13u w=20u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1100 370 0 0 {name=l56 sig_type=std_logic lab=cn}
 C {lab_pin.sym} 1060 400 0 0 {name=l57 sig_type=std_logic lab=g2}
 C {lab_pin.sym} 1100 430 0 0 {name=l58 sig_type=std_logic lab=b2}
 C {lab_pin.sym} 1100 400 0 0 {name=l59 sig_type=std_logic lab=vss}
 T {cn onto b2 in phase 2; same size} 1140 440 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1440 400 0 0 {name=Mcp3 l=0.13u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 400 0 0 {name=Mcp3 l=0.13u w=20u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1460 370 0 0 {name=l60 sig_type=std_logic lab=cp}
 C {lab_pin.sym} 1420 400 0 0 {name=l61 sig_type=std_logic lab=g3}
 C {lab_pin.sym} 1460 430 0 0 {name=l62 sig_type=std_logic lab=b3}
 C {lab_pin.sym} 1460 400 0 0 {name=l63 sig_type=std_logic lab=vss}
-T {cp onto b3 in phase 3; 24u: about 48 ohm, tau 18 ps with C_c, 15 tau in a 278 ps phase at 0.9 GHz} 1500 440 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 400 0 0 {name=Mcn3 l=0.13u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {cp onto b3 in phase 3; 20u: about 58 ohm, tau 22 ps with C_c, 12 tau in a 278 ps phase at 0.9 GHz; no wider, to spare the drivers gate charge} 1500 440 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 400 0 0 {name=Mcn3 l=0.13u w=20u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 370 0 0 {name=l64 sig_type=std_logic lab=cn}
 C {lab_pin.sym} 1780 400 0 0 {name=l65 sig_type=std_logic lab=g3}
 C {lab_pin.sym} 1820 430 0 0 {name=l66 sig_type=std_logic lab=b1}
 C {lab_pin.sym} 1820 400 0 0 {name=l67 sig_type=std_logic lab=vss}
 T {cn onto b1 in phase 3; same size} 1860 440 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=Mcp4 l=0.13u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=Mcp4 l=0.13u w=20u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 570 0 0 {name=l68 sig_type=std_logic lab=cp}
 C {lab_pin.sym} -20 600 0 0 {name=l69 sig_type=std_logic lab=g4}
 C {lab_pin.sym} 20 630 0 0 {name=l70 sig_type=std_logic lab=b2}
 C {lab_pin.sym} 20 600 0 0 {name=l71 sig_type=std_logic lab=vss}
-T {cp onto b2 in phase 4; 24u: about 48 ohm, tau 18 ps with C_c, 15 tau in a 278 ps phase at 0.9 GHz} 60 640 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 360 600 0 0 {name=Mcn4 l=0.13u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {cp onto b2 in phase 4; 20u: about 58 ohm, tau 22 ps with C_c, 12 tau in a 278 ps phase at 0.9 GHz; no wider, to spare the drivers gate charge} 60 640 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 600 0 0 {name=Mcn4 l=0.13u w=20u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 570 0 0 {name=l72 sig_type=std_logic lab=cn}
 C {lab_pin.sym} 340 600 0 0 {name=l73 sig_type=std_logic lab=g4}
 C {lab_pin.sym} 380 630 0 0 {name=l74 sig_type=std_logic lab=b4}
 C {lab_pin.sym} 380 600 0 0 {name=l75 sig_type=std_logic lab=vss}
 T {cn onto b4 in phase 4; same size} 420 640 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cmim.sym} 0 800 0 0 {name=Ccp model=cap_cmim w=14.6e-6 l=14.6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 800 0 0 {name=Ccp model=cap_cmim w=14.8e-6 l=14.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 770 0 0 {name=l76 sig_type=std_logic lab=cp}
 C {lab_pin.sym} 0 830 0 0 {name=l77 sig_type=std_logic lab=vss}
-T {C_c on cp: 0.32 pF cap_cmim; with the 4 switch drains and wire 0.38 pF, about 0.53 C_p} 60 840 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cmim.sym} 360 800 0 0 {name=Ccn model=cap_cmim w=14.6e-6 l=14.6e-6 m=1 spiceprefix=X}
+T {C_c on cp: 0.33 pF cap_cmim (14.8 um: the 9 fF the narrower switch drains lost); with the 4 switch drains and wire 0.38 pF, about 0.53 C_p} 60 840 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 360 800 0 0 {name=Ccn model=cap_cmim w=14.8e-6 l=14.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 360 770 0 0 {name=l78 sig_type=std_logic lab=cn}
 C {lab_pin.sym} 360 830 0 0 {name=l79 sig_type=std_logic lab=vss}
 T {C_c on cn: same} 420 840 0 0 0.18 0.18 {}

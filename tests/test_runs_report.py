@@ -1,0 +1,48 @@
+"""tools/runs_report.py on printed files written here."""
+
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def report(tmp_path, kind, text):
+    src = tmp_path / "printed.txt"
+    src.write_text(text)
+    out = tmp_path / "out.md"
+    r = subprocess.run([sys.executable, "tools/runs_report.py", kind, str(src), str(out)],
+                       cwd=ROOT, capture_output=True, text=True)
+    return r.returncode, out.read_text() if out.exists() else ""
+
+
+@pytest.mark.parametrize("order", [(4.8, 5.9, 4.3), (4.3, 5.9, 4.8)])
+def test_mismatch_stats_and_worst_in_either_order(tmp_path, order):
+    lines = [f"whole tt f0=900000000.0 sample {i}: offset_mhz={x}, code=30"
+             for i, x in enumerate(order)]
+    text = "\n".join(["whole tt f0=900000000.0: offset_mhz=5.0, code=30"] + lines
+                     + ["row function_tt, met on the schematic: 5.0 MHz"]) + "\n"
+    rc, md = report(tmp_path, "mismatch", text)
+    assert rc == 0
+    # the nominal run is not a sample; worst is 5.9 (0.9 from 5.0), not 4.3 (0.7)
+    # sigma with n - 1: sqrt((0.04 + 0.81 + 0.49) / 2) = 0.819
+    assert "Samples with a figure: 3; offset mean 5.000 MHz, sigma 0.819 MHz, worst 5.900" in md
+
+
+def test_crossings_keeps_a_run_without_figures(tmp_path):
+    text = ("open_loop ff_hot_lv f0=900000000.0: offset_mhz=5.1, code=32\n"
+            "cmfb ss_cold_pbcs: the post of bench cmfb exited with 1: no crossing\n")
+    rc, md = report(tmp_path, "crossings", text)
+    assert rc == 0 and "offset_mhz = 5.1" in md and "no crossing" in md
+
+
+def test_no_run_line_fails(tmp_path):
+    rc, _ = report(tmp_path, "crossings", "Not a sign-off.\n")
+    assert rc != 0
+
+
+def test_mismatch_with_one_sample_fails(tmp_path):
+    rc, _ = report(tmp_path, "mismatch", "whole tt sample 1: offset_mhz=5.0\n")
+    assert rc != 0
