@@ -27,7 +27,7 @@ PORTS_strongarm    := inp inn clk outp outn vdd vss
 
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all netlists logic sim tools-check test clean phase-path mismatch crossings cases whole-empty
+.PHONY: all netlists logic sim tools-check test clean phase-path cal mismatch crossings cases whole-empty
 all: netlists logic
 
 netlists: $(NETLISTS)
@@ -100,6 +100,12 @@ crossings: all
 # The phase path alone at the four corners, 0.3 and 0.9 GHz (also part of the sign-off).
 phase-path: all
 	signoff sim signoff/filter.toml phase_path -j $(JOBS) --out build/phase_path
+
+# The calibration block from reset at one corner (about a minute a bench): clock edges,
+# both searches' codes, the calibration error, the forced comparator offset, G_m drift.
+CORNER ?= tt
+cal: all
+	signoff sim signoff/filter.toml cal cal_offset cal_temp --corner $(CORNER) --out build/cal
 
 # The review cases (benches/cases/), each a short deck at tt.
 cases: all

@@ -13,10 +13,12 @@
 // Timing, per bit, SETTLE clk cycles: the trial code is applied at a clk edge, strobe
 // is high in the last cycle, the comparator fires on clkref's rising edge inside that
 // cycle (clk is clkref inverted) and its SR latch holds cmp, and the next clk edge
-// decides the bit and applies the next trial. The first trial (code 32) is applied by
-// reset; LEAD adds cycles before its comparison for the bias to settle.
-//   2 searches x 6 bits x SETTLE (4) = 48 cycles = 1.2 us at 40 MHz; done is set at the
-//   50th clk edge after rst_n rises (2 synchroniser edges + 48) when LEAD = 0.
+// decides the bit and applies the next trial. The first trial of each search (code 32)
+// gets LEAD more cycles: after reset the bias and the replica start from anywhere, and
+// after the first search chop reverses the replica's output (about 90 mV differential),
+// which the loop takes down by a factor 0.42 a cycle; 8 cycles leave under 0.5 LSB.
+//   2 searches x (6 bits x SETTLE (4) + LEAD (4)) = 56 cycles = 1.4 us at 40 MHz; done
+//   is set at the 58th clk edge after rst_n rises (2 synchroniser edges + 56).
 //
 // Reset: rst_n clears every flop at once (asynchronous assert) and the search starts
 // two clk edges after it rises (two-flop release). Reset values: d = 32, done = 0,
@@ -27,7 +29,7 @@
 
 module sar_cal #(
   parameter int SETTLE = 4,  // clk cycles a bit, strobe in the last; >= 2
-  parameter int LEAD   = 0   // extra cycles before the first comparison
+  parameter int LEAD   = 4   // extra cycles before each search's first comparison
 ) (
   input  logic       clk,
   input  logic       rst_n,
@@ -79,6 +81,7 @@ module sar_cal #(
           d      <= 6'd32;
           mask   <= 6'b100000;
           chop   <= 1'b1;
+          cnt    <= CNT_FIRST;
         end else begin                    // second search ends: rounded mean
           d      <= sum[6:1];
           done   <= 1'b1;

@@ -8,6 +8,9 @@
 // before, so all-zero outputs then give code 32, the reset code, with done, strobe and
 // chop low: the analog part starts settled in the reset state.
 // The time unit and precision of 1 ps set d_cosim's time step.
+// Inputs: only a clean 1 reads as 1. An unknown or floating input reads 0, so a bridge
+// that passes through x on its way from 0 to 1 gives the flops one posedge, not two
+// (0->x and x->1 are each a posedge), and an unknown rst_n holds the reset.
 
 `timescale 1ps / 1ps
 
@@ -17,14 +20,17 @@ module sar_cal_cosim (
 );
 
   wire [5:0] d;
+  wire       clk   = (in[2] === 1'b1);
+  wire       rst_n = (in[1] === 1'b1);
+  wire       cmp   = (in[0] === 1'b1);
 
   assign out[8]   = ~d[5];
   assign out[7:3] = d[4:0];
 
   sar_cal u_sar (
-    .clk   (in[2]),
-    .rst_n (in[1]),
-    .cmp   (in[0]),
+    .clk   (clk),
+    .rst_n (rst_n),
+    .cmp   (cmp),
     .d     (d),
     .done  (out[2]),
     .strobe(out[1]),

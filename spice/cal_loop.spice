@@ -12,10 +12,14 @@
 * cmp while chop is high, so the mean of the two searches cancels both the replica's and
 * the comparator's offsets.
 * Timing: ck1 (clkref high) charges C_ref from the leg, ck2 (clkref low) dumps it onto the
-* output. The balance holds at the instant ck2 opens, just after clkref rises; the
-* comparator fires on that same edge (clkref AND strobe) through a path of equal delay
-* (two gates against ck2's two), and its SR latch holds cmp for the logic, which samples it
-* at clkref's falling edge.
+* output. The balance holds on the C_ref plates at the instant ck2 opens; the replica
+* current keeps ramping the outputs after it (about 3 mV/ns differential, 3 % of G_m per
+* ns), so the comparator does not look at the outputs: a tenth-scale copy of each dump path
+* (2 um switch on ck2, one 0.98 pF unit) tracks the output with C_ref's own lag and holds
+* it from the same ck2 edge. The comparator fires on ck1 AND strobe, after the hold, and
+* its SR latch holds cmp for the logic, which samples it at clkref's falling edge.
+* The SC resistors take their charge through a mux of their own (20 um switches): the
+* replica's inputs carry no current, so they see the legs without the packets' drops.
 *
 * Ports: vtail vcm clkref strobe chop cmp vdd vss
 .subckt cal_loop vtail vcm clkref strobe chop cmp vdd vss
@@ -24,23 +28,26 @@
 xiref  crn  clkref vdd vss sg13g2_inv_1
 xn1    na   crn ck2d vdd vss sg13g2_nor2_1
 xn2    nb   clkref ck1d vdd vss sg13g2_nor2_1
-* buf_2 drives the two 10 um switch gates of each phase and the wire
+* buf_2 drives the two 20 um switch gates of each phase (ck2 also the two 2 um holds)
 xb1    ck1  na vdd vss sg13g2_buf_2
 xb2    ck2  nb vdd vss sg13g2_buf_2
 * feedback taps for the non-overlap gap (about 0.1 ns)
 xd1    ck1d ck1 vdd vss sg13g2_buf_1
 xd2    ck2d ck2 vdd vss sg13g2_buf_1
-* comparator clock: clkref AND strobe (inverter + NOR, the same depth as ck2's fall)
+* comparator clock: ck1 AND strobe, so it fires after ck2 has opened and the hold is set
 xis    stn  strobe vdd vss sg13g2_inv_1
-xnc    cclk crn stn vdd vss sg13g2_nor2_1
+xi1    ck1n ck1 vdd vss sg13g2_inv_1
+xnc    cclk ck1n stn vdd vss sg13g2_nor2_1
 
 * --- test legs: vdd - 28.7k - hi - 10k - lo - 8.45k - vss (rppd, w = 1 um) ---
 * Loaded by the two 2.55 kohm SC resistors toward vcm, hi and lo sit near vcm +- 50 mV.
 xrt vdd hi vss rppd w=1u l=110u m=1 b=0
 xrm hi  lo vss rppd w=1u l=38.2u m=1 b=0
 xrb lo  vss vss rppd w=1u l=32.2u m=1 b=0
-* 50 pF on each leg: a C_ref packet (0.5 pC) moves it by 10 mV and the divider (tau 0.25 us)
-* relaxes it almost linearly, so the value at the end of ck1 is the leg's mean within 0.2 mV.
+* 50 pF on each leg: a C_ref packet (0.5 pC) moves it by about 8 mV and the divider relaxes
+* it almost linearly, so the SC samples hi - lo about 2 % below its mean, which the replica
+* sees (seen at slow_cold: 80.6 against 82.3 mV); the replica's own compression at the test
+* voltage (0.6 to 3.5 %) lies the other way.
 xchi1 hi vss cap_cmim w=130u l=130u m=1
 xchi2 hi vss cap_cmim w=130u l=130u m=1
 xclo1 lo vss cap_cmim w=130u l=130u m=1
@@ -52,6 +59,12 @@ xm1 hi chn tp vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1
 xm2 lo chop tp vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1
 xm3 lo chn tn vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1
 xm4 hi chop tn vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1
+* SC feeds, the same selection: fp follows tp, fn follows tn. 20/0.13 um: with the SC's own
+* switch the charging path is under 200 ohm (tau 2 ns, 5.5 tau in ck1 at slow_cold)
+xm5 hi chn fp vss sg13_lv_nmos w=20u l=0.13u ng=4 m=1
+xm6 lo chop fp vss sg13_lv_nmos w=20u l=0.13u ng=4 m=1
+xm7 lo chn fn vss sg13_lv_nmos w=20u l=0.13u ng=4 m=1
+xm8 hi chop fn vss sg13_lv_nmos w=20u l=0.13u ng=4 m=1
 
 * --- replica: one gm_slice, its own cmfb, output capacitors ---
 xrep tp tn rop ron vtail vctlr vdd vss gm_slice
@@ -76,14 +89,25 @@ xcn7 ron vss cap_cmim w=25.5u l=25.5u m=1
 xcn8 ron vss cap_cmim w=25.5u l=25.5u m=1
 
 * --- switched-capacitor resistors, each fed from the leg opposite its output's input ---
-xscp tn rop ck1 ck2 vss sc_resistor
-xscn tp ron ck1 ck2 vss sc_resistor
+xscp fn rop ck1 ck2 vss sc_resistor
+xscn fp ron ck1 ck2 vss sc_resistor
 
-* --- comparator: cmp = 1 when rop > ron (replica too strong while chop = 0) ---
-xcmp rop ron cclk cmp cmpn vdd vss strongarm
-* wire estimates: comparator inputs and the clock nets
+* --- hold: a tenth of each dump path (2/0.13 um on ck2 against 20/0.13 um, one unit
+* against ten), so the held value follows the output with C_ref's lag ---
+xhp rop ck2 hp vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+xhn ron ck2 hn vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+xchp hp vss cap_cmim w=25.5u l=25.5u m=1
+xchn hn vss cap_cmim w=25.5u l=25.5u m=1
+
+* --- comparator: cmp = 1 when hp > hn (replica too strong while chop = 0) ---
+xcmp hp hn cclk cmp cmpn vdd vss strongarm
+* wire estimates: outputs, held nodes and the clock nets
 cw1 rop vss 30f
 cw2 ron vss 30f
+cw5 hp vss 2f
+cw6 hn vss 2f
+cw7 fp vss 20f
+cw8 fn vss 20f
 cw3 ck1 vss 20f
 cw4 ck2 vss 20f
 .ends cal_loop

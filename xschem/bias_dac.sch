@@ -4,9 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {bias_dac: 6-bit current DAC with an offset, I_tail = I_u (code + 14), I_u = iref/8 = 1.25 uA.
-Range 17.5 uA (code 0) to 96 uA (code 63) a tail device; tt calibrates near 50 uA (code about 26);
-slow_hot needs about 88 uA and fast_cold about 28 uA (G_m follows the current as I^0.4).
+T {bias_dac: 6-bit current DAC with an offset, I_tail = I_u (code + 14), I_u = iref/7 = 1.43 uA.
+Range 20 uA (code 0) to 110 uA (code 63) a tail device; tt calibrates near 55 uA (code about 24);
+slow_hot needs about 99 uA (code about 55) and fast_cold about 33 uA (code about 9).
 The DAC current flows out of MD, a copy of one slice tail: vtail mirrors it 1:1 into
 every tail of the 16 main slices and the replica.
 vcm = 0.30 V at 1.2 V from an rppd divider (vdd/4), 30 uA, decoupled by 2 pF.} -900 -1000 0 0 0.3 0.3 {}
@@ -27,19 +27,19 @@ C {lab_pin.sym} 20 -770 0 0 {name=l2 lab=vtail}
 C {lab_pin.sym} 20 -830 0 0 {name=l3 lab=vdd}
 C {lab_pin.sym} 20 -800 0 0 {name=l4 lab=vdd}
 T {vtail diode: the same W/L as a slice tail, so each tail carries the DAC current} 40 -860 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -400 -500 0 0 {name=MR l=6u w=8u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 -500 0 0 {name=MR l=6u w=7u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -420 -500 0 0 {name=l5 lab=iref}
 C {lab_pin.sym} -380 -530 0 0 {name=l6 lab=iref}
 C {lab_pin.sym} -380 -470 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} -380 -500 0 0 {name=l8 lab=vss}
-T {reference diode: 8 unit widths, 1.25 uA a unit from iref = 10 uA;
+T {reference diode: 7 unit widths, 1.43 uA a unit from iref = 10 uA;
 L = 6 um for matching and output resistance (one wide device: only the range depends on it)} -360 -560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -500 0 0 {name=MK l=6u w=14u ng=14 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 -500 0 0 {name=l9 lab=iref}
 C {lab_pin.sym} 20 -530 0 0 {name=l10 lab=vtail}
 C {lab_pin.sym} 20 -470 0 0 {name=l11 lab=vss}
 C {lab_pin.sym} 20 -500 0 0 {name=l12 lab=vss}
-T {offset k = 14 units, always on: sets the bottom of the range (0.35x of typical)} 40 -560 0 0 0.2 0.2 {}
+T {offset k = 14 units, always on: sets the bottom of the range (0.36x of typical)} 40 -560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 -300 0 0 {name=MU0 l=6u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 -300 0 0 {name=l13 lab=iref}
 C {lab_pin.sym} 320 -330 0 0 {name=l14 lab=n0}

@@ -12,13 +12,13 @@ C {iopin.sym} -1100 -760 0 0 {name=p2 lab=b}
 C {ipin.sym} -1100 -720 0 0 {name=p3 lab=ck1}
 C {ipin.sym} -1100 -680 0 0 {name=p4 lab=ck2}
 C {iopin.sym} -1100 -640 0 0 {name=p5 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -500 0 0 {name=MA l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -500 0 0 {name=MA l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 -500 0 0 {name=l1 lab=ck1}
 C {lab_pin.sym} 20 -530 0 0 {name=l2 lab=a}
 C {lab_pin.sym} 20 -470 0 0 {name=l3 lab=x}
 C {lab_pin.sym} 20 -500 0 0 {name=l4 lab=vss}
-T {10/0.13 um: R_on about 150 ohm, tau 1.5 ns against an 11 ns phase (0.1 % settled)} 40 -560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -500 0 0 {name=MB l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {20/0.13 um: R_on 60 to 110 ohm, tau under 1.2 ns against an 11.5 ns phase at every corner (0.1 % settled)} 40 -560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -500 0 0 {name=MB l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 -500 0 0 {name=l5 lab=ck2}
 C {lab_pin.sym} 420 -530 0 0 {name=l6 lab=x}
 C {lab_pin.sym} 420 -470 0 0 {name=l7 lab=b}

@@ -31,13 +31,13 @@ C {lab_pin.sym} 20 -770 0 0 {name=l10 lab=t}
 C {lab_pin.sym} 20 -830 0 0 {name=l11 lab=vdd}
 C {lab_pin.sym} 20 -800 0 0 {name=l12 lab=vdd}
 T {tail switch: on while clk is high} 40 -860 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -200 -650 0 0 {name=M1 l=0.2u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -200 -650 0 0 {name=M1 l=0.4u w=24u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -220 -650 0 0 {name=l13 lab=inp}
 C {lab_pin.sym} -180 -620 0 0 {name=l14 lab=p}
 C {lab_pin.sym} -180 -680 0 0 {name=l15 lab=t}
 C {lab_pin.sym} -180 -650 0 0 {name=l16 lab=vdd}
-T {input pair 8/0.2 um: offset about 3 mV sigma; chopping cancels it} -160 -710 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -650 0 0 {name=M2 l=0.2u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {input pair 24/0.4 um: offset 1.0 mV sigma (kit delvto), so 3 sigma moves each chopped search by under 3 LSB; chopping cancels it} -160 -710 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -650 0 0 {name=M2 l=0.4u w=24u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 -650 0 0 {name=l17 lab=inn}
 C {lab_pin.sym} 220 -620 0 0 {name=l18 lab=q}
 C {lab_pin.sym} 220 -680 0 0 {name=l19 lab=t}

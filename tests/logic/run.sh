@@ -1,7 +1,7 @@
 #!/bin/sh
-# Logic bench of sar_cal: builds and runs the self-checking bench and the reset bench
-# with Icarus Verilog and prints exactly two lines:
-#   failures = N        (tb_sar_cal.sv)
+# Logic bench of sar_cal: builds and runs the self-checking bench, the co-simulation
+# wrapper's bench and the reset bench with Icarus Verilog and prints exactly two lines:
+#   failures = N        (tb_sar_cal.sv and tb_cosim.sv, summed)
 #   reset_unknowns = N  (tb_reset.sv)
 # Exits non-zero when a bench cannot be built or run or prints no result.
 # Logs: build/logic/tests/*.log
@@ -10,19 +10,24 @@ root=$(cd "$(dirname "$0")/../.." && pwd)
 out="$root/build/logic/tests"
 mkdir -p "$out"
 
-run_bench() {  # name, result key
-    log="$out/$1.log"
-    iverilog -g2012 -Wall -s "$1" -o "$out/$1.vvp" \
-        "$root/rtl/sar_cal.sv" "$root/tests/logic/$1.sv" >"$log" 2>&1 \
-        || { echo "$1: iverilog failed, see $log" >&2; return 1; }
-    vvp -n "$out/$1.vvp" >>"$log" 2>&1 \
-        || { echo "$1: vvp failed, see $log" >&2; return 1; }
-    line=$(grep -E "^$2 = [0-9]+$" "$log" | tail -n 1)
-    [ -n "$line" ] || { echo "$1: no '$2' line, see $log" >&2; return 1; }
-    echo "$line"
+count() {  # bench name, result key, RTL files: prints the bench's count
+    name=$1 key=$2; shift 2
+    log="$out/$name.log"
+    iverilog -g2012 -Wall -s "$name" -o "$out/$name.vvp" \
+        "$@" "$root/tests/logic/$name.sv" >"$log" 2>&1 \
+        || { echo "$name: iverilog failed, see $log" >&2; return 1; }
+    vvp -n "$out/$name.vvp" >>"$log" 2>&1 \
+        || { echo "$name: vvp failed, see $log" >&2; return 1; }
+    line=$(grep -E "^$key = [0-9]+$" "$log" | tail -n 1)
+    [ -n "$line" ] || { echo "$name: no '$key' line, see $log" >&2; return 1; }
+    echo "${line#"$key = "}"
 }
 
 status=0
-run_bench tb_sar_cal failures || status=1
-run_bench tb_reset reset_unknowns || status=1
+sar="$root/rtl/sar_cal.sv"
+a=$(count tb_sar_cal failures "$sar") || status=1
+b=$(count tb_cosim failures "$sar" "$root/rtl/sar_cal_cosim.sv") || status=1
+r=$(count tb_reset reset_unknowns "$sar") || status=1
+[ "$status" -eq 0 ] && echo "failures = $((a + b))"
+[ "$status" -eq 0 ] && echo "reset_unknowns = $r"
 exit $status

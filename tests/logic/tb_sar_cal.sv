@@ -107,7 +107,7 @@ module tb_sar_cal;
     if (!done) fail("done never rose");
     else begin
       if (d !== want[5:0]) fail($sformatf("code %0d, want %0d", d, want));
-      if (done_edge != 2 + 12 * dut.SETTLE + dut.LEAD)
+      if (done_edge != 2 + 12 * dut.SETTLE + 2 * dut.LEAD)
         fail($sformatf("done at clk edge %0d after release", done_edge));
       if (strobes != 12) fail($sformatf("%0d comparator firings, want 12", strobes));
       if (chop !== 1'b0 || strobe !== 1'b0) fail("chop or strobe high after done");

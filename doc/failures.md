@@ -148,5 +148,63 @@ ngspice runs at the typical corner unless stated.
   earlier settle figures had taken the sagging value for the final one.
 - Cause: the 20 kohm line-bias resistors hang on vcm (7.5 kohm, vdd/4 divider) and the
   lines' 1 nF couplings charge through them with a 20 us time constant.
-- Fix: not yet made; listed in signoff/pending (startup). It needs a line precharge while
-  done is low, or line bias that does not load vcm.
+- Fix: the 20 kohm resistors are gone; `line_pre` precharges the lines from a switched
+  vdd/4 copy while done is low (entry 13). startup at tt then settles in 1.04 us from
+  empty (the replica's cmfb the slowest node) and 0.46 us charged; V(rfp) within 1 % by
+  0.86 us (startup bench, schematic).
+
+## 13. The first line precharge sat 50 mV above vcm
+- Seen: startup at tt (schematic): V(rfp) ended at 0.344 V (empty) and 0.351 V
+  (charged) against vcm 0.302 V; whole at tt then started the phases with the lines 50 mV
+  high and its RF lines drifted 12 mV below vcm through the window.
+- Cause: the copy divider's PMOS header (48 um) and NMOS footer (16 um) were 45 and 44 ohm,
+  not the few ohm assumed, beside 100 ohm rppd units.
+- Fix: no header; a 128 um footer (5 ohm) counted in the bottom unit (7.16 um long
+  against 7.6 um): the copy lies within 2.5 mV of vcm at the four corners (operating-point
+  runs of the divider beside bias_dac's), and the lines start at vcm.
+
+## 14. The bench's first tone window did not see a settled filter
+- Seen: whole at tt with clk2x from 1.2 us and a 1.9 us record (schematic, precharge of
+  entry 13 still high): the fitted offset wandered 4.38 to 4.77 MHz as the 1/3 us window
+  moved from 15 to 315 ns after done, with the lines' DC.
+- Cause: the lines' common mode, precharged 50 mV high, settled with the cmfb in about
+  0.15 us.
+- Fix: entry 13. With the lines precharged to vcm, the same sweep of the window gave
+  4.726 to 4.735 MHz from 55 to 195 ns after done (within 0.04 MHz to 315 ns): the
+  benches now start the window 60 ns after the phases do.
+
+## 15. A strap shared by the drivers and the shift cells
+- Seen: whole at fast_cold (schematic): RF lines 11.7 mV below vcm, so no figure.
+- Cause, in part: filter_core lost its internal straps (ideal resistors cannot be drawn);
+  one 0.5 ohm strap then fed the drivers' 1.8 GHz current pulses and the shift cells
+  and cmfb together.
+- Fix: filter_core sits on vdd itself; the bench takes its current as the rest of the
+  supply current. The next fast_cold run read 10.4 mV: the larger part of the error is
+  entry 16.
+
+## 16. The b nodes' common mode follows the DAC code
+- Seen: open_loop at fast_cold with the DAC held at code 9 (the code whole finds there):
+  b nodes 9.2 mV below vcm; at slow_hot with code 55: 9.5 mV above (schematic). At code
+  32 the same corners read -3 and about 0 mV.
+- Cause: the cmfb's error amplifier is a five-transistor stage whose output, vctl, moves
+  from 0.40 V (code 9) to 0.61 V (code 55) while its diode side stays near 0.45 V; the
+  0.5 um input pair and the 2 um mirror turn that drain difference into an input offset.
+- Fix: see the follow-up in the next entries (cmfb input pair and mirror lengthened).
+
+## 17. Phase path (phase_gen, phase_driver): seven failures on the way
+- No operating point at slow_cold in the phase_path deck: nodes between two off devices
+  see only leakage at -40 C, ss. Fix: `.options rshunt=1e12` in the deck.
+- Divider race at slow_cold: the latches shared the loaded NOR clock pair, whose slow
+  edges opened both latches at once. Fix: the latches get their own light clock pair.
+- Divider too slow at slow_cold: 4 to 5 stages in the data path, about 300 ps against a
+  278 ps quarter period. Fix: the enables moved onto the clock NANDs; differential
+  latches give I and Ib in one stage.
+- Divider stuck half-way at fast_cold: the symmetric latch sat at its balanced point.
+  Fix: latch B is cleared while en is low.
+- Clear released too slowly at slow_hot (enI rose in 400 ps). Fix: larger enable-latch
+  outputs, enIb inverter and clear devices.
+- I/Q duty split: the pass-gate path ran 17 ps behind the inverter path. Fix: pass gate
+  and inverters resized; hand-overs match within 0.03 V, split 0.1 to 1.0 %.
+- Gates crossed near vdd/2, leaving 20 to 52 ps gaps at V_on = 0.90 V. Fix: drivers
+  skewed toward the rising edge; edges 59.2 ps at slow_hot against 60, and the phase
+  path's power 6.54 mW at tt against its 6.5 mW budget (still missed, listed).
