@@ -27,8 +27,8 @@ PORTS_strongarm    := inp inn clk outp outn vdd vss
 
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all netlists logic sim tools-check test clean phase-path cal mismatch crossings cases whole-empty
-all: netlists logic
+.PHONY: all netlists logic views sim tools-check test clean phase-path cal mismatch crossings cases whole-empty
+all: netlists logic views
 
 netlists: $(NETLISTS)
 
@@ -41,6 +41,12 @@ build/netlist/%.spice: xschem/%.sch
 	@test -s $@ || { cat build/netlist/$*.xschem.txt; echo "xschem wrote no netlist for $*"; exit 1; }
 	@got=$$(grep -m1 -i '^\.subckt' $@ | cut -d' ' -f3-); want="$(PORTS_$*)"; \
 	  [ "$$got" = "$$want" ] || { echo "$*: ports '$$got', architecture wants '$$want'"; rm -f $@; exit 1; }
+
+# Bench views of filter_core and cal_loop with one node split or brought out (benches/cmfb.sp,
+# benches/noise.sp), written from spice/ so that they cannot fall out of step.
+views: build/bench/core_brk.spice
+build/bench/core_brk.spice: spice/filter_core.spice spice/cal_loop.spice tools/derive_views.py
+	$(PYTHON) tools/derive_views.py build/bench
 
 # The Icarus image of sar_cal that ngspice's d_cosim loads (spice/sar_io.spice).
 logic: build/logic/sar_cal_cosim.vvp

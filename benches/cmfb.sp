@@ -8,8 +8,8 @@
 *   L = (Tv Ti - 1)/(Tv + Ti + 2); closed loop = 1/(1 + L)
 * The loop stays closed at DC (vz is 0 V), so the operating point is the circuit's own.
 * The break needs the node between the cmfb and its load, which the levels keep inside:
-* core_brk and cal_brk below are spice/filter_core.spice and spice/cal_loop.spice (analog
-* part) net for net, with only that node split. Keep them in step with those files.
+* core_brk and cal_brk are written from spice/filter_core.spice and spice/cal_loop.spice
+* by tools/derive_views.py (`make`) with only that node split.
 * Cases, each with its own bias_dac at code 32 (d5 high through 1 kohm) fed by iref 10 uA
 * with 1 Mohm beside it, so that no loop's injection reaches another:
 *   off     main loop, p1..p4 low through 50 ohm: all switches open
@@ -24,77 +24,8 @@
 *           conductance holds for loop frequencies well below f_ref = 40 MHz.
 * Writes cmfb_<case>.txt (frequency lr li) for meas.cmfb (phase_margin_deg, pm_<case>_deg).
 
-* --- filter_core with the cmfb output split from the cells' vctl line ---
-.subckt core_brk rfp rfn p1 p2 p3 p4 vtail vcm vco vctl vdd vss
-rsdrv vdd vdd_drv 0.5
-rssc  vdd vdd_sc  0.5
-xd1 p1 g1 vdd_drv vss phase_driver
-xd2 p2 g2 vdd_drv vss phase_driver
-xd3 p3 g3 vdd_drv vss phase_driver
-xd4 p4 g4 vdd_drv vss phase_driver
-xsw rfp rfn g1 g2 g3 g4 b1 b2 b3 b4 vss switch_bank
-xc1 b1 vss bb_cap
-xc2 b2 vss bb_cap
-xc3 b3 vss bb_cap
-xc4 b4 vss bb_cap
-xsi b4 b2 b1 b3 vtail vctl vdd_sc vss shift_cell
-xsq b1 b3 b2 b4 vtail vctl vdd_sc vss shift_cell
-xcm b1 b2 b3 b4 vcm vco vdd_sc vss cmfb
-cwt vtail vss 60f
-cwc vctl vss 60f
-.ends core_brk
-
-* --- cal_loop's analog side with the replica cmfb output split from the replica's vctlr ---
-.subckt cal_brk vtail vcm clkref strobe chop vco vctlr vdd vss
-xiref  crn  clkref vdd vss sg13g2_inv_1
-xn1    na   crn ck2d vdd vss sg13g2_nor2_1
-xn2    nb   clkref ck1d vdd vss sg13g2_nor2_1
-xb1    ck1  na vdd vss sg13g2_buf_2
-xb2    ck2  nb vdd vss sg13g2_buf_2
-xd1    ck1d ck1 vdd vss sg13g2_buf_1
-xd2    ck2d ck2 vdd vss sg13g2_buf_1
-xis    stn  strobe vdd vss sg13g2_inv_1
-xnc    cclk crn stn vdd vss sg13g2_nor2_1
-xrt vdd hi vss rppd w=1u l=110u m=1 b=0
-xrm hi  lo vss rppd w=1u l=38.2u m=1 b=0
-xrb lo  vss vss rppd w=1u l=32.2u m=1 b=0
-xchi1 hi vss cap_cmim w=130u l=130u m=1
-xchi2 hi vss cap_cmim w=130u l=130u m=1
-xclo1 lo vss cap_cmim w=130u l=130u m=1
-xclo2 lo vss cap_cmim w=130u l=130u m=1
-xic  chn chop vdd vss sg13g2_inv_1
-xm1 hi chn tp vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1
-xm2 lo chop tp vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1
-xm3 lo chn tn vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1
-xm4 hi chop tn vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1
-xrep tp tn rop ron vtail vctlr vdd vss gm_slice
-xcmr rop ron rop ron vcm vco vdd vss cmfb
-xco1 rop vss cap_cmim w=25.5u l=25.5u m=1
-xco2 rop vss cap_cmim w=25.5u l=25.5u m=1
-xco3 rop vss cap_cmim w=25.5u l=25.5u m=1
-xco4 rop vss cap_cmim w=25.5u l=25.5u m=1
-xco5 rop vss cap_cmim w=25.5u l=25.5u m=1
-xco6 rop vss cap_cmim w=25.5u l=25.5u m=1
-xco7 rop vss cap_cmim w=25.5u l=25.5u m=1
-xco8 rop vss cap_cmim w=25.5u l=25.5u m=1
-xcn1 ron vss cap_cmim w=25.5u l=25.5u m=1
-xcn2 ron vss cap_cmim w=25.5u l=25.5u m=1
-xcn3 ron vss cap_cmim w=25.5u l=25.5u m=1
-xcn4 ron vss cap_cmim w=25.5u l=25.5u m=1
-xcn5 ron vss cap_cmim w=25.5u l=25.5u m=1
-xcn6 ron vss cap_cmim w=25.5u l=25.5u m=1
-xcn7 ron vss cap_cmim w=25.5u l=25.5u m=1
-xcn8 ron vss cap_cmim w=25.5u l=25.5u m=1
-* the two sc_resistors as their mean conductance f_ref C_ref (2.55 kohm, rppd w=1u l=9.65u),
-* see the head
-xscp tn rop vss rppd w=1u l=9.65u m=1 b=0
-xscn tp ron vss rppd w=1u l=9.65u m=1 b=0
-xcmp rop ron cclk cmp cmpn vdd vss strongarm
-cw1 rop vss 30f
-cw2 ron vss 30f
-cw3 ck1 vss 20f
-cw4 ck2 vss 20f
-.ends cal_brk
+.include $ROOT/build/bench/core_brk.spice
+.include $ROOT/build/bench/cal_brk.spice
 
 * --- bias: bias_dac at code 32 from iref 10 uA with 1 Mohm beside it ---
 .subckt bias32 vtail vcm vdd vss

@@ -34,25 +34,9 @@
 * r_sw_ohm, r_eff_ohm (R above), rppd_noise_ratio and
 * rhigh_noise_ratio (measured over 4kTR).
 
-* --- filter_core from its leaves with the b nodes as ports (switches open in this deck) ---
-.subckt core_nz rfp rfn p1 p2 p3 p4 b1 b2 b3 b4 vtail vcm vdd vss
-rsdrv vdd vdd_drv 0.5
-rssc  vdd vdd_sc  0.5
-xd1 p1 g1 vdd_drv vss phase_driver
-xd2 p2 g2 vdd_drv vss phase_driver
-xd3 p3 g3 vdd_drv vss phase_driver
-xd4 p4 g4 vdd_drv vss phase_driver
-xsw rfp rfn g1 g2 g3 g4 b1 b2 b3 b4 vss switch_bank
-xc1 b1 vss bb_cap
-xc2 b2 vss bb_cap
-xc3 b3 vss bb_cap
-xc4 b4 vss bb_cap
-xsi b4 b2 b1 b3 vtail vctl vdd_sc vss shift_cell
-xsq b1 b3 b2 b4 vtail vctl vdd_sc vss shift_cell
-xcm b1 b2 b3 b4 vcm vctl vdd_sc vss cmfb
-cwt vtail vss 60f
-cwc vctl vss 60f
-.ends core_nz
+* filter_core with the b nodes as ports (switches open in this deck), written from
+* spice/filter_core.spice by tools/derive_views.py
+.include $ROOT/build/bench/core_nz.spice
 
 Vdd vdd 0 {vdd}
 
