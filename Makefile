@@ -72,7 +72,9 @@ tools-check:
 	@$(PYTHON) -c "import numpy, matplotlib" 2>/dev/null || \
 	  { echo "numpy and matplotlib not found for $(PYTHON): see the README's set-up"; exit 1; }
 
-# What CI runs: the build, the measurement tests, the logic benches, then the sign-off.
+# What CI runs: the build, the measurement tests, the logic benches, then the sign-off of
+# every configuration in signoff/ (the limits files are included by them, not run).
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # Each step's wall time goes to build/test/times.txt; a failing test or SIGNOFF FAIL fails.
 test: all
 	@mkdir -p build/test; : >build/test/times.txt
@@ -80,12 +82,13 @@ test: all
 	  echo "pytest: $$(( $$(date +%s) - t )) s" >>build/test/times.txt
 	@t=$$(date +%s); sh tests/logic/run.sh; \
 	  echo "logic benches: $$(( $$(date +%s) - t )) s" >>build/test/times.txt
-	@t=$$(date +%s); signoff run signoff/filter.toml -j $(JOBS) >build/test/signoff.txt 2>&1; rc=$$?; \
-	  cat build/test/signoff.txt; \
-	  echo "signoff run signoff/filter.toml: $$(( $$(date +%s) - t )) s" >>build/test/times.txt; \
-	  last=$$(tail -n 1 build/test/signoff.txt); \
-	  case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) exit 0 ;; \
-	    *) echo "signoff: $$last (exit $$rc)"; exit 1 ;; esac
+	@status=0; for cfg in $(CONFIGS); do n=$$(basename $$cfg .toml); \
+	  t=$$(date +%s); signoff run $$cfg -j $(JOBS) >build/test/signoff_$$n.txt 2>&1; rc=$$?; \
+	  cat build/test/signoff_$$n.txt; \
+	  echo "signoff run $$cfg: $$(( $$(date +%s) - t )) s" >>build/test/times.txt; \
+	  last=$$(tail -n 1 build/test/signoff_$$n.txt); \
+	  case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; \
+	    *) echo "signoff $$cfg: $$last (exit $$rc)"; status=1 ;; esac; done; exit $$status
 
 # Longer runs, outside CI; each records its printed result under build/ and, where said,
 # a generated page in doc/.

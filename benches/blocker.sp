@@ -21,7 +21,9 @@ Bep ep 0 V = 2.5m*sin(2*pi*({f0}-5e6)*time)
 + + 0.25*min(max((time-{t_b})/10e-9, 0), 1)*sin(2*pi*({f0}+80e6)*(time-{t_b}))
 Ben en 0 V = -v(ep)
 
-.options method=gear reltol=1e-3 klu
+* rshunt: 1 pA per volt at every node; without it the operating point failed at slow_cold
+* (nodes between two off devices of the phase generator see only leakage at -40 C)
+.options method=gear reltol=1e-3 klu rshunt=1e12
 .save v(done) v(lp) v(ln) v(rfp) v(rfn) v(xdut.xana.vcm)
 + v(xdut.d0) v(xdut.d1) v(xdut.d2) v(xdut.d3) v(xdut.d4) v(xdut.d5)
 .csparam f0c={f0}

@@ -15,7 +15,9 @@ xfx ep en rfp rfn lp ln tlp tln clk2x clkref iref fixture
 xtn ep en tones
 xhd d0 d1 d2 d3 d4 d5 strobe chop done vdd 0 held t_en={t_en}
 
-.options method=gear reltol=1e-3 klu
+* rshunt: 1 pA per volt at every node; without it the operating point failed at slow_cold
+* (nodes between two off devices of the phase generator see only leakage at -40 C)
+.options method=gear reltol=1e-3 klu rshunt=1e12
 .save v(lp) v(ln) v(tlp) v(tln) v(rfp) v(rfn) v(xana.vcm)
 + v(xana.xcore.b1) v(xana.xcore.b2) v(xana.xcore.b3) v(xana.xcore.b4)
 + v(d0) v(d1) v(d2) v(d3) v(d4) v(d5)

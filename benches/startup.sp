@@ -35,7 +35,9 @@ xe vdde 0 rig
 Vdc vddc 0 pwl(0 {vdd} 20n 0 {t_pre} 0 {t_pre+t_ramp} {vdd})
 xc vddc 0 rig
 
-.options method=gear reltol=1e-3 klu
+* rshunt: 1 pA per volt at every node; without it the operating point failed at slow_cold
+* (nodes between two off devices of the phase generator see only leakage at -40 C)
+.options method=gear reltol=1e-3 klu rshunt=1e12
 .save v(xe.xana.vtail) v(xe.xana.vcm) v(xe.xana.xcore.vctl) v(xe.xana.xcal.vctlr)
 + v(xe.xana.xcore.b1) v(xe.xana.xcore.b2) v(xe.xana.xcore.b3) v(xe.xana.xcore.b4)
 + v(xe.rfp) v(xe.rfn)

@@ -21,7 +21,9 @@ Rrst rsts rst_n 1k
 xtn ep en tones
 
 * KLU: about 1.2x faster than Sparse 1.3 with the phases on
-.options method=gear reltol=1e-3 klu
+* rshunt: 1 pA per volt at every node; without it the operating point failed at slow_cold
+* (nodes between two off devices of the phase generator see only leakage at -40 C)
+.options method=gear reltol=1e-3 klu rshunt=1e12
 .save v(done) v(lp) v(ln) v(tlp) v(tln) i(vdd) v(rfp) v(rfn) v(xdut.xana.vcm)
 + v(xdut.d0) v(xdut.d1) v(xdut.d2) v(xdut.d3) v(xdut.d4) v(xdut.d5) v(xdut.sclk) v(xdut.strobe)
 + v(vdd) v(xdut.xana.vdd_ph) v(xdut.xana.vdd_cal) v(xdut.vdd_lg)

@@ -61,25 +61,25 @@ T {degeneration 10 kohm: gm of the pair about 0.14 mS, so the
 mid-band gain gm RZ is near 0.85} 380 -560 0 0 0.2 0.2 {}
 C {lab_pin.sym} 350 -560 0 0 {name=l23 lab=t1}
 C {lab_pin.sym} 350 -500 0 0 {name=l24 lab=t2}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -420 0 0 {name=M1 l=0.5u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {pair, inputs near 0.3 V: PMOS. W = 16 um: four times the width for four times the
-current of the first cut (4 um at 9 uA), so the same current density and Vsg} 260 -460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -420 0 0 {name=M1 l=1u w=32u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {pair, inputs near 0.3 V: PMOS, 32/1 um: the same current density as 16/0.5 um and twice
+the output resistance, so vctl's swing across the codes costs less input offset} 260 -460 0 0 0.2 0.2 {}
 C {lab_pin.sym} 180 -420 0 0 {name=l25 lab=sc}
 C {lab_pin.sym} 220 -450 0 0 {name=l26 lab=t1}
 C {lab_pin.sym} 220 -390 0 0 {name=l27 lab=d1}
 C {lab_pin.sym} 220 -420 0 0 {name=l28 lab=t1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 -420 0 0 {name=M2 l=0.5u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -420 0 0 {name=M2 l=1u w=32u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 480 -420 0 0 {name=l29 lab=vcm}
 C {lab_pin.sym} 520 -450 0 0 {name=l30 lab=t2}
 C {lab_pin.sym} 520 -390 0 0 {name=l31 lab=vctl}
 C {lab_pin.sym} 520 -420 0 0 {name=l32 lab=t2}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 -260 0 0 {name=M3 l=2u w=5.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {mirror, L = 2 um: output resistance for DC gain about 60. W = 5.5 um puts the diode M3 near vctl, so both mirror drains sit alike: static b-node CM -4.5 to +3.3 mV (W = 5 um) and -2 to +5.4 mV (W = 6 um) from vcm over the four corners in a filter_core block run; 8 um gave +4 to +9 mV} 260 -300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -260 0 0 {name=M3 l=4u w=8.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {mirror, 8.7/4 um: vctl runs from 0.40 V (code 9, fast_cold) to 0.61 V (code 55, slow_hot), and the b nodes' CM error follows vctl - V(d1); this W splits that error evenly between the two ends (whole: 11/4 um gave 5.9 and 10.5 mV, 6.6/4 um 10.1 and 5.5 mV at fast_cold and slow_hot)} 260 -300 0 0 0.2 0.2 {}
 C {lab_pin.sym} 180 -260 0 0 {name=l33 lab=d1}
 C {lab_pin.sym} 220 -290 0 0 {name=l34 lab=d1}
 C {lab_pin.sym} 220 -230 0 0 {name=l35 lab=vss}
 C {lab_pin.sym} 220 -260 0 0 {name=l36 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 -260 0 0 {name=M4 l=2u w=5.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 -260 0 0 {name=M4 l=4u w=8.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 -260 0 0 {name=l37 lab=d1}
 C {lab_pin.sym} 520 -290 0 0 {name=l38 lab=vctl}
 C {lab_pin.sym} 520 -230 0 0 {name=l39 lab=vss}

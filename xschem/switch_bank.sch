@@ -19,7 +19,7 @@ T {switch_bank: 4-path commutator with RF-line capacitance compensation} -400 -7
 T {Phase k (g_k high): rfp - b_k and rfn - b_(k+2). Drains on the RF line (the shared inner diffusions of an even finger count: the smaller junction on the line). Lines and b nodes at vcm = 0.30 V, gates 0..vdd.
 Compensation (RF-line capacitance C_p): cp onto b1 b4 b3 b2 and cn onto b3 b2 b1 b4 in phases 1..4, the reverse of the lines' order, so the charge the lines carry from phase to phase is cancelled at any f0.
 C_p per line = LNA gate 0.30 pF + 4 off switch drains on the line (94.5 fF each at 160u, tt, from an AC run of one off switch at 0.30 V: junction + overlap) + wire 30 fF = 0.71 pF.
-C_c = cap_cmim 14.8 um x 14.8 um (0.33 pF) + 4 compensation-switch drains (about 12 fF each at 20 um) + wire 5 fF = 0.38 pF, about 0.53 C_p:
+C_c = cap_cmim 18.6 um x 18.6 um (0.52 pF) + 4 compensation-switch drains (about 12 fF each at 20 um) + wire 5 fF = 0.57 pF, about 0.8 C_p:
 the lines hand on only part of their charge (each line hangs on the 50 ohm source through 1 nF), the isolated compensation nodes all of theirs.
 Measured at 0.9 GHz, tt, code 30 (filter_core with pulse phases): the passband moves 1.5 MHz per pF of line capacitance and -2.5 to -2.9 MHz per pF of C_c;
 with C_c = C_p (20.8 um) the offset was 3.63 MHz, with 14.6 um 4.58 MHz.} -400 -360 0 0 0.22 0.22 {}
@@ -119,11 +119,11 @@ C {lab_pin.sym} 340 600 0 0 {name=l73 sig_type=std_logic lab=g4}
 C {lab_pin.sym} 380 630 0 0 {name=l74 sig_type=std_logic lab=b4}
 C {lab_pin.sym} 380 600 0 0 {name=l75 sig_type=std_logic lab=vss}
 T {cn onto b4 in phase 4; same size} 420 640 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cmim.sym} 0 800 0 0 {name=Ccp model=cap_cmim w=14.8e-6 l=14.8e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 800 0 0 {name=Ccp model=cap_cmim w=18.6e-6 l=18.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 770 0 0 {name=l76 sig_type=std_logic lab=cp}
 C {lab_pin.sym} 0 830 0 0 {name=l77 sig_type=std_logic lab=vss}
-T {C_c on cp: 0.33 pF cap_cmim (14.8 um: the 9 fF the narrower switch drains lost); with the 4 switch drains and wire 0.38 pF, about 0.53 C_p} 60 840 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cmim.sym} 360 800 0 0 {name=Ccn model=cap_cmim w=14.8e-6 l=14.8e-6 m=1 spiceprefix=X}
+T {C_c on cp: 0.52 pF cap_cmim (18.6 um); with the 4 switch drains and wire about 0.57 pF, 0.8 C_p: with the new phases 14.8 um left the offset 0.5 MHz higher at 0.9 GHz than at 0.3 GHz (whole, tt)} 60 840 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 360 800 0 0 {name=Ccn model=cap_cmim w=18.6e-6 l=18.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 360 770 0 0 {name=l78 sig_type=std_logic lab=cn}
 C {lab_pin.sym} 360 830 0 0 {name=l79 sig_type=std_logic lab=vss}
 T {C_c on cn: same} 420 840 0 0 0.18 0.18 {}

@@ -17,7 +17,9 @@ xhd d0 d1 d2 d3 d4 d5 strobe chop done vdd 0 held t_en={t_en}
 Bsp ep 0 V = v(tp) + 50m*min(max((time-{t_s})/1n, 0), 1)
 Bsn en 0 V = v(tn) + 50m*min(max((time-{t_s})/1n, 0), 1)
 
-.options method=gear reltol=1e-3 klu
+* rshunt: 1 pA per volt at every node; without it the operating point failed at slow_cold
+* (nodes between two off devices of the phase generator see only leakage at -40 C)
+.options method=gear reltol=1e-3 klu rshunt=1e12
 .save v(rfp) v(rfn) v(xana.vcm)
 .csparam t_sc={t_s}
 .tran 20p {t_stop} 0 50p

@@ -16,7 +16,9 @@ xfx 0 0 rfp rfn lp ln tlp tln clk2x clkref iref fixture t_ref=1
 Vrst rsts 0 pwl(0 0 {t_rst} 0 {t_rst+100p} {vdd})
 Rrst rsts rst_n 1k
 
-.options method=gear reltol=1e-3 klu
+* rshunt: 1 pA per volt at every node; without it the operating point failed at slow_cold
+* (nodes between two off devices of the phase generator see only leakage at -40 C)
+.options method=gear reltol=1e-3 klu rshunt=1e12
 .save v(done) v(clk2x) v(xdut.xana.xcore.g1) v(xdut.xana.xcore.g2) v(xdut.xana.xcore.g3)
 + v(xdut.xana.xcore.g4)
 .tran 20p {t_stop} 0 200p

@@ -19,7 +19,9 @@ Vrst rsts 0 pwl(0 0 {t_rst} 0 {t_rst+100p} {vdd} {t_rst2} {vdd} {t_rst2+100p} 0
 + {t_rst2+50n} 0 {t_rst2+50.1n} {vdd})
 Rrst rsts rst_n 1k
 
-.options method=gear reltol=1e-3 klu
+* rshunt: 1 pA per volt at every node; without it the operating point failed at slow_cold
+* (nodes between two off devices of the phase generator see only leakage at -40 C)
+.options method=gear reltol=1e-3 klu rshunt=1e12
 .save v(done) v(rst_n) v(xdut.strobe) v(xdut.sclk)
 + v(xdut.d0) v(xdut.d1) v(xdut.d2) v(xdut.d3) v(xdut.d4) v(xdut.d5)
 .csparam vddc={vdd}

@@ -16,22 +16,23 @@ retuned by hand.
 ## Block diagram
 
     rfp/rfn (50 ohm source via 1 nF) ──┬── LNA gate (20 pF, 5 kohm, 0.3 pF per side)
-                                       │
+                                       ├── line_pre: lines to a vdd/4 copy while done is low
         filter_core ── switch_bank: rfp->b_k on g_k, rfn->b_k+2 on g_k, compensation c+/c-
           │              b1..b4: bb_cap 100 pF each, DC = vcm
           │              shift_cell I: (b4, b2) -> (b1, b3); shift_cell Q: (b1, b3) -> (b2, b4)
           │              cmfb: senses b1..b4, drives both cells' loads
           └─ 4 x phase_driver <─ p1..p4 <─ phase_gen (en = done) <─ clk2x
-        clkref (40 MHz) ─> cal_loop: replica gm_slice + own cmfb + 2 sc_resistor + strongarm
+        clkref (40 MHz) ─> cal_loop: replica gm_slice + own cmfb + 2 sc_resistor + hold + strongarm
                                │ cmp
         rst_n ─> sar_cal (SystemVerilog, Icarus in d_cosim) ─> d[5:0] ─> bias_dac ─> vtail
         iref 10 uA ─> bias_dac ─> vtail (17 slices), vcm = 0.30 V             └─> done
 
-Leaves are xschem schematics in `xschem/` (switch_bank, bb_cap, phase_gen, phase_driver,
-gm_slice, cmfb, shift_cell, bias_dac, sc_resistor, strongarm); the levels above are
-hand-written SPICE in `spice/` (filter_core, cal_loop, sar_io, npath_filter); the SAR
-logic is `rtl/sar_cal.sv`. Benches are plain ngspice decks in `benches/`; the
-measurement code they use is `meas/`, with its tests in `tests/`.
+Leaves are xschem schematics in `xschem/` (switch_bank, bb_cap, line_pre, phase_gen,
+phase_driver, gm_slice, cmfb, shift_cell, bias_dac, sc_resistor, strongarm); the levels
+above are hand-written SPICE in `spice/` (filter_core, cal_loop, sar_io, npath_analog,
+npath_filter); the SAR logic is `rtl/sar_cal.sv`. Benches are plain ngspice decks in
+`benches/` around one shared fixture (`benches/fixture.sp`); the measurement code they
+use is `meas/`, with its tests in `tests/`. `layout/` draws filter_core in Magic.
 
 ## Results
 
@@ -67,23 +68,42 @@ all): phase drivers 4.60, shift cells with cmfb 2.16, phase generator 0.51, bias
 calibration 0.44, logic buffers 0.0001 mW (the Icarus logic itself draws nothing in a
 simulation). `make sim` prints the split of the present design.
 
-## Commands (fresh machine)
+## Set-up and commands
 
-    make sim     # the main job: whole circuit from reset at typical, f0 = 0.9 GHz;
-                 # prints its figures and writes build/sim/whole_response.png
+On a fresh machine, with ngspice, xschem, Icarus Verilog, Magic and `signoff` installed
+and the kit under `PDK_ROOT` (default `/opt/pdk`):
+
+    python3 -m pip install numpy matplotlib pytest
+
+Then:
+
+    make sim     # the main job: whole circuit from reset at typical, f0 = 0.9 GHz, clk2x
+                 # running from the start; prints its figures and writes
+                 # build/sim/whole_response.png (about 20 minutes); checks its tools first
     make test    # what CI runs: build, measurement tests, logic benches, sign-off
 
 `make` alone builds every netlist (xschem, with the kit's xschemrc through
-`xschem/xschemrc`) and the Icarus image of sar_cal into `build/`; nothing built is
-committed.
+`xschem/xschemrc`), the bench views of two levels (`tools/derive_views.py`) and the
+Icarus image of sar_cal into `build/`; nothing built is committed.
 
 The project needs `signoff`, the sign-off tool installed on the machine: `make test`
-runs `signoff run signoff/filter.toml`, which simulates every bench at every corner and
-holds each figure to the locked limits. Its last line is the verdict, and only
-**SIGNOFF PASS** is signed off; SIGNOFF OPEN means that everything that failed stands in
-`signoff/pending`, the one list of what is not met or not built yet, which CI prints.
-Other tools used: ngspice (with d_cosim and Icarus's libvvp), xschem, Icarus Verilog,
-Python 3 with numpy, matplotlib and pytest.
+runs `signoff run` on every configuration in `signoff/`, which simulates every bench at
+every corner and holds each figure to the locked limits. Its last line is the verdict,
+and only **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that everything that failed
+stands in `signoff/pending`, the one list of what is not met or not built yet, which CI
+prints.
+
+Longer runs, outside CI, each printing its result:
+
+| target | runs |
+|---|---|
+| `make phase-path` | the phase path at the four corners, 0.3 and 0.9 GHz |
+| `make cal CORNER=c` | the calibration block from reset, the forced comparator offset, G_m drift |
+| `make cases` | review cases: reset mid-calibration, clkref held low, CM step while filtering |
+| `make whole-empty` | whole from empty nodes (no operating point) at slow_cold |
+| `make mismatch` | 16 fixed-seed draws of whole at 0.9 GHz, tt; writes doc/mismatch.md |
+| `make crossings` | open_loop, startup and cmfb at the crossings; writes doc/crossings.md |
+| `make layout` | the drawn core into build/layout |
 
 ## Speed (one run, one corner, one thread)
 

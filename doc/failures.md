@@ -187,9 +187,31 @@ ngspice runs at the typical corner unless stated.
   b nodes 9.2 mV below vcm; at slow_hot with code 55: 9.5 mV above (schematic). At code
   32 the same corners read -3 and about 0 mV.
 - Cause: the cmfb's error amplifier is a five-transistor stage whose output, vctl, moves
-  from 0.40 V (code 9) to 0.61 V (code 55) while its diode side stays near 0.45 V; the
-  0.5 um input pair and the 2 um mirror turn that drain difference into an input offset.
-- Fix: see the follow-up in the next entries (cmfb input pair and mirror lengthened).
+  from 0.40 V (code 9) to 0.61 V (code 55) while its diode side stays near 0.45 V; with a
+  DC gain of a few tens, that swing is an input error of several mV, and at the high end
+  the input pair's drain nears its source.
+- Tried (open_loop at code 9, fast_cold, and code 55, slow_hot; cmfb bench for the phase
+  margin): degeneration halved, -6.3 / +9.4 mV, PM 59 deg; mirror L 4 um, -5.0 mV at code
+  9; both, -5.0 / +9.4 mV, PM 56.7 deg; both with the pair at 32/1 um, PM 47 deg (fails
+  the 50 deg row).
+- Then: pair 32/1 um and mirror 11/4 um with the degeneration kept: -4.0 / +8.0 mV in
+  open_loop, PM 58 to 68 deg; but whole at slow_hot (code 54) read 10.5 mV, and a
+  mirror of 6.6/4 um (diode higher) moved it to 5.5 mV while fast_cold went to 10.1 mV.
+  Loads twice as wide halve vctl's swing but cost phase margin (46 deg at fast_cold;
+  51 to 54 deg with RZ halved).
+- Fix: pair 32/1 um, mirror 8.7/4 um (the error split evenly): whole at 0.3 and 0.9 GHz
+  reads 7.8 mV (fast_cold), 8.5 mV (slow_hot), 0.9 to 2.6 mV (tt, slow_cold); cmfb PM 58
+  to 69 deg. Little margin remains against the 10 mV check; wider loads or a
+  code-tracking share of the load current would take the error further down.
+
+## 18. The new phases moved the passband 0.5 MHz further from f0 at 0.9 GHz
+- Seen: whole with the phase path of entry 17 (schematic): 5.56 MHz at 0.9 GHz and
+  5.08 MHz at 0.3 GHz at tt; 6.04 MHz at fast_cold, 0.9 GHz (over 5.75).
+- Cause: the line charge and the compensation charge no longer balanced: with gaps near
+  zero the lines hand on their charge differently, and C_c (0.38 pF) was tuned for the
+  first circuit's phases.
+- Fix: C_c 18.6 um (0.52 pF drawn): 5.04 / 4.90 MHz at tt and 4.58 to 5.55 MHz over the
+  four corners at both f0 (whole, schematic).
 
 ## 17. Phase path (phase_gen, phase_driver): seven failures on the way
 - No operating point at slow_cold in the phase_path deck: nodes between two off devices
