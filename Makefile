@@ -27,8 +27,8 @@ PORTS_strongarm    := inp inn clk outp outn vdd vss
 
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all netlists logic views sim tools-check test clean phase-path cal mismatch crossings cases whole-empty
-all: netlists logic views
+.PHONY: all netlists logic views layout drawn-views layout-png sim tools-check test clean phase-path cal mismatch crossings cases whole-empty
+all: netlists logic views layout
 
 netlists: $(NETLISTS)
 
@@ -47,6 +47,35 @@ build/netlist/%.spice: xschem/%.sch
 views: build/bench/core_brk.spice
 build/bench/core_brk.spice: spice/filter_core.spice spice/cal_loop.spice tools/derive_views.py
 	$(PYTHON) tools/derive_views.py build/bench
+
+# The drawn blocks without their estimated wire loads, for the drawn core's LVS
+# (signoff/core.toml): the extraction brings the real ones.
+DRAWN := switch_bank gm_slice
+drawn-views: $(DRAWN:%=build/netlist_drawn/%.spice)
+build/netlist_drawn/%.spice: build/netlist/%.spice
+	@mkdir -p build/netlist_drawn
+	grep -v -i '^c' $< >$@
+	@! grep -q -i '^c' $@
+
+# The drawn core: Magic draws filter_core from layout/filter_core.tcl with the kit's
+# generators into build/layout: the GDS (resistor implant layers added after Magic) and a
+# flat extraction, whose fingers are merged for the core bench.
+MAGICRC    := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_PY ?= $(or $(PYTHON_EXE),python3)
+CORE_PORTS := rfp rfn p1 p2 p3 p4 vtail vcm vdd vss
+layout: build/layout/filter_core.merged.spice drawn-views
+build/layout/filter_core.gds: layout/filter_core.tcl layout/res_layers.py
+	@mkdir -p build/layout
+	@rm -f $@ build/layout/filter_core.ext.spice
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/filter_core.tcl </dev/null >magic.log 2>&1
+	@test -s $@ -a -s build/layout/filter_core.ext.spice || { tail -20 build/layout/magic.log; echo "magic wrote no layout"; exit 1; }
+	$(KLAYOUT_PY) layout/res_layers.py $@
+build/layout/filter_core.merged.spice: build/layout/filter_core.gds layout/merge_fingers.py
+	$(PYTHON) layout/merge_fingers.py build/layout/filter_core.ext.spice $@ "$(CORE_PORTS)"
+
+# The picture of the core in doc/ (committed; written by layout/plot_layout.py).
+layout-png: build/layout/filter_core.gds layout/plot_layout.py
+	$(KLAYOUT_PY) layout/plot_layout.py $< doc/layout.png
 
 # The Icarus image of sar_cal that ngspice's d_cosim loads (spice/sar_io.spice).
 logic: build/logic/sar_cal_cosim.vvp
@@ -117,9 +146,12 @@ cal: all
 	signoff sim signoff/filter.toml cal cal_offset cal_temp --corner $(CORNER) --out build/cal
 
 # The review cases (benches/cases/), each a short deck at tt.
+# R2: one shift cell reversed (a patch on a copy of the project), open_loop at tt.
 cases: all
 	signoff sim benches/cases/cases.toml reset_mid_cal no_clkref cm_step --corner tt \
 	  --at f0=9e8 -j 3 --out build/cases/run | tee build/cases.txt
+	sh benches/cases/patched.sh reversed_cell open_loop --corner tt --at f0=9e8 \
+	  | tee build/cases_reversed_cell.txt
 
 # whole from empty nodes at slow_cold: no operating point, reset released after 1 us.
 whole-empty: all

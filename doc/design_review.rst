@@ -26,7 +26,7 @@ Figures are schematic ngspice runs unless a row says otherwise, and each names i
      - high
      - the LNA's gate input as the load (R_th = 50 ohm per side)
      - ``attenuation`` row at every corner
-     - STATUS_R1
+     - met at every corner: 8.63 (tt), 8.48 (slow_cold), 8.17 (slow_hot), 8.11 (fast_cold) dB at 0.9 GHz (whole, schematic, 23 December 2026)
    * - R2
      - passband moved up, not down
      - I and Q cells wired so the baseband rotates the wrong way: peak at f0 + 5 MHz
@@ -34,7 +34,7 @@ Figures are schematic ngspice runs unless a row says otherwise, and each names i
      - I: (b4, b2) -> (b1, b3); Q: (b1, b3) -> (b2, b4); sign convention pinned
      - signed ``offset`` rows; ``tests/test_meas_tones.py::test_peak_fit_signed_offset``
        and ``test_sign_of_the_offset_follows_the_peak``; the reversed-cell deck
-     - STATUS_R2
+     - signs held: offsets +4.58 to +5.55 MHz at every corner and both f0 (whole, schematic, 23 December 2026); fit tests pass; reversed-cell run: RESULT_REV
    * - R3
      - RF line DC fought the CMFB
      - a DC-coupled LNA pulls b_k 0.2 V off through the switches
@@ -42,14 +42,14 @@ Figures are schematic ngspice runs unless a row says otherwise, and each names i
      - source and LNA AC-coupled; lines at vcm
      - every filter transient fails at ``rf_dc_mv`` >= 10 (meas.whole, meas.open_loop,
        meas.blocker; ``tests/test_meas_benches.py::test_rf_dc_*``)
-     - STATUS_R3
+     - met: 0.9 to 8.5 mV at every corner and both f0 (whole, schematic, 23 December 2026); the margin at fast_cold and slow_hot is small (doc/failures.md 16)
    * - R4
      - phase power could not fit 5 mW
      - 4.15 mW in the gates alone at 0.9 GHz
      - medium
      - 6.5 mW for the phase path, 11 mW in all
      - ``power`` row at tt; power by block printed by whole
-     - STATUS_R4
+     - met: 9.28 mW at tt, 0.9 GHz (core 7.79, phase generator 1.04, bias and calibration 0.45); the phase path alone 6.54 mW against its 6.5 mW budget (listed)
    * - R5
      - CMFB bench measured a frozen state; two CMFBs fought
      - AC freezes the switches; two loops joined through 32 ohm push 0.1 to 0.2 mA
@@ -57,56 +57,56 @@ Figures are schematic ngspice runs unless a row says otherwise, and each names i
      - one cmfb owns b1..b4, the replica has its own; AC with switches off and one
        phase on; a CM step while filtering
      - ``cmfb_pm`` row; ``make cases`` (cm_step)
-     - STATUS_R5
+     - cmfb_pm met, 58.4 to 69.1 deg (cmfb bench, four corners); CM step while filtering: 50 mV on both EMFs, 31 mV peak at the lines, back within 1 mV in 0.97 us (cm_step, tt, with the cmfb before its last change)
    * - R6
      - DAC could not reach slow_hot
      - code 63 buys +16 % against +23 % needed
      - high
      - rppd degeneration, offset DAC I_u (code + k)
      - code printed by whole, open_loop and blocker at every corner; ``make crossings``
-     - STATUS_R6
+     - codes 26 (tt), 34 (slow_cold), 55 (slow_hot), 9 (fast_cold): inside 4..59 (cal bench); crossings not run (listed)
    * - R7
      - comparator offset swamped the signal
      - 1 % of G_m is 0.5 mV at the comparator against a few mV of offset
      - high
      - two searches with the test polarity chopped, mean code kept
      - ``offset_mismatch`` row; logic bench; ``case_cmp_offset`` deck
-     - STATUS_R7
+     - logic bench met; forced 3-sigma comparator offset: kept code within 1 LSB of the offset-free one at every corner, both searches inside 1..62 (cal_offset rows)
    * - R8
      - SAR stopped its clock at done
      - ``clk & ~done`` cuts the last pulse; a stopped clock never sees the next reset
      - high
      - state frozen by an enable; asynchronous assert, two-flop release
      - ``logic_reset`` row (Icarus); ``make cases`` (reset_mid_cal, ngspice)
-     - STATUS_R8
+     - Icarus met; ngspice: a reset 0.5 us into the search restarts it, done 1.431 us after the second release with 12 decisions (reset_mid_cal, tt, before the last cmfb change)
    * - R9
      - RF-line capacitance shifts the passband with f0
      - f0 C_p/(pi C_BB): 1.4 MHz at 0.9 GHz, 0.5 MHz at 0.3 GHz
      - high
      - two compensation nodes commutated in reverse order
      - ``offset`` rows at 0.3 and 0.9 GHz
-     - STATUS_R9
+     - offset at 0.3 and 0.9 GHz within 4.58 to 5.55 MHz at every corner after C_c was resized to 18.6 um (doc/failures.md 18); the no-compensation deck is not built (listed)
    * - R10
      - CI time did not add up
      - 232 core-minutes of benches
      - medium
      - shorter records (see C3, P5)
      - ``.ci/run`` prints each step's time; README speed table
-     - STATUS_R10
+     - see C3
    * - S1
      - chopping left the comparator's offset in the shift
      - swapping both the test polarity and the comparator inputs keeps the comparator's offset
      - high
      - chop swaps only the test polarity; the logic inverts cmp while chop is high
      - logic bench with a signed offset; ``case_cmp_offset`` deck
-     - STATUS_S1
+     - fixed; shown in the logic bench and the cal_offset rows
    * - S2
      - a code frozen at start-up does not hold over temperature
      - calibrated cold and run hot: 3.99 to 4.20 MHz
      - high
      - constant-G_m reference for the DAC's unit current
      - open_loop at one end with the other end's code
-     - STATUS_S2
+     - open: G_m at a fixed code falls 13.5 to 13.8 % from -40 to 85 C (cal_temp); no constant-G_m reference yet (listed)
    * - S3
      - a fit tone at f0 picks up the cells' offset
      - DC offsets mixed up to f0 move the fitted peak
@@ -120,21 +120,21 @@ Figures are schematic ngspice runs unless a row says otherwise, and each names i
      - medium
      - both codes inside 1..62 at every corner and crossing, printed
      - calibration block bench (``cal``) prints both codes
-     - STATUS_S4
+     - met: both searches' codes printed, inside 1..62 at every corner, also with the forced offset (cal rows)
    * - C1
      - the SAR took some decisions early
      - a clock edge crossing the adc_bridge's unknown band counted twice
      - high
-     - STATUS_C1_FIX
+     - adc_bridge with one threshold; the co-simulation wrapper reads only a clean 1 as 1; tests/logic/tb_cosim.sv drives every edge through x
      - whole prints ``decisions`` and ``done_edge``
-     - STATUS_C1
+     - fixed: 58 logic edges and 12 decisions to done at every corner, done at 1.431 us (whole, schematic, 23 December 2026; cal bench: 64 edges in 64 reference periods, no slip)
    * - C2
      - blocker did not test the calibrated filter
      - code 32 against code 13 at fast_cold
      - high
      - blocker runs from reset through calibration and prints its code
      - ``blocker`` row; its ``code`` against whole's
-     - STATUS_C2
+     - fixed: blocker at tt ran at code 26, the code whole finds there; compression 0.005 dB (blocker, tt)
    * - C3
      - bench time four times its budget
      - whole 22.9 min, 56,000 points before done
@@ -142,35 +142,35 @@ Figures are schematic ngspice runs unless a row says otherwise, and each names i
      - clk2x from 50 ns before done, 1/3 us window on a 3 MHz grid, 60 ns settling,
        0.2 ns max step
      - README speed table
-     - STATUS_C3
+     - whole 7.9 min, blocker 9.7 min, open_loop about 7 min at tt against 6, 5 and 4 (listed under speed); README speed table
    * - C4
      - the calibrated peak moved with the corner
      - 0.85 to 1.05 of G_m/(2 pi C_BB)
      - high
      - calibration error and mapping error printed apart and mended at their causes
      - ``offset`` rows; the calibration block bench's G_m
-     - STATUS_C4
+     - calibration error +0.78 (tt), +0.34 (slow_cold), -0.43 (slow_hot), +4.33 % (fast_cold, listed) (cal bench); mapping error, offset over G_m/(2 pi C_BB) with C_BB taken at C_ref's corner: 1.00, 0.93, 0.92, 1.07 at 0.9 GHz and 0.97, 0.96, 0.96, 0.98 at 0.3 GHz; offsets 4.58 to 5.55 MHz, the aim of 4.5 to 5.5 MHz missed at fast_cold, 0.9 GHz
    * - C5
      - attenuation tracks switch resistance
      - 6.76 / 6.93 dB at the slow corners
      - high
      - duty 25 +- 1 %, gaps <= 1 %, switch width for the best slow_hot attenuation
      - ``attenuation`` row; phase path bench
-     - STATUS_C5
+     - met: attenuation 8.11 to 8.63 dB at 0.9 GHz over the corners (whole, schematic, 23 December 2026); phase path duty error 0.65 to 0.85 %, gaps and overlaps under 0.7 % of the period, edges 59.2 ps at slow_hot
    * - C6
      - vcm sagged at start-up
      - the lines' 1 nF couplings charged through 20 kohm from vcm
      - high
      - ``line_pre``: a switched vdd/4 copy precharges the lines while done is low
      - ``startup`` row (lists V(rfp) and V(rfn)); ``make whole-empty``
-     - STATUS_C6
+     - vcm no longer sags; startup figures 1.014 us (tt), 1.419 us (slow_hot), 0.707 us (fast_cold), none at slow_cold: missed (listed); whole from empty not run (listed)
    * - C7
      - the replica ran at another operating point
      - replica output CM 0.25 V against vcm 0.30 V
      - medium
-     - STATUS_C7_FIX
+     - explained: the two SC resistors tie the replica outputs to the test legs' CM far harder than its cmfb does
      - calibration block bench prints both
-     - STATUS_C7
+     - replica CM -0.1 (tt), +0.5, +13.8, -11.2 mV from vcm; its effect on G_m under 0.08 % at every corner (cal bench)
    * - C8
      - copies and a deck that did not run
      - cmfb and blocker benches copied filter_core, cal_loop and open_loop
@@ -178,7 +178,7 @@ Figures are schematic ngspice runs unless a row says otherwise, and each names i
      - benches share ``benches/fixture.sp``, ``tones.sp``, ``held.sp`` and
        ``spice/npath_analog.spice``; the phase path deck mended
      - the benches themselves
-     - STATUS_C8
+     - fixed for every bench: cmfb and noise include views written from spice/ by tools/derive_views.py; the phase path deck runs in the sign-off
    * - C9
      - two review tables and two document folders
      - ``docs/`` and ``doc/``
@@ -192,39 +192,39 @@ Figures are schematic ngspice runs unless a row says otherwise, and each names i
      - medium
      - the README's set-up installs the Python packages; ``make sim`` checks its tools first
      - ``make sim`` after the set-up
-     - STATUS_C10
+     - ``make sim`` checks its tools before its run; the README set-up installs the Python packages; not yet run on a clean machine
    * - P1
      - the phase lines contradicted each other
      - overlap at 0.4 V plus gap at 0.65 V is 33 ps whatever the timing
      - high
      - duty, gap and overlap at one level, V_on
      - phase path bench with its known-answer tests
-     - STATUS_P1
+     - met at the four corners, 0.3 and 0.9 GHz (phase_path rows; V_on = 0.90 V from the kit switch at ss)
    * - P2
      - attenuation and 11 mW did not close at the slow corners
      - 7.8 dB at 12 ohm with the line charge
      - high
      - one R_on limit from slow_hot attenuation; least line capacitance
      - whole at slow_hot and tt; the phase path bench prints R_on and capacitances
-     - STATUS_P2
+     - switch width kept at 160 um: 130, 160, 200 um gave 8.23, 8.65, 8.98 dB at slow_hot (open_loop, code 32), 200 um over the power and line budgets; attenuation met at every corner
    * - P3
      - a permanent line bias cannot charge the couplings by done
      - 3.6 kohm charges 1 nF with tau 3.7 us
      - high
      - switched precharge of about 55 ohm Thevenin from a vdd/4 copy while done is low
      - ``startup`` row; ``make whole-empty``
-     - STATUS_P3
+     - line_pre built; startup lists V(rfp) and V(rfn) (0.86 to 1.06 us from empty); whole from empty at slow_cold not run (listed)
    * - P4
      - the offset drifts as the chip warms
      - calibrated cold, run hot: 3.99 to 4.20 MHz
      - high
      - constant-G_m reference for the DAC
      - open_loop cross-temperature runs
-     - STATUS_P4
+     - open (see S2)
    * - P5
      - the bench time could not be met at the measured cost per period
      - 1.2 s of CPU a period
      - medium
      - cut periods, not accuracy (C3)
      - README speed table
-     - STATUS_P5
+     - see C3

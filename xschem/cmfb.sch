@@ -90,7 +90,7 @@ RZ with the load gates (about 1.5 pF) leaves the next pole near 18 MHz,
 above the 3 MHz crossing with the switches off (PM 66 to 73 deg at the corners)} 730 -340 0 0 0.2 0.2 {}
 C {lab_pin.sym} 700 -330 0 0 {name=l41 lab=vctl}
 C {lab_pin.sym} 700 -270 0 0 {name=l42 lab=z}
-C {sg13g2_pr/cap_cmim.sym} 700 -160 0 0 {name=CZ[1:0] model=cap_cmim w=100u l=100u m=1 spiceprefix=X}
-T {2 x 15 pF} 730 -170 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 700 -160 0 0 {name=CZ[7:0] model=cap_cmim w=50u l=50u m=1 spiceprefix=X}
+T {8 x 3.75 pF: one MIM may not exceed 5,625 um2} 730 -170 0 0 0.2 0.2 {}
 C {lab_pin.sym} 700 -190 0 0 {name=l43 lab=z}
 C {lab_pin.sym} 700 -130 0 0 {name=l44 lab=vss}

@@ -1,0 +1,583 @@
+# filter_core layout
+#
+# Run from build/layout (Magic batch, kit rc file); writes filter_core.mag, its cells,
+# filter_core.gds and the flat extraction filter_core.ext.spice there.
+# Layers: Metal1-2 inside the kit's devices, Metal3 device bars, Metal4 vertical lanes,
+# Metal5 horizontal tracks, TopMetal1 b-node buses, TopMetal2 array strips.
+
+# --- device sizes (um); total widths as in the schematics, w per finger below ---
+# switch_bank.sch: 8 RF switches 160/0.13 ng 32; 8 compensation switches 20/0.13 ng 5;
+# compensation capacitors 18.6 x 18.6
+set sw_w 160.0 ; set sw_l 0.13 ; set sw_nf 32
+set swc_w 20.0 ; set swc_l 0.13 ; set swc_nf 5
+set cc_side 18.6
+# phase_driver.sch: four tapered inverters {wn nfn wp nfp}, l 0.13
+set drv_stages {{1.12 1 1.96 1} {3.17 1 8.15 2} {15.5 4 28.0 6} {56.0 12 146.0 30}}
+set drv_l 0.13
+# gm_slice.sch: tails 20/0.5 ng 4, pair 20/0.35 ng 4, loads 6/1 ng 2, rppd 1 x 6.5
+set gm_tail {20.0 0.5 4} ; set gm_pair {20.0 0.35 4} ; set gm_load {6.0 1.0 2}
+set gm_rd {1.0 6.5}
+# cmfb.sch: sense rhigh 0.5 x 73.5; bias pmos 16/1 ng 4, rhigh 1 x 11; tails 16/1 ng 4;
+# rhigh 1 x 7.35 between the sources; pair 32/1 ng 1; loads 8.7/4 ng 1;
+# rppd 1 x 22.5 and cap_cmim units {side count rows} in the compensation
+set cm_rs {0.5 73.5} ; set cm_bias {16.0 1.0 4} ; set cm_rb {1.0 11.0}
+set cm_tail {16.0 1.0 4} ; set cm_rd {1.0 7.35} ; set cm_pair {32.0 1.0 1}
+set cm_load {8.7 4.0 1} ; set cm_rz {1.0 22.5} ; set cm_cz {50.0 8 2}
+# bb_cap.sch: 100 units of 25.5 x 25.5 a node
+set cu_side 25.5
+
+# --- floorplan (um) ---
+set P 27.4          ;# array pitch: MIM 25.5 plus 1.9 MIM space
+set N 22            ;# 20 x 20 units and a ring of dummies
+set trw 0.8         ;# channel track width
+set trp 1.4         ;# channel track pitch
+
+# --- drawing helpers ---
+proc g5 {v} { return [format %.3f [expr {round($v * 200.0) / 200.0}]] }
+proc pr {layer x1 y1 x2 y2} {
+    box [g5 $x1]um [g5 $y1]um [g5 $x2]um [g5 $y2]um
+    paint $layer
+}
+# via stack from metal lo to metal hi centred at (x, y), cut region w x h
+proc vstack {x y w h lo hi} {
+    for {set k $lo} {$k < $hi} {incr k} {
+        set cw $w ; set ch $h ; set m 0.1
+        if {$k == 5} { set cw [expr {max($w, 1.0)}] ; set ch [expr {max($h, 1.0)}] ; set m 0.4 }
+        if {$k == 6} { set cw [expr {max($w, 2.0)}] ; set ch [expr {max($h, 2.0)}] ; set m 0.5 }
+        pr metal$k [expr {$x - $cw/2 - $m}] [expr {$y - $ch/2 - $m}] [expr {$x + $cw/2 + $m}] [expr {$y + $ch/2 + $m}]
+        pr via$k [expr {$x - $cw/2}] [expr {$y - $ch/2}] [expr {$x + $cw/2}] [expr {$y + $ch/2}]
+        pr metal[expr {$k + 1}] [expr {$x - $cw/2 - $m}] [expr {$y - $ch/2 - $m}] [expr {$x + $cw/2 + $m}] [expr {$y + $ch/2 + $m}]
+    }
+}
+set portlabels {}
+proc plabel {name layer x y {port 1}} {
+    lappend ::portlabels [list $name $layer $x $y $port]
+    box [g5 $x]um [g5 $y]um [g5 $x]um [g5 $y]um
+    label $name c $layer
+    if {$port} { port make }
+}
+
+# A kit device cell: make it once, save it, read back its labels and Metal2 shapes.
+array set devinfo {}
+proc mkdev {dev params} {
+    global devinfo
+    set c [magic::gencell_makecell sg13g2::$dev {*}$params]
+    if {[info exists devinfo($c)]} { return $c }
+    set here [cellname list self]
+    load $c
+    save
+    load $here
+    set f [open $c.mag] ; set txt [read $f] ; close $f
+    set sc [expr {[regexp {magscale 1 2} $txt] ? 0.005 : 0.01}]
+    set labs {} ; set m2 {} ; set sec ""
+    foreach line [split $txt \n] {
+        if {[regexp {^<< (\S+) >>} $line -> sec]} continue
+        if {[regexp {^rlabel \S+ (-?\d+) (-?\d+) -?\d+ -?\d+ -?\d+ (\S+)} $line -> x y nm]} {
+            lappend labs $nm [expr {$x * $sc}] [expr {$y * $sc}]
+        } elseif {$sec eq "metal2" && [regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b cc d]} {
+            lappend m2 [list [expr {$a * $sc}] [expr {$b * $sc}] [expr {$cc * $sc}] [expr {$d * $sc}]]
+        }
+    }
+    set devinfo($c) [list $labs $m2]
+    return $c
+}
+
+# Union y-range of the Metal2 shapes under label x (S/D strip) and below ymax.
+proc strip_range {m2 x ymax} {
+    set lo 1e9 ; set hi -1e9
+    foreach q $m2 {
+        lassign $q a b c d
+        if {$a <= $x && $x <= $c && $d <= $ymax} {
+            set lo [expr {min($lo, $b)}] ; set hi [expr {max($hi, $d)}]
+        }
+    }
+    return [list $lo $hi]
+}
+
+# A column cell: devices stacked top-down, each terminal on a Metal3 bar that runs
+# right to the Metal4 lane of its net. lanes: {net width ...}. Devices:
+# {kind params {term net ...}}, kind nmos/pmos (D G S B) or rppd/rhigh (R1 R2 B).
+array set colinfo {}
+proc mkcol {name devs lanes} {
+    global colinfo
+    cellname create $name
+    load $name
+    # lane positions
+    set lx 0.3
+    array unset lane
+    foreach {net w} $lanes {
+        set lane($net) [list $lx [expr {$lx + $w}]]
+        set lx [expr {$lx + $w + 0.3}]
+    }
+    set lanes_end $lx
+    array unset lspan
+    set y 0.0 ; set wmax $lanes_end
+    foreach d $devs {
+        lassign $d kind params terms
+        switch $kind {
+            nmos - pmos {
+                # guard ring 0.18 um further out than the generator's minimum (pSD.i, pSD.j);
+                # shorter S/D via columns clear the gate contacts of long devices (M2.b)
+                set extra {m 1 guard 1 gate_ring 0 conn_gates 1 topc 1 botc 0 diff_gate_space 0.25 diff_tap_space 0.35}
+                if {[dict get $params l] > 0.13} { lappend extra viasrc 90 viadrn 90 }
+                set c [mkdev sg13_lv_$kind [concat $params $extra]]
+            }
+            default { set c [mkdev $kind [concat $params {m 1 bar 0}]] }
+        }
+        # bounding box relative to the cell origin
+        box 0 0 0 0
+        getcell $c child 0 0 parent 0 0
+        lassign [box values] bx1 by1 bx2 by2
+        delete
+        set ox [expr {-$bx1}] ; set oy [expr {$y - $by2}]
+        box 0 0 0 0
+        getcell $c child 0 0 parent [g5 $ox]um [g5 $oy]um
+        set wmax [expr {max($wmax, $bx2 - $bx1)}]
+        lassign $::devinfo($c) labs m2
+        set L {} ; foreach {nm lxp lyp} $labs { lappend L [list $nm [expr {$lxp + $ox}] [expr {$lyp + $oy}]] }
+        set bars {}
+        if {$kind eq "nmos" || $kind eq "pmos"} {
+            # contact columns and gate contacts from the labels; the gate's Metal2 bar is
+            # 0.29 um tall about its labels
+            set gy 0 ; set gxs {} ; set dxs {} ; set sxs {}
+            foreach l $L {
+                lassign $l nm xx yy
+                if {[string match G* $nm]} { lappend gxs $xx ; set gy $yy }
+                if {[string match D* $nm]} { lappend dxs $xx }
+                if {[string match S* $nm]} { lappend sxs $xx }
+                if {$nm eq "B"} { set bx $xx ; set byy $yy }
+            }
+            set gb1 [expr {$gy - 0.145}] ; set gb2 [expr {$gy + 0.145}]
+            # the generator labels all but the last contact column: even columns drain
+            set nf [dict get $params nf]
+            set xs [lsort -real [concat $dxs $sxs]]
+            set x0 [lindex $xs 0]
+            set pitch [expr {[llength $xs] > 1 ? [lindex $xs 1] - $x0 : 0}]
+            set dxs {} ; set sxs {}
+            for {set k 0} {$k <= $nf} {incr k} {
+                if {$k % 2 == 0} { lappend dxs [expr {$x0 + $k * $pitch}] } else { lappend sxs [expr {$x0 + $k * $pitch}] }
+            }
+            lassign [strip_range $m2 [expr {[lindex $dxs 0] - $ox}] [expr {$gb1 - $oy - 0.1}]] yb yt
+            set yb [expr {$yb + $oy}] ; set yt [expr {$yt + $oy}]
+            # Metal3 lines run in parallel: 0.24 um apart (M3.e)
+            set bw [expr {min(2.0, ($yt - $yb - 0.24) / 2.0)}]
+            # gate: vias on each finger's contact (Metal2 grown to its minimum area)
+            set xl [expr {[lindex $gxs 0] - 0.15}]
+            foreach xx $gxs {
+                if {$nf == 1} { pr metal2 [expr {$xx - 0.3}] $gb1 [expr {$xx + 0.3}] $gb2 }
+                pr via2 [expr {$xx - 0.1}] [expr {$gb1 + 0.045}] [expr {$xx + 0.1}] [expr {$gb2 - 0.045}]
+            }
+            lappend bars [dict get $terms G] $xl [expr {$gb1 + 0.04}] [expr {$gb1 + 0.45}]
+            pr metal3 $xl [expr {$gb1 + 0.04}] [expr {[lindex $gxs end] + 0.15}] [expr {$gb1 + 0.45}]
+            # drain on the upper part of the strips, source on the lower part
+            set yt [expr {min($yt, $gb1 - 0.2)}]
+            set d1 [expr {$yt - $bw}] ; set s2 [expr {$yb + $bw}]
+            foreach xx $dxs { pr via2 [expr {$xx - 0.1}] [expr {max($d1, $yb + 0.045)}] [expr {$xx + 0.1}] [expr {$yt - 0.045}] }
+            foreach xx $sxs { pr via2 [expr {$xx - 0.1}] [expr {$yb + 0.045}] [expr {$xx + 0.1}] [expr {min($s2, $yt - 0.045)}] }
+            set dl [expr {min([lindex $dxs 0], [lindex $sxs 0]) - 0.15}]
+            set dr [expr {[lindex $xs 0] + $nf * $pitch + 0.15}]
+            pr metal3 $dl $d1 $dr $yt
+            pr metal3 $dl $yb $dr $s2
+            lappend bars [dict get $terms D] $dl $d1 $yt
+            lappend bars [dict get $terms S] $dl $yb $s2
+        } else {
+            foreach l $L {
+                lassign $l nm xx yy
+                if {$nm eq "R1" || $nm eq "R2"} {
+                    pr metal2 [expr {$xx - 0.2}] [expr {$yy - 0.2}] [expr {$xx + 0.2}] [expr {$yy + 0.2}]
+                    pr via2 [expr {$xx - 0.1}] [expr {$yy - 0.1}] [expr {$xx + 0.1}] [expr {$yy + 0.1}]
+                    lappend bars [dict get $terms $nm] [expr {$xx - 0.2}] [expr {$yy - 0.15}] [expr {$yy + 0.15}]
+                }
+                if {$nm eq "B"} { set bx $xx ; set byy $yy }
+            }
+        }
+        # body: the guard ring's lower side, brought down to Metal3 below the ring
+        pr metal1 [expr {$bx - 0.4}] [expr {$byy - 0.5}] [expr {$bx + 0.4}] [expr {$byy + 0.08}]
+        pr via1 [expr {$bx - 0.15}] [expr {$byy - 0.45}] [expr {$bx + 0.15}] [expr {$byy - 0.15}]
+        pr metal2 [expr {$bx - 0.3}] [expr {$byy - 0.5}] [expr {$bx + 0.3}] [expr {$byy - 0.1}]
+        pr via2 [expr {$bx - 0.15}] [expr {$byy - 0.45}] [expr {$bx + 0.15}] [expr {$byy - 0.15}]
+        lappend bars [dict get $terms B] [expr {$bx - 0.3}] [expr {$byy - 0.5}] [expr {$byy - 0.1}]
+        # bars run to their lane; a via3 on the lane
+        foreach {net xl y1 y2} $bars {
+            if {![info exists lane($net)]} { error "$name: no lane for $net" }
+            lassign $lane($net) a b
+            pr metal3 [expr {min($a, $xl)}] $y1 [expr {max($b, $xl + 0.4)}] $y2
+            pr via3 [expr {$a + 0.05}] $y1 [expr {$b - 0.05}] $y2
+            if {[info exists lspan($net)]} {
+                lassign $lspan($net) lo hi
+                set lspan($net) [list [expr {min($lo, $y1)}] [expr {max($hi, $y2)}]]
+            } else {
+                set lspan($net) [list $y1 $y2]
+            }
+        }
+        set y [expr {$oy + $by1 - 1.5}]
+    }
+    set h [expr {-$y}]
+    # each lane spans its own bars only (short internal nets, little coupling); the
+    # level above extends it to its track or bus
+    set info {}
+    foreach {net w} $lanes {
+        lassign $lane($net) a b
+        lassign $lspan($net) lo hi
+        pr metal4 $a $lo $b $hi
+        lappend info $net [list $a $b $lo $hi]
+    }
+    set colinfo($name) [list $info [expr {max($wmax, $lanes_end)}] $h]
+    save
+    return $name
+}
+
+# Place a column with its top-left corner at (x, ytop); returns {net {xa xb ylo yhi} ...}
+# in the parent. flip mirrors it left to right.
+proc putcol {col inst x ytop {flip 0}} {
+    global colinfo
+    lassign $colinfo($col) lanes w h
+    box 0 0 0 0
+    if {$flip} {
+        getcell $col h child 0 0 parent [g5 [expr {$x + $w}]]um [g5 $ytop]um
+    } else {
+        getcell $col child 0 0 parent [g5 $x]um [g5 $ytop]um
+    }
+    identify $inst
+    set out {}
+    foreach {net ab} $lanes {
+        lassign $ab a b lo hi
+        set lo [expr {$ytop + $lo}] ; set hi [expr {$ytop + $hi}]
+        if {$flip} {
+            lappend out $net [list [expr {$x + $w - $b}] [expr {$x + $w - $a}] $lo $hi]
+        } else {
+            lappend out $net [list [expr {$x + $a}] [expr {$x + $b}] $lo $hi]
+        }
+    }
+    return $out
+}
+
+# per-finger width on the 10 nm grid
+proc wf {w nf} { return [format %.2f [expr {$w / $nf}]] }
+proc mos {kind wl terms} {
+    lassign $wl w l nf
+    return [list $kind [list w [wf $w $nf] l $l nf $nf] $terms]
+}
+
+# --- leaf columns ---
+cellname create scratch
+load scratch
+
+# gm_slice: tails, pair, degeneration, loads
+set gm_devs [list \
+    [mos pmos $gm_tail {D sp G vtail S vdd B vdd}] \
+    [mos pmos $gm_tail {D sn G vtail S vdd B vdd}] \
+    [mos pmos $gm_pair {D outn G inp S sp B sp}] \
+    [mos pmos $gm_pair {D outp G inn S sn B sn}] \
+    [list rppd [list w [lindex $gm_rd 0] l [lindex $gm_rd 1]] {R1 sp R2 sn B vss}] \
+    [mos nmos $gm_load {D outn G vctl S vss B vss}] \
+    [mos nmos $gm_load {D outp G vctl S vss B vss}]]
+mkcol gm_slice $gm_devs {inp 0.3 inn 0.3 outp 0.3 outn 0.3 vtail 0.3 vctl 0.3 vdd 0.5 vss 0.5 sp 0.3 sn 0.3}
+# the row's end dummies: the same devices, every terminal on its supply
+set dum {}
+foreach d $gm_devs {
+    lassign $d kind params terms
+    set n [expr {$kind eq "pmos" ? "vdd" : "vss"}]
+    lappend dum [list $kind $params [list D $n G $n S $n B $n R1 $n R2 $n]]
+}
+mkcol gm_dummy $dum {vdd 0.5 vss 0.5}
+
+# phase_driver: four inverters, in -> d1 -> d2 -> d3 -> out
+set drv_devs {}
+set nets {in d1 d2 d3 out}
+foreach st $drv_stages a [lrange $nets 0 3] b [lrange $nets 1 4] {
+    lassign $st wn nfn wp nfp
+    lappend drv_devs [mos nmos [list $wn $drv_l $nfn] [list D $b G $a S vss B vss]]
+    lappend drv_devs [mos pmos [list $wp $drv_l $nfp] [list D $b G $a S vdd B vdd]]
+}
+mkcol phase_driver $drv_devs {in 0.3 d1 0.3 d2 0.3 d3 0.4 out 1.0 vdd 1.0 vss 1.0}
+
+# switch_bank halves: rf line to b_k on g_k, compensation node c to b_k on g_k
+proc swhalf {name bmain bcomp} {
+    global sw_w sw_l sw_nf swc_w swc_l swc_nf
+    set devs {}
+    foreach k {1 2 3 4} bm $bmain bc $bcomp {
+        lappend devs [mos nmos [list $sw_w $sw_l $sw_nf] [list D rf G g$k S $bm B vss]]
+        lappend devs [mos nmos [list $swc_w $swc_l $swc_nf] [list D c G g$k S $bc B vss]]
+    }
+    mkcol $name $devs {rf 2.0 c 0.6 g1 0.6 g2 0.6 g3 0.6 g4 0.6 b1 1.5 b2 1.5 b3 1.5 b4 1.5 vss 0.6}
+}
+swhalf sw_rfp {b1 b2 b3 b4} {b1 b4 b3 b2}
+swhalf sw_rfn {b3 b4 b1 b2} {b3 b2 b1 b4}
+
+# cmfb: sense resistors (one a column), bias and tails, pair and compensation
+mkcol cmfb_rs [list [list rhigh [list w [lindex $cm_rs 0] l [lindex $cm_rs 1]] {R1 s R2 sc B vss}]] {s 0.3 sc 0.3 vss 0.4}
+mkcol cmfb_bias [list \
+    [mos pmos $cm_bias {D nb G nb S vdd B vdd}] \
+    [list rhigh [list w [lindex $cm_rb 0] l [lindex $cm_rb 1]] {R1 nb R2 vss B vss}] \
+    [mos pmos $cm_tail {D t1 G nb S vdd B vdd}] \
+    [mos pmos $cm_tail {D t2 G nb S vdd B vdd}] \
+    [list rhigh [list w [lindex $cm_rd 0] l [lindex $cm_rd 1]] {R1 t1 R2 t2 B vss}] \
+    [mos nmos $cm_load {D d1 G d1 S vss B vss}] \
+    [mos nmos $cm_load {D vctl G d1 S vss B vss}]] {nb 0.3 t1 0.3 t2 0.3 d1 0.3 vctl 0.3 vdd 0.5 vss 0.5}
+mkcol cmfb_amp [list \
+    [mos pmos $cm_pair {D d1 G sc S t1 B t1}] \
+    [mos pmos $cm_pair {D vctl G vcm S t2 B t2}] \
+    [list rppd [list w [lindex $cm_rz 0] l [lindex $cm_rz 1]] {R1 vctl R2 z B vss}]] {sc 0.3 vcm 0.3 d1 0.3 t1 0.3 t2 0.3 vctl 0.3 z 0.3 vss 0.5}
+
+# capacitors: the unit of bb_cap, the compensation capacitor, the cmfb's zero capacitor
+set cunit [mkdev cap_cmim [list w $cu_side l $cu_side lmax 100 wmax 100]]
+set ccomp [mkdev cap_cmim [list w $cc_side l $cc_side lmax 100 wmax 100]]
+lassign $cm_cz cz_side cz_n cz_rows
+set czc [mkdev cap_cmim [list w $cz_side l $cz_side lmax 200 wmax 200]]
+# zero capacitor units 1.9 um apart as in the array, on one Metal5 plate
+set czp [expr {$cz_side + 1.9}]
+set cz_cols [expr {$cz_n / $cz_rows}]
+
+# --- top cell ---
+cellname create filter_core
+load filter_core
+
+# channel tracks, bottom up
+set tracks {vss vdd vtail vctl g1 g2 g3 g4 cp cn sc t1 t2 d1 z}
+set ty 1.0
+foreach t $tracks { set trk($t) [list $ty [expr {$ty + $trw}]] ; set span($t) {} ; set ty [expr {$ty + $trp}] }
+set chan_top $ty
+# columns hang from ytc; the zero capacitors stand in the same band
+set hmax [expr {$cz_rows * $czp}]
+foreach c [array names colinfo] { set hmax [expr {max($hmax, [lindex $colinfo($c) 2])}] }
+set ytc [expr {$chan_top + 2.0 + $hmax}]
+# b buses (TopMetal1 over Metal5), b4 lowest
+foreach k {1 2 3 4} {
+    set yc [expr {$ytc + 5.5 + (4 - $k) * 8.0}]
+    set bus(b$k) [list [expr {$yc - 2.5}] [expr {$yc + 2.5}]]
+}
+set Y0 [expr {[lindex $bus(b1) 1] + 6.0}]
+set X0 4.0
+set XW [expr {$N * $P}]
+set xc [expr {$X0 + $XW / 2.0}]
+
+# a lane down to its channel track
+proc tap {net ab} {
+    global trk span
+    lassign $ab a b lo hi
+    lassign $trk($net) t1 t2
+    pr metal4 $a $t1 $b [expr {$lo + 0.1}]
+    pr via4 [expr {$a + 0.05}] [expr {$t1 + 0.05}] [expr {$b - 0.05}] [expr {$t2 - 0.05}]
+    lappend span($net) $a $b
+}
+# a lane up to its b bus
+proc tapbus {net ab} {
+    global bus
+    lassign $ab a b lo hi
+    lassign $bus($net) y1 y2
+    pr metal4 $a [expr {$hi - 0.1}] $b [expr {$y2 - 0.3}]
+    pr via4 [expr {$a + 0.05}] [expr {$y1 + 0.3}] [expr {$b - 0.05}] [expr {$y2 - 0.3}]
+}
+# a lane down to the lower edge, labelled as a port
+proc tapport {name ab} {
+    lassign $ab a b lo hi
+    pr metal4 $a 0.0 $b [expr {$lo + 0.1}]
+    plabel $name metal4 [expr {($a + $b) / 2.0}] 0.3
+}
+# connect the lanes of a placed column by its net map
+proc hook {col lanes x map} {
+    foreach {ln ab} $lanes {
+        if {![dict exists $map $ln]} continue
+        set net [dict get $map $ln]
+        if {[string match b? $net]} {
+            tapbus $net $ab
+        } elseif {[string match port:* $net]} {
+            tapport [string range $net 5 end] $ab
+        } else {
+            tap $net $ab
+        }
+    }
+}
+
+set gap 2.0
+# gm row: dummy, I Q I Q I Q I Q, Q I Q I Q I Q I, dummy (common centroid)
+set wgm [lindex $colinfo(gm_slice) 1]
+set wgd [lindex $colinfo(gm_dummy) 1]
+set x [expr {$X0 + 2.0}]
+set l [putcol gm_dummy xgd0 $x $ytc]
+hook gm_dummy $l $x {vdd vdd vss vss}
+set x [expr {$x + $wgd + $gap}]
+set order {I Q I Q I Q I Q Q I Q I Q I Q I}
+set ni 0 ; set nq 0
+foreach s $order {
+    if {$s eq "I"} {
+        set map {inp b4 inn b2 outp b1 outn b3} ; set inst xsi_$ni ; incr ni
+    } else {
+        set map {inp b1 inn b3 outp b2 outn b4} ; set inst xsq_$nq ; incr nq
+    }
+    set l [putcol gm_slice $inst $x $ytc]
+    hook gm_slice $l $x [concat $map {vtail vtail vctl vctl vdd vdd vss vss}]
+    set x [expr {$x + $wgm + $gap}]
+}
+set l [putcol gm_dummy xgd1 $x $ytc]
+hook gm_dummy $l $x {vdd vdd vss vss}
+set x [expr {$x + $wgd + $gap}]
+
+# cmfb beside the gm row: sense resistors, bias, amplifier
+set wrs [lindex $colinfo(cmfb_rs) 1]
+foreach k {1 2 3 4} {
+    set l [putcol cmfb_rs xrs$k $x $ytc]
+    hook cmfb_rs $l $x [list s b$k sc sc vss vss]
+    set x [expr {$x + $wrs + $gap}]
+}
+set l [putcol cmfb_bias xcmb $x $ytc]
+hook cmfb_bias $l $x {t1 t1 t2 t2 d1 d1 vctl vctl vdd vdd vss vss}
+set x [expr {$x + [lindex $colinfo(cmfb_bias) 1] + $gap}]
+set l [putcol cmfb_amp xcma $x $ytc]
+hook cmfb_amp $l $x {sc sc vcm port:vcm d1 d1 t1 t1 t2 t2 vctl vctl z z vss vss}
+set x [expr {$x + [lindex $colinfo(cmfb_amp) 1] + $gap}]
+# switch bank and phase drivers, centred under the array unless the sides push them
+set wsw [lindex $colinfo(sw_rfp) 1]
+set wdr [lindex $colinfo(phase_driver) 1]
+set wblock [expr {2 * $wsw + 4 * $wdr + 5 * $gap}]
+set xend [expr {$X0 + $XW + 4.0}]
+set xs0 [expr {max($x, min($xc - $wblock / 2.0, $xend - 6.0 - $cz_cols * $czp - $gap - $wblock))}]
+set x $xs0
+set l [putcol sw_rfp xsw_p $x $ytc]
+hook sw_rfp $l $x {rf port:rfp c cp g1 g1 g2 g2 g3 g3 g4 g4 b1 b1 b2 b2 b3 b3 b4 b4 vss vss}
+set x [expr {$x + $wsw + $gap}]
+foreach k {1 2 3 4} {
+    set l [putcol phase_driver xd$k $x $ytc]
+    hook phase_driver $l $x [list in port:p$k out g$k vdd vdd vss vss]
+    set x [expr {$x + $wdr + $gap}]
+}
+set l [putcol sw_rfn xsw_n $x $ytc 1]
+hook sw_rfn $l $x {rf port:rfn c cn g1 g1 g2 g2 g3 g3 g4 g4 b1 b1 b2 b2 b3 b3 b4 b4 vss vss}
+set x [expr {$x + $wsw + $gap}]
+
+# zero capacitor: z on the top plate through TopMetal2, the bottom plate on vss
+set xz [expr {$x + 1.5}]
+lappend span(z) $xz
+set x [expr {$x + 6.0}]
+set yz0 [expr {$chan_top + 1.0}]
+set yzt [expr {[lindex $trk(z) 0] + $trw / 2.0}]
+for {set r 0} {$r < $cz_rows} {incr r} {
+    set cy [expr {$yz0 + ($r + 0.5) * $czp}]
+    for {set c 0} {$c < $cz_cols} {incr c} {
+        set cx [expr {$x + ($c + 0.5) * $czp}]
+        box 0 0 0 0
+        getcell $czc child 0 0 parent [g5 $cx]um [g5 $cy]um
+        identify xcz_${r}_$c
+        vstack $cx $cy 2.0 2.0 6 7
+    }
+    # z: along the row on TopMetal2
+    pr metal7 [expr {$xz - 1.2}] [expr {$cy - 1.2}] [expr {$cx + 1.2}] [expr {$cy + 1.2}]
+}
+# z: Metal5 track end up to TopMetal2 and to each row
+vstack $xz $yzt 1.0 1.0 5 7
+pr metal7 [expr {$xz - 1.2}] [expr {$yzt - 1.2}] [expr {$xz + 1.2}] [expr {$cy + 1.2}]
+# bottom plates: one Metal5 plate, down to the vss track
+pr metal5 $x $yz0 [expr {$x + $cz_cols * $czp}] [expr {$yz0 + $cz_rows * $czp}]
+set cx [expr {$x + 0.5 * $czp}]
+pr metal5 [expr {$cx - 2.0}] [lindex $trk(vss) 0] [expr {$cx + 2.0}] [expr {$yz0 + 0.5}]
+lappend span(vss) [expr {$cx + 2.0}]
+set x [expr {$x + $cz_cols * $czp + $gap}]
+
+if {$x > $xend} { error "the zero capacitor runs past the array" }
+
+# --- capacitor array: b1..b4 in 2 x 2 tiles mirrored about both centre lines ---
+proc par {i} { return [expr {$i <= 10 ? ($i - 1) % 2 : $i % 2}] }
+set ccols {10 cp 11 cn}
+for {set i 0} {$i < $N} {incr i} {
+    set cx [expr {$X0 + ($i + 0.5) * $P}]
+    for {set j 0} {$j < $N} {incr j} {
+        set cy [expr {$Y0 + ($j + 0.5) * $P}]
+        set ring [expr {$i == 0 || $j == 0 || $i == $N - 1 || $j == $N - 1}]
+        box 0 0 0 0
+        if {$j == 0 && [dict exists $ccols $i]} {
+            # compensation capacitor, its top plate down the column's centre lane
+            getcell $ccomp child 0 0 parent [g5 $cx]um [g5 $cy]um
+            identify xcc_$i
+            vstack $cx $cy 2.0 2.0 6 7
+            set net [dict get $ccols $i]
+            set yt [expr {[lindex $trk($net) 0] + $trw / 2.0}]
+            pr metal7 [expr {$cx - 1.2}] [expr {$yt - 1.2}] [expr {$cx + 1.2}] $cy
+            vstack $cx $yt 2.0 2.0 6 7
+            pr via5 [expr {$cx - 0.35}] [expr {$yt - 0.35}] [expr {$cx + 0.35}] [expr {$yt + 0.35}]
+            lappend span($net) $cx
+            continue
+        }
+        getcell $cunit child 0 0 parent [g5 $cx]um [g5 $cy]um
+        identify xcu_${i}_$j
+        if {$ring} {
+            # dummy: top plate out to a TopVia1 on the vss plate beyond the array
+            vstack $cx $cy 2.0 2.0 6 7
+            if {$j == 0} {
+                set px $cx ; set py [expr {$Y0 - 2.2}]
+            } elseif {$j == $N - 1} {
+                set px $cx ; set py [expr {$Y0 + $XW + 2.2}]
+            } elseif {$i == 0} {
+                set px [expr {$X0 - 2.2}] ; set py $cy
+            } else {
+                set px [expr {$X0 + $XW + 2.2}] ; set py $cy
+            }
+            pr metal7 [expr {min($px, $cx) - 1.2}] [expr {min($py, $cy) - 1.2}] [expr {max($px, $cx) + 1.2}] [expr {max($py, $cy) + 1.2}]
+            vstack $px $py 1.0 1.0 5 7
+        } else {
+            # strip A takes the even rows' node, strip B the odd rows'
+            set q [par $j]
+            set dx [expr {$q == 0 ? -7.0 : 7.0}]
+            pr via6 [expr {$cx + $dx - 1.5}] [expr {$cy - 1.5}] [expr {$cx + $dx + 1.5}] [expr {$cy + 1.5}]
+        }
+    }
+}
+# strips down to the buses
+for {set i 1} {$i < $N - 1} {incr i} {
+    set cx [expr {$X0 + ($i + 0.5) * $P}]
+    set p [par $i]
+    foreach q {0 1} dx {-7.0 7.0} {
+        set net b[expr {1 + $p + 2 * $q}]
+        lassign $bus($net) y1 y2
+        pr metal7 [expr {$cx + $dx - 2.5}] $y1 [expr {$cx + $dx + 2.5}] [expr {$Y0 + ($N - 1) * $P}]
+        pr via6 [expr {$cx + $dx - 2.0}] [expr {$y1 + 0.5}] [expr {$cx + $dx + 2.0}] [expr {$y2 - 0.5}]
+    }
+}
+# buses: TopMetal1 over Metal5, strapped along their length
+foreach k {1 2 3 4} {
+    lassign $bus(b$k) y1 y2
+    pr metal5 $X0 $y1 [expr {$X0 + $XW}] $y2
+    pr metal6 $X0 $y1 [expr {$X0 + $XW}] $y2
+    pr via5 [expr {$X0 + 0.5}] [expr {$y1 + 0.5}] [expr {$X0 + $XW - 0.5}] [expr {$y2 - 0.5}]
+    # inner nets keep their schematic names for probes
+    plabel b$k metal6 [expr {$X0 + 1.0}] [expr {($y1 + $y2) / 2.0}] 0
+}
+# the array's Metal5 plate (all bottom plates) and its two drops to the vss track
+pr metal5 [expr {$X0 - 4.0}] [expr {$Y0 - 4.0}] [expr {$X0 + $XW + 4.0}] [expr {$Y0 + $XW + 4.0}]
+foreach xr [list [expr {$X0 - 3.0}] [expr {$X0 + $XW + 3.0}]] {
+    pr metal4 [expr {$xr - 0.5}] [lindex $trk(vss) 0] [expr {$xr + 0.5}] [expr {$Y0 - 2.0}]
+    pr via4 [expr {$xr - 0.45}] [expr {$Y0 - 3.5}] [expr {$xr + 0.45}] [expr {$Y0 - 2.5}]
+    pr via4 [expr {$xr - 0.45}] [expr {[lindex $trk(vss) 0] + 0.05}] [expr {$xr + 0.45}] [expr {[lindex $trk(vss) 1] - 0.05}]
+    lappend span(vss) [expr {$xr - 0.5}] [expr {$xr + 0.5}]
+}
+
+# channel tracks over the span of their taps
+foreach t $tracks {
+    if {[llength $span($t)] == 0} continue
+    set a [expr {[tcl::mathfunc::min {*}$span($t)] - 1.0}]
+    set b [expr {[tcl::mathfunc::max {*}$span($t)] + 1.0}]
+    lassign $trk($t) y1 y2
+    pr metal5 $a $y1 $b $y2
+    if {$t in {vss vdd vtail vctl g1 g2 g3 g4}} {
+        plabel $t metal5 [expr {$a + 0.5}] [expr {($y1 + $y2) / 2.0}] [expr {$t in {vss vdd vtail}}]
+    }
+}
+
+select top cell
+puts "filter_core bbox [box values] area [expr {[box width] * [box height] / 1e6}] mm2"
+save filter_core
+gds write filter_core.gds
+
+# flat extraction, capacitance only, for layout/merge_fingers.py
+flatten -nolabels filter_core_flat
+load filter_core_flat
+foreach p $portlabels { plabel {*}$p }
+extract no resistance
+extract all
+ext2spice lvs
+ext2spice hierarchy off
+ext2spice subcircuit top on
+ext2spice cthresh 0
+ext2spice -o filter_core.ext.spice
+cellname delete filter_core_flat
+quit -noprompt

@@ -122,7 +122,8 @@ The whole sign-off (`signoff run signoff/filter.toml`, about 30 runs, eight at a
 The sign-off starts one run a core (`JOBS`, default `nproc`); each ngspice run is single-threaded.
 
 ## Documents
-- `docs/design-review.md`: each design-review finding (R1 to R10), its test or run, status.
-- `doc/design_review.rst`: cases of the second plan review and how each stands.
-- `docs/failures.md`: design failures met on the way, with cause and fix.
-- `signoff/pending`: every unmet row and every part not built yet.
+- `doc/design_review.rst`: every review finding (R1 to R10, S1 to S4, C1 to C10, P1 to
+  P5), its failing case, fix, test or run, and status.
+- `doc/failures.md`: design failures met on the way, with cause and fix.
+- `doc/layout.png`: the drawn core (written by `layout/plot_layout.py`).
+- `signoff/pending`: every unmet row and every part not built or not run yet.
