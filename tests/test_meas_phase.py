@@ -1,7 +1,5 @@
 """meas.phase on synthetic trapezoids, steps and ramps with known answers."""
 
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -9,8 +7,8 @@ import pytest
 
 from meas.phase import crossings, handovers, threshold, time_above, timing
 from meas.wave import MeasError
+from test_meas_benches import bench as run_bench
 
-ROOT = Path(__file__).resolve().parent.parent
 F0, VDD, VON = 0.9e9, 1.2, 0.9
 T = 1 / F0
 T_EN, T_W0, NPER = 2e-9, 6e-9, 8
@@ -97,13 +95,7 @@ def write_run(folder, g, t, par=None, drop=None, garble=False, en_high=False):
 
 
 def bench(folder):
-    r = subprocess.run([sys.executable, "-m", "meas.phase", str(folder)], cwd=ROOT,
-                       capture_output=True, text=True)
-    figs = {}
-    for line in r.stdout.splitlines():
-        k, v = line.split(" = ")
-        figs[k] = float(v)
-    return r.returncode, figs, r.stderr
+    return run_bench("phase", folder)
 
 
 def t_run():
