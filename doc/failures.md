@@ -230,3 +230,36 @@ ngspice runs at the typical corner unless stated.
 - Gates crossed near vdd/2, leaving 20 to 52 ps gaps at V_on = 0.90 V. Fix: drivers
   skewed toward the rising edge; edges 59.2 ps at slow_hot against 60, and the phase
   path's power 6.54 mW at tt against its 6.5 mW budget (still missed, listed).
+
+## 19. Drawing the core (layout/filter_core.tcl): failures on the way
+- Last drain column open: Magic's MOS generator labels every contact column but the
+  last. Fix: columns taken from the label pitch and the finger count.
+- Inputs left open: device bars ran only rightward, so lanes left of a device's first
+  contact were never reached (p1..p4 had no gates). Fix: bars span lane to terminal.
+- Every track tap open: lanes started 0.5 um above the column bottom. Fix: lanes meet
+  their extensions exactly.
+- No resistors in LVS: Magic writes rppd and rhigh without EXTBlock, rhigh without nSD.
+  Fix: layout/res_layers.py adds them over the resistor poly grown 0.18 um.
+- KLayout rules on the generators' output (M2.b, pSD.i/j, M2.d, M3.e, M3.c1) and TM1.b in a
+  tiled capacitor. Fix: via and spacing settings of the generators, Metal2 pads, a pitch
+  of side + 1.9 um for abutted capacitor units.
+- A phase pulse lost at slow_hot in the extracted core: the drivers' internal lanes ran
+  the full column height beside opposite-phase nets (10 to 12 fF a neighbour); stage 2
+  swung 0 to 0.71 V and the filter was flat. Fix: each lane spans only its own bars.
+- Selectivity lost to the wiring at first: 3.15 dB at f0 - 60 MHz with the 88 um driver;
+  8.56 dB with the 146 um driver of entry 17 (core bench, tt).
+- The core bench ran 21.7 min finger by finger. Fix: layout/merge_fingers.py merges the
+  fingers of each device of the flat extraction (7.6 min, the same insertion loss).
+- Own extraction: hierarchical extraction lumped junctions and lost the resistors
+  (flattened first); flattening dropped the port labels (re-added); a shorted dummy
+  resistor's body came out as a floating net (capacitors on nets reaching no device are
+  dropped, 85 fF in all).
+- LVS against schematics that hold estimated wire capacitors. Fix: the drawn leaves'
+  netlists without them (build/netlist_drawn, `make layout`) for signoff/core.toml.
+- MIM.g: the cmfb's zero capacitor was two 100 um units (the kit allows 5,625 um2 a
+  MIM). Fix: eight 50 um units, the same 30 pF.
+- MIM.gR, the recommended total MIM area per chip (174,800 um2), stays unmet: the four
+  100 pF nodes alone are 260,100 um2 (listed).
+- The extracted wiring is far above the schematic estimates: 267 fF on each RF line
+  against 30 fF (about 51 fF of it to each b node, between the switches' interleaved
+  fingers) and 178 to 226 fF on each gate line against 20 fF.
