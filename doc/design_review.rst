@@ -34,7 +34,7 @@ Figures are schematic ngspice runs unless a row says otherwise, and each names i
      - I: (b4, b2) -> (b1, b3); Q: (b1, b3) -> (b2, b4); sign convention pinned
      - signed ``offset`` rows; ``tests/test_meas_tones.py::test_peak_fit_signed_offset``
        and ``test_sign_of_the_offset_follows_the_peak``; the reversed-cell deck
-     - signs held: offsets +4.58 to +5.55 MHz at every corner and both f0 (whole, schematic, 23 December 2026); fit tests pass; reversed-cell run: RESULT_REV
+     - signs held: offsets +4.58 to +5.55 MHz at every corner and both f0 (whole, schematic, 23 December 2026); fit tests pass; the Q cell reversed (``make cases``, open_loop on a patched copy, tt): no peak below f0, the fit's vertex at f0 + 2.1 MHz, the baseband pairs split by under 1 uV, so the passband moved above f0 rather than latching at DC
    * - R3
      - RF line DC fought the CMFB
      - a DC-coupled LNA pulls b_k 0.2 V off through the switches

@@ -36,37 +36,37 @@ use is `meas/`, with its tests in `tests/`. `layout/` draws filter_core in Magic
 
 ## Results
 
-All figures are schematic-level ngspice runs; no layout is drawn yet and no model exists
-yet. Whole-circuit figures come from the sign-off run of `.ci/run` on a clean clone (22
-December 2026; `signoff run signoff/filter.toml`, whole bench with a 1.9 us record);
-cmfb, startup and noise from `signoff sim signoff/filter.toml BENCH --corner C`. 'pending'
-= not yet measured with a valid figure.
+Figures from ngspice runs of 23 December 2026, each marked schematic or extracted with its
+bench (`signoff sim` at one corner at a time, the configuration and netlists that CI
+signs off; the CI run of `.ci/run` on a clean clone gave the verdicts in
+`signoff/pending`). The whole and blocker benches run from reset through calibration.
 
-| row | limit | tt | slow_cold | slow_hot | fast_cold | source, run |
+| row | limit | tt | slow_cold | slow_hot | fast_cold | source, bench |
 |---|---|---|---|---|---|---|
-| function_tt / function / offset (0.9 GHz) | 4.25..5.75 MHz | 4.732 | 4.217 (missed) | 4.317 | 5.254 | schematic, whole |
-| offset (0.3 GHz) | 4.25..5.75 MHz | 4.764 | 4.469 | 4.493 | 5.080 | schematic, whole |
-| offset_mismatch (0.3 GHz, 4 draws) | 4.25..5.75 MHz | 4.784, 4.723, 4.746, 4.829 | - | - | - | schematic, whole |
-| insertion_loss | <= 5 dB | 2.18 | 1.72 | 1.98 | 2.44 | schematic, whole (the row binds the extracted core, not drawn yet) |
-| attenuation | >= 8 dB | 8.40 | 6.76 (missed) | 6.93 (missed) | 8.79 | schematic, whole |
-| blocker | <= 1 dB | -0.004 | -0.041 | -0.041 | -0.058 | schematic, blocker (DAC held at code 32; the tone comes out slightly larger with the blocker on) |
-| cmfb_pm | >= 50 deg | 69.4 | 71.7 | 72.5 | 66.1 | schematic, cmfb |
-| cal_time | <= 2 us | 0.956 | 1.181 | 1.231 | 1.231 | schematic, whole |
-| power | <= 11 mW | 7.73 | - | - | - | schematic, whole |
-| startup | <= 1 us | no figure: vcm not settled (0.237 V from empty, 0.301 V charged) | no figure (0.237 / 0.258 V) | no figure (0.223 / 0.286 V) | see signoff/pending | schematic, startup |
-| noise_figure (stretch, estimate from .noise) | <= 6 dB | 4.89 | 4.87 | 5.38 | 4.50 | schematic, noise (the corners before the last cmfb change) |
+| function_tt / function / offset, 0.9 GHz | 4.25..5.75 MHz | 5.044 | 4.663 | 4.577 | 5.549 | schematic, whole |
+| offset, 0.3 GHz | 4.25..5.75 MHz | 4.899 | 4.806 | 4.766 | 5.096 | schematic, whole |
+| insertion_loss | <= 5 dB | 3.45 | 2.92 | 3.16 | 3.76 | schematic, whole |
+| insertion_loss_extracted | <= 5 dB | 3.18 | 2.66 | 2.77 | 3.41 | extracted core in the schematic rig, core (counted as schematic: listed) |
+| attenuation | >= 8 dB | 8.63 | 8.48 | 8.17 | 8.11 | schematic, whole |
+| blocker | <= 1 dB | 0.005 | -0.106 | no figure: lines 10.8 mV off vcm (listed) | 0.069 | schematic, blocker (from reset, at the code whole finds) |
+| cmfb_pm | >= 50 deg | 63.3 | 65.7 | 69.1 | 58.4 | schematic, cmfb |
+| cal_time | <= 2 us | 1.431 | 1.431 | 1.431 | 1.431 | schematic, whole (58th reference edge at every corner) |
+| power | <= 11 mW | 9.28 | - | - | - | schematic, whole |
+| startup | <= 1 us | 1.014 | no operating point | 1.419 | 0.707 | schematic, startup (listed) |
+| cal_error (own, <= 3 %) | | +0.78 | +0.34 | -0.43 | +4.33 (listed) | schematic, cal |
+| phase duty error / gap / overlap (own, <= 1 %) | | 0.65 / 0 / 0.53 | 0.69 / 0.28 / 0 | 0.64 / 0.47 / 0 | 0.85 / 0 / 0.67 | schematic, phase_path, 0.9 GHz |
+| noise_figure (stretch, estimate from .noise) | <= 6 dB | 5.11 | - | - | 4.72 | schematic, noise |
 | logic_bench / logic_reset | 0 | 0 / 0 | - | - | - | RTL, Icarus, logic |
-| model_*, flow_* | see limits | pending (not built) | | | | |
+| model_*, flow_* | see limits | not built (listed) | | | | |
 
-Calibrated codes: 30 at tt, 31 at slow_cold, 53 at slow_hot, 13 at fast_cold (all inside
-4..59). RF lines against vcm: 1.7 (tt), 5.2, 5.3 and 8.3 mV at 0.9 GHz (limit 10). Before
-calibration (open_loop, DAC at code 32, stretch row): 4.82 MHz at tt, 4.24 at slow_cold,
-3.61 at slow_hot.
-Power at tt, 0.9 GHz, split by supply strap (whole, schematic, an earlier run with the
-same blocks but the wider cmfb mirror and larger compensation capacitors, 7.71 mW in
-all): phase drivers 4.60, shift cells with cmfb 2.16, phase generator 0.51, bias and
-calibration 0.44, logic buffers 0.0001 mW (the Icarus logic itself draws nothing in a
-simulation). `make sim` prints the split of the present design.
+Calibrated codes 26 (tt), 34 to 35 (slow_cold), 55 (slow_hot), 9 (fast_cold), all inside
+4..59; both searches' codes inside 1..62 also with a forced 3-sigma comparator offset.
+RF lines against vcm in whole: 2.3 (tt), 2.6, 8.5 and 7.8 mV at 0.9 GHz (limit 10).
+Power at tt, 0.9 GHz (whole, schematic, 9.28 mW): core (drivers, switches, shift cells,
+cmfb) 7.79, phase generator 1.04, bias and calibration 0.45, logic buffers 0.0001 mW
+(the Icarus logic itself draws nothing in a simulation). The drawn core is 611.8 x
+770.7 um (0.473 mm2): LVS matches and capacitance is extracted; DRC passes every rule but
+the kit's recommended total MIM area per chip (listed).
 
 ## Set-up and commands
 
@@ -107,19 +107,23 @@ Longer runs, outside CI, each printing its result:
 
 ## Speed (one run, one corner, one thread)
 
-| bench | target | measured (tt, one thread, in the sign-off run of 22 December 2026) |
-|---|---|---|
-| whole | 6 min | 22.9 min at 0.9 GHz, 11.0 min at 0.3 GHz (1.9 us record, KLU) |
-| blocker | 5 min | 13.8 min (0.75 us, DAC held at code 32) |
-| open_loop | 4 min | 11.7 min (0.65 us) |
-| cmfb | 2 min | 4 s |
-| startup | 2 min | 2.1 min |
-| noise | 2 min | 2 s |
+Measured at tt on this machine while other runs shared it (whole: `signoff sim`, 8 cores
+busy). The calibrating benches hold clk2x until 50 ns before done (done at 1.45 us);
+the window is 1/3 us on a 3 MHz tone grid from 60 ns after the phases start, which keeps
+the fit within 0.05 MHz of a longer settling at tt (doc/failures.md 14).
 
-The whole sign-off (`signoff run signoff/filter.toml`, about 30 runs, eight at a time) took
-2290 s; CI in all 2303 s. All targets but cmfb and noise are missed (signoff/pending, speed).
+| bench | target | time | periods after done | points after done (per f0 period) | points before done |
+|---|---|---|---|---|---|
+| whole, 0.9 GHz | 6 min | 7.9 min | 360 | 43,500 (113) | 10,100 |
+| blocker | 5 min | 9.7 min | 470 | about 53,000 (113) | about 10,000 |
+| open_loop / core | 4 min | about 7 min / 9.4 min | 360 | about 40,000 (113) | - |
+| cmfb, noise, phase_path, cal | 2 min | 4 s to 1 min | - | - | - |
+| startup | 2 min | about 2 min | - | - | - |
 
-The sign-off starts one run a core (`JOBS`, default `nproc`); each ngspice run is single-threaded.
+A point costs about 9.5 ms of CPU once the phases run (before: 17 ms in the first
+circuit's deck, 56,000 points before done). The targets of whole, blocker and open_loop
+are missed (signoff/pending, speed). The sign-off starts one run a core (`JOBS`, default
+`nproc`); each ngspice run is single-threaded.
 
 ## Documents
 - `doc/design_review.rst`: every review finding (R1 to R10, S1 to S4, C1 to C10, P1 to
