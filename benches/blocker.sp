@@ -1,7 +1,5 @@
 * blocker: compression of the passband tone by a -5 dBm blocker at f0 + 80 MHz
-* The filter from reset calibrates as in whole (done at 1.45 us, clk2x from 1.4 us); a
-* tone at f0 - 5 MHz, then the blocker from t_b. Windows of 0.2 us (a 5 MHz grid): the
-* first from 70 ns after done, the second 50 ns after the blocker starts.
+* done at 1.45 us, clk2x from 1.4 us; 0.2 us windows before and 50 ns after t_b
 .param t_rst=20n t_ck=1.4u t_b=1.72u t_stop=1.97u
 .include $ROOT/spice/sar_io.spice
 .include $ROOT/spice/cal_loop.spice

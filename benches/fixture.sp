@@ -1,12 +1,4 @@
 * fixture: the filter's bench surroundings
-* Every bench of the filter includes this one rig: the 50 ohm source per side through
-* 1 nF, the LNA gate input per side (20 pF coupling, 5 kohm to its bias, 0.3 pF on the
-* line), a thru arm with the same source and load and no filter (the insertion loss
-* reference), clk2x and clkref through 50 ohm with 30 ps edges, iref 10 uA with 1 Mohm
-* beside it. ep and en are the source EMFs, which the bench writes.
-* clk2x stays low until t_ck: a clock that arrives late is a real case, and the
-* calibrating benches use it to skip the phases' edges before done. clkref rises first
-* at t_ref.
 .subckt fixture ep en rfp rfn lp ln tlp tln clk2x clkref iref params: t_ck=0.2n t_ref=12.5n
 * filter arm
 Rsp ep sp 50
@@ -33,6 +25,7 @@ Rtln tln 0 5k
 * the thru line has no DC path through its capacitors: 1 Gohm sets its level
 Rtdp tp 0 1g
 Rtdn tn 0 1g
+* clk2x held low until t_ck: a late clock, and no phase edges before done
 * clocks
 Vck2 ck2s 0 pulse(0 {vdd} {t_ck} 30p 30p {0.25/f0-30p} {0.5/f0})
 Rck2 ck2s clk2x 50

@@ -1,6 +1,5 @@
 * held: the logic's outputs held by the bench
-* Kit buffers from tie nodes, as sar_io drives them: code 32, strobe and chop low, done
-* rising at t_en through a 50 ohm source with a 30 ps edge.
+* as sar_io drives them: code 32, strobe and chop low, done from t_en
 .subckt held d0 d1 d2 d3 d4 d5 strobe chop done vdd vss params: t_en=5n
 Rhi vdd thi 1k
 Rlo tlo vss 1k

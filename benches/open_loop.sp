@@ -1,6 +1,5 @@
 * open_loop: the filter with the DAC held at code 32, phases on
-* The analog blocks of npath_filter with the logic's outputs from kit buffers: code 32,
-* strobe and chop low, done rising at t_en. The window of 1/3 us starts 65 ns later.
+* code 32 held by kit buffers, done at t_en; window 1/3 us from 65 ns later
 .param t_en=5n t_stop=0.4034u
 .include $ROOT/spice/cal_loop.spice
 .include $ROOT/spice/filter_core.spice

@@ -1,13 +1,4 @@
 * startup: every bias, CM loop and line from a supply ramp 0 -> vdd in 1 us
-* The analog blocks of npath_filter before done: code 32 (d5 high, the rest low) and
-* strobe, chop and done low through 1 kohm, so the phases stay off and the lines are
-* precharged; clkref runs from power-up, clk2x has not arrived. Two copies in one
-* transient, each on its own supply, both ramping from t_pre to t_pre + 1 us:
-*   empty    supply at 0 V until the ramp: every node at 0 V but iref's diode
-*   charged  supply at vdd at t = 0, down to 0 V in 20 ns, 0 V until the ramp: a
-*            brown-out leaves the b nodes, the compensation and coupling capacitors,
-*            vcm and the replica outputs holding charge (.ic can't charge a cap_cmim,
-*            whose charge sits behind a series resistor inside the kit's subcircuit).
 .include $ROOT/spice/cal_loop.spice
 .include $ROOT/spice/filter_core.spice
 .include $ROOT/spice/npath_analog.spice
@@ -30,6 +21,8 @@ xana rfp rfn clk2x clkref d0 d1 d2 d3 d4 d5 done strobe chop cmp iref vdd vss np
 xfx vss vss rfp rfn lp ln tlp tln clk2x clkref iref fixture t_ck=1
 .ends rig
 
+* empty: supply off until the ramp; charged: a brown-out from vdd leaves charge behind
+* (.ic cannot charge a cap_cmim, whose charge sits behind a resistor inside the kit cell)
 Vde vdde 0 pwl(0 0 {t_pre} 0 {t_pre+t_ramp} {vdd})
 xe vdde 0 rig
 Vdc vddc 0 pwl(0 {vdd} 20n 0 {t_pre} 0 {t_pre+t_ramp} {vdd})

@@ -1,6 +1,5 @@
 * tones: the filter benches' multitone EMF
-* 2.5 mV peak per side at f0 + 3k MHz, k = -6..-1, none at f0 (where the cells' offsets
-* land after the mixing) nor on another tone's image, and f0 - 60 MHz; phases pi k^2/6.
+* f0 + 3k MHz, k = -6..-1, and f0 - 60 MHz: none at f0, where the offsets land
 .subckt tones ep en
 Bep ep 0 V = 2.5m*(
 + sin(2*pi*({f0}-18e6)*time+18.850) +

@@ -1,6 +1,5 @@
 * whole: the filter from reset, calibration, then filtering
-* done comes at the 58th logic clock edge after reset release, 1.45 us; clk2x arrives
-* 50 ns before, the window of 1/3 us (3 MHz tone grid) starts 65 ns after done.
+* done at the 58th reference edge (1.45 us); clk2x from 50 ns before; window 1/3 us
 .param t_rst=20n t_ck=1.4u t_stop=1.85u
 .include $ROOT/spice/sar_io.spice
 .include $ROOT/spice/cal_loop.spice

@@ -1,10 +1,6 @@
 * npath_analog: the filter's analog blocks
-* Everything of npath_filter but the SAR logic: the DAC code, done, strobe and chop come
-* in as analog nodes, so a bench may drive them through kit buffers instead of sar_io.
-* Supply straps (estimated wire resistance, 0.5 ohm each) give the small blocks their own
-* rails, so a bench reads each one's current from its strap's drop; filter_core sits on
-* vdd itself, since a strap shared by the drivers' edges and the shift cells moved the b
-* nodes' common mode by several mV.
+* straps for the small blocks' currents; filter_core on vdd itself (a strap shared
+* with the drivers moved the b nodes' common mode)
 .subckt npath_analog rfp rfn clk2x clkref d0 d1 d2 d3 d4 d5 done strobe chop cmp iref vdd vss
 rsph   vdd vdd_ph   0.5
 rscal  vdd vdd_cal  0.5

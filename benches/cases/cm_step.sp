@@ -1,6 +1,5 @@
 * cm_step: a common-mode step on the source while the filter runs
-* The open_loop rig; 50 mV of common mode steps onto both EMFs at t_s (1 ns edge), so
-* the 1 nF couplings kick both lines and the cmfb must pull the b nodes back.
+* 50 mV of common mode onto both EMFs at t_s
 .param t_en=5n t_s=0.2u t_stop=1.2u
 .include $ROOT/spice/cal_loop.spice
 .include $ROOT/spice/filter_core.spice

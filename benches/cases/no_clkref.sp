@@ -1,6 +1,5 @@
 * no_clkref: clkref held low, clk2x running
-* Without the reference the logic sees no clock edge, so done and every phase must stay
-* low. f0 = 0.3 GHz keeps the record cheap.
+* without clkref the logic sees no edge: done and the phases must stay low
 .param t_rst=20n t_stop=1u
 .include $ROOT/spice/sar_io.spice
 .include $ROOT/spice/cal_loop.spice

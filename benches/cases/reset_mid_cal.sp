@@ -1,7 +1,5 @@
 * reset_mid_cal: a reset during the calibration restarts it
-* Released at t_rst, asserted again at t_rst2 for 50 ns in the middle of the first
-* search, released again: the search must restart from code 32 and raise done 1.43 us
-* after the second release. clk2x does not arrive (the phases are not needed here).
+* reset again at t_rst2 for 50 ns: done 1.43 us after the second release
 .param t_rst=20n t_rst2=0.52u t_stop=2.15u
 .include $ROOT/spice/sar_io.spice
 .include $ROOT/spice/cal_loop.spice
