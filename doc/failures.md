@@ -263,3 +263,12 @@ ngspice runs at the typical corner unless stated.
 - The extracted wiring is far above the schematic estimates: 267 fF on each RF line
   against 30 fF (about 51 fF of it to each b node, between the switches' interleaved
   fingers) and 178 to 226 fF on each gate line against 20 fF.
+
+## 20. Mismatch draws fail the line DC check
+- Seen: the sign-off's four fixed-seed draws of whole at tt, 0.3 GHz (schematic): the RF
+  lines sat 3.7, 3.2, 14.8 and 10.7 mV from vcm (limit 10), so two draws gave no figure;
+  their fitted offsets were 4.90, 4.84, 4.90 and 4.94 MHz.
+- Cause: the b nodes' common mode carries the cmfb's input offset; with mismatch that
+  adds to the systematic error of entry 16, which already uses most of the 10 mV.
+- Fix: not made; it needs more loop gain in the cmfb or a load that tracks the code
+  (listed: offset_mismatch).
