@@ -45,6 +45,7 @@ signs off; the CI run of `.ci/run` on a clean clone gave the verdicts in
 |---|---|---|---|---|---|---|
 | function_tt / function / offset, 0.9 GHz | 4.25..5.75 MHz | 5.044 | 4.663 | 4.577 | 5.549 | schematic, whole |
 | offset, 0.3 GHz | 4.25..5.75 MHz | 4.899 | 4.806 | 4.766 | 5.096 | schematic, whole |
+| offset_mismatch, 0.3 GHz, 4 draws | 4.25..5.75 MHz | 4.904, 4.838, no figure, no figure (lines 14.8 and 10.7 mV off vcm; fitted 4.904, 4.940) | - | - | - | schematic, whole, CI run (listed) |
 | insertion_loss | <= 5 dB | 3.45 | 2.92 | 3.16 | 3.76 | schematic, whole |
 | insertion_loss_extracted | <= 5 dB | 3.18 | 2.66 | 2.77 | 3.41 | extracted core in the schematic rig, core (counted as schematic: listed) |
 | attenuation | >= 8 dB | 8.63 | 8.48 | 8.17 | 8.11 | schematic, whole |
