@@ -26,7 +26,7 @@ Figures are schematic ngspice runs unless a row says otherwise, and each names i
      - high
      - the LNA's gate input as the load (R_th = 50 ohm per side)
      - ``attenuation`` row at every corner
-     - met at every corner: 8.63 (tt), 8.48 (slow_cold), 8.17 (slow_hot), 8.11 (fast_cold) dB at 0.9 GHz (whole, schematic, 23 December 2026)
+     - met at every corner: 8.63 (tt), 8.48 (slow_cold), 8.17 (slow_hot), 8.11 (fast_cold) dB at 0.9 GHz (whole, schematic, CI run of 23 December 2026)
    * - R2
      - passband moved up, not down
      - I and Q cells wired so the baseband rotates the wrong way: peak at f0 + 5 MHz
@@ -34,7 +34,7 @@ Figures are schematic ngspice runs unless a row says otherwise, and each names i
      - I: (b4, b2) -> (b1, b3); Q: (b1, b3) -> (b2, b4); sign convention pinned
      - signed ``offset`` rows; ``tests/test_meas_tones.py::test_peak_fit_signed_offset``
        and ``test_sign_of_the_offset_follows_the_peak``; the reversed-cell deck
-     - signs held: offsets +4.58 to +5.55 MHz at every corner and both f0 (whole, schematic, 23 December 2026); fit tests pass; the Q cell reversed (``make cases``, open_loop on a patched copy, tt): no peak below f0, the fit's vertex at f0 + 2.1 MHz, the baseband pairs split by under 1 uV, so the passband moved above f0 rather than latching at DC
+     - signs held: offsets +4.58 to +5.55 MHz at every corner and both f0 (whole, schematic, CI run of 23 December 2026); fit tests pass; the Q cell reversed (``make cases``, open_loop on a patched copy, tt): no peak below f0, the fit's vertex at f0 + 2.1 MHz, the baseband pairs split by under 1 uV, so the passband moved above f0 rather than latching at DC
    * - R3
      - RF line DC fought the CMFB
      - a DC-coupled LNA pulls b_k 0.2 V off through the switches
@@ -42,7 +42,7 @@ Figures are schematic ngspice runs unless a row says otherwise, and each names i
      - source and LNA AC-coupled; lines at vcm
      - every filter transient fails at ``rf_dc_mv`` >= 10 (meas.whole, meas.open_loop,
        meas.blocker; ``tests/test_meas_benches.py::test_rf_dc_*``)
-     - met: 0.9 to 8.5 mV at every corner and both f0 (whole, schematic, 23 December 2026); the margin at fast_cold and slow_hot is small (doc/failures.md 16)
+     - met: 0.9 to 8.5 mV at every corner and both f0 (whole, schematic, CI run of 23 December 2026); the margin at fast_cold and slow_hot is small (doc/failures.md 16)
    * - R4
      - phase power could not fit 5 mW
      - 4.15 mW in the gates alone at 0.9 GHz
@@ -127,14 +127,14 @@ Figures are schematic ngspice runs unless a row says otherwise, and each names i
      - high
      - adc_bridge with one threshold; the co-simulation wrapper reads only a clean 1 as 1; tests/logic/tb_cosim.sv drives every edge through x
      - whole prints ``decisions`` and ``done_edge``
-     - fixed: 58 logic edges and 12 decisions to done at every corner, done at 1.431 us (whole, schematic, 23 December 2026; cal bench: 64 edges in 64 reference periods, no slip)
+     - fixed: 58 logic edges and 12 decisions to done at every corner, done at 1.431 us (whole, schematic, CI run of 23 December 2026; cal bench: 64 edges in 64 reference periods, no slip)
    * - C2
      - blocker did not test the calibrated filter
      - code 32 against code 13 at fast_cold
      - high
      - blocker runs from reset through calibration and prints its code
      - ``blocker`` row; its ``code`` against whole's
-     - fixed: blocker at tt ran at code 26, the code whole finds there; compression 0.005 dB (blocker, tt)
+     - fixed: blocker ran at codes 26, 35, 55 and 9, the codes whole finds at those corners; compression 0.016, -0.112, no figure (line DC, listed), 0.067 dB (blocker, CI run)
    * - C3
      - bench time four times its budget
      - whole 22.9 min, 56,000 points before done
@@ -156,14 +156,14 @@ Figures are schematic ngspice runs unless a row says otherwise, and each names i
      - high
      - duty 25 +- 1 %, gaps <= 1 %, switch width for the best slow_hot attenuation
      - ``attenuation`` row; phase path bench
-     - met: attenuation 8.11 to 8.63 dB at 0.9 GHz over the corners (whole, schematic, 23 December 2026); phase path duty error 0.65 to 0.85 %, gaps and overlaps under 0.7 % of the period, edges 59.2 ps at slow_hot
+     - met: attenuation 8.11 to 8.63 dB at 0.9 GHz over the corners (whole, schematic, CI run of 23 December 2026); phase path duty error 0.65 to 0.85 %, gaps and overlaps under 0.7 % of the period, edges 59.2 ps at slow_hot
    * - C6
      - vcm sagged at start-up
      - the lines' 1 nF couplings charged through 20 kohm from vcm
      - high
      - ``line_pre``: a switched vdd/4 copy precharges the lines while done is low
      - ``startup`` row (lists V(rfp) and V(rfn)); ``make whole-empty``
-     - vcm no longer sags; startup figures 1.014 us (tt), 1.419 us (slow_hot), 0.707 us (fast_cold), none at slow_cold: missed (listed); whole from empty not run (listed)
+     - vcm no longer sags; startup figures 1.015 us (tt), 1.391 us (slow_cold), 1.419 us (slow_hot), 0.707 us (fast_cold): missed (listed); whole from empty not run (listed)
    * - C7
      - the replica ran at another operating point
      - replica output CM 0.25 V against vcm 0.30 V

@@ -36,33 +36,34 @@ use is `meas/`, with its tests in `tests/`. `layout/` draws filter_core in Magic
 
 ## Results
 
-Figures from ngspice runs of 23 December 2026, each marked schematic or extracted with its
-bench (`signoff sim` at one corner at a time, the configuration and netlists that CI
-signs off; the CI run of `.ci/run` on a clean clone gave the verdicts in
-`signoff/pending`). The whole and blocker benches run from reset through calibration.
+Figures from the CI run of `.ci/run` on a clean clone, 23 December 2026 (`signoff run`
+on signoff/filter.toml and signoff/core.toml), each marked schematic or extracted with
+its bench; the core row and the drawn core's checks from the same run. The whole and
+blocker benches run from reset through calibration.
 
 | row | limit | tt | slow_cold | slow_hot | fast_cold | source, bench |
 |---|---|---|---|---|---|---|
-| function_tt / function / offset, 0.9 GHz | 4.25..5.75 MHz | 5.044 | 4.663 | 4.577 | 5.549 | schematic, whole |
-| offset, 0.3 GHz | 4.25..5.75 MHz | 4.899 | 4.806 | 4.766 | 5.096 | schematic, whole |
+| function_tt / function / offset, 0.9 GHz | 4.25..5.75 MHz | 5.031 | 4.663 | 4.578 | 5.549 | schematic, whole |
+| offset, 0.3 GHz | 4.25..5.75 MHz | 4.900 | 4.807 | 4.766 | 5.105 | schematic, whole |
 | offset_mismatch, 0.3 GHz, 4 draws | 4.25..5.75 MHz | 4.904, 4.838, no figure, no figure (lines 14.8 and 10.7 mV off vcm; fitted 4.904, 4.940) | - | - | - | schematic, whole, CI run (listed) |
 | insertion_loss | <= 5 dB | 3.45 | 2.92 | 3.16 | 3.76 | schematic, whole |
 | insertion_loss_extracted | <= 5 dB | 3.18 | 2.66 | 2.77 | 3.41 | extracted core in the schematic rig, core (counted as schematic: listed) |
-| attenuation | >= 8 dB | 8.63 | 8.48 | 8.17 | 8.11 | schematic, whole |
-| blocker | <= 1 dB | 0.005 | -0.106 | no figure: lines 10.8 mV off vcm (listed) | 0.069 | schematic, blocker (from reset, at the code whole finds) |
+| attenuation | >= 8 dB | 8.62 | 8.48 | 8.17 | 8.11 | schematic, whole |
+| blocker | <= 1 dB | 0.016 | -0.112 | no figure: lines 10.8 mV off vcm (listed) | 0.067 | schematic, blocker (from reset, at the code whole finds) |
 | cmfb_pm | >= 50 deg | 63.3 | 65.7 | 69.1 | 58.4 | schematic, cmfb |
 | cal_time | <= 2 us | 1.431 | 1.431 | 1.431 | 1.431 | schematic, whole (58th reference edge at every corner) |
 | power | <= 11 mW | 9.28 | - | - | - | schematic, whole |
-| startup | <= 1 us | 1.014 | no operating point | 1.419 | 0.707 | schematic, startup (listed) |
+| startup | <= 1 us | 1.015 | 1.391 | 1.419 | 0.707 | schematic, startup (listed) |
 | cal_error (own, <= 3 %) | | +0.78 | +0.34 | -0.43 | +4.33 (listed) | schematic, cal |
 | phase duty error / gap / overlap (own, <= 1 %) | | 0.65 / 0 / 0.53 | 0.69 / 0.28 / 0 | 0.64 / 0.47 / 0 | 0.85 / 0 / 0.67 | schematic, phase_path, 0.9 GHz |
-| noise_figure (stretch, estimate from .noise) | <= 6 dB | 5.11 | - | - | 4.72 | schematic, noise |
+| noise_figure (stretch, estimate from .noise) | <= 6 dB | 5.11 | 5.09 | 5.60 | 4.71 | schematic, noise |
 | logic_bench / logic_reset | 0 | 0 / 0 | - | - | - | RTL, Icarus, logic |
 | model_*, flow_* | see limits | not built (listed) | | | | |
 
 Calibrated codes 26 (tt), 34 to 35 (slow_cold), 55 (slow_hot), 9 (fast_cold), all inside
 4..59; both searches' codes inside 1..62 also with a forced 3-sigma comparator offset.
-RF lines against vcm in whole: 2.3 (tt), 2.6, 8.5 and 7.8 mV at 0.9 GHz (limit 10).
+RF lines against vcm in whole: 2.3 (tt), 2.6, 8.5 and 7.9 mV at 0.9 GHz (limit 10).
+Before calibration (open_loop, code 32, stretch row): 5.23 (tt), 4.41, 3.74, 6.98 MHz.
 Power at tt, 0.9 GHz (whole, schematic, 9.28 mW): core (drivers, switches, shift cells,
 cmfb) 7.79, phase generator 1.04, bias and calibration 0.45, logic buffers 0.0001 mW
 (the Icarus logic itself draws nothing in a simulation). The drawn core is 611.8 x
@@ -109,7 +110,8 @@ Longer runs, outside CI, each printing its result:
 ## Speed (one run, one corner, one thread)
 
 Measured at tt on this machine while other runs shared it (whole: `signoff sim`, 8 cores
-busy). The calibrating benches hold clk2x until 50 ns before done (done at 1.45 us);
+busy). The CI run took 2241 s in all: signoff/core.toml 538 s, signoff/filter.toml
+1673 s (8 runs at a time). The calibrating benches hold clk2x until 50 ns before done (done at 1.45 us);
 the window is 1/3 us on a 3 MHz tone grid from 60 ns after the phases start, which keeps
 the fit within 0.05 MHz of a longer settling at tt (doc/failures.md 14).
 
