@@ -119,12 +119,12 @@ test: all
 	  case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; \
 	    *) echo "signoff $$cfg: $$last (exit $$rc)"; status=1 ;; esac; done; exit $$status
 
-# Longer runs, outside CI; each records its printed result under build/ and, where said,
-# a generated page in doc/.
+# Longer runs, outside CI; each keeps its printed result under build/ (and fails with
+# the run) and, where said, writes a generated page in doc/.
 # 16 fixed-seed mismatch draws of whole at 0.9 GHz, tt; doc/mismatch.md from the run.
 mismatch: all
 	signoff sim signoff/filter.toml whole --corner tt --at f0=9e8 --samples 16 -j $(JOBS) \
-	  --out build/mismatch | tee build/mismatch.txt
+	  --out build/mismatch >build/mismatch.txt 2>&1; rc=$$?; cat build/mismatch.txt; exit $$rc
 	$(PYTHON) tools/runs_report.py mismatch build/mismatch.txt doc/mismatch.md
 
 # Each block's shortest bench once at the crossings of benches/crossings.toml;
@@ -132,7 +132,7 @@ mismatch: all
 CROSSINGS := ff_hot_lv,ss_cold_pbcs,ff_cold_pwcs
 crossings: all
 	signoff sim benches/crossings.toml open_loop startup cmfb --corner $(CROSSINGS) \
-	  -j $(JOBS) --out build/crossings | tee build/crossings.txt
+	  -j $(JOBS) --out build/crossings >build/crossings.txt 2>&1; rc=$$?; cat build/crossings.txt; exit $$rc
 	$(PYTHON) tools/runs_report.py crossings build/crossings.txt doc/crossings.md
 
 # The phase path alone at the four corners, 0.3 and 0.9 GHz (also part of the sign-off).
@@ -149,9 +149,9 @@ cal: all
 # R2: one shift cell reversed (a patch on a copy of the project), open_loop at tt.
 cases: all
 	signoff sim benches/cases/cases.toml reset_mid_cal no_clkref cm_step --corner tt \
-	  --at f0=9e8 -j 3 --out build/cases/run | tee build/cases.txt
+	  --at f0=9e8 -j 3 --out build/cases/run >build/cases.txt 2>&1; rc=$$?; cat build/cases.txt; exit $$rc
 	sh benches/cases/patched.sh reversed_cell open_loop --corner tt --at f0=9e8 \
-	  | tee build/cases_reversed_cell.txt
+	  >build/cases_reversed_cell.txt 2>&1; rc=$$?; cat build/cases_reversed_cell.txt; exit $$rc
 
 # whole from empty nodes at slow_cold: no operating point, reset released after 1 us.
 whole-empty: all
@@ -161,7 +161,7 @@ whole-empty: all
 	    benches/whole.sp >build/cases/whole_empty.sp
 	grep -q '^\.param t_rst=1u' build/cases/whole_empty.sp
 	signoff sim benches/cases/cases.toml whole_empty --corner slow_cold --at f0=9e8 \
-	  --out build/cases/empty | tee build/cases/whole_empty.txt
+	  --out build/cases/empty >build/cases/whole_empty.txt 2>&1; rc=$$?; cat build/cases/whole_empty.txt; exit $$rc
 
 clean:
 	rm -rf build
