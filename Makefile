@@ -123,17 +123,20 @@ test: all
 # the run) and, where said, writes a generated page in doc/.
 # 16 fixed-seed mismatch draws of whole at 0.9 GHz, tt; doc/mismatch.md from the run.
 mismatch: all
-	signoff sim signoff/filter.toml whole --corner tt --at f0=9e8 --samples 16 -j $(JOBS) \
-	  --out build/mismatch >build/mismatch.txt 2>&1; rc=$$?; cat build/mismatch.txt; exit $$rc
-	$(PYTHON) tools/runs_report.py mismatch build/mismatch.txt doc/mismatch.md
+	@rc=0; signoff sim signoff/filter.toml whole --corner tt --at f0=9e8 --samples 16 -j $(JOBS) \
+	  --out build/mismatch >build/mismatch.txt 2>&1 || rc=$$?; cat build/mismatch.txt; \
+	  $(PYTHON) tools/runs_report.py mismatch build/mismatch.txt doc/mismatch.md || rc=1; exit $$rc
 
-# Each block's shortest bench once at the crossings of benches/crossings.toml;
-# doc/crossings.md from the runs.
+# Each block's shortest bench once at the crossings of benches/crossings.toml (the
+# skewed-device ones for the phase path alone); doc/crossings.md from the runs.
 CROSSINGS := ff_hot_lv,ss_cold_pbcs,ff_cold_pwcs
 crossings: all
-	signoff sim benches/crossings.toml open_loop startup cmfb --corner $(CROSSINGS) \
-	  -j $(JOBS) --out build/crossings >build/crossings.txt 2>&1; rc=$$?; cat build/crossings.txt; exit $$rc
-	$(PYTHON) tools/runs_report.py crossings build/crossings.txt doc/crossings.md
+	@rc=0; signoff sim benches/crossings.toml open_loop startup cmfb cal cal_offset phase_path \
+	  --corner $(CROSSINGS) -j $(JOBS) --out build/crossings >build/crossings.txt 2>&1 || rc=$$?; \
+	  signoff sim benches/crossings.toml phase_path --corner sf,fs -j $(JOBS) \
+	  --out build/crossings_skew >>build/crossings.txt 2>&1 || rc=$$?; \
+	  cat build/crossings.txt; \
+	  $(PYTHON) tools/runs_report.py crossings build/crossings.txt doc/crossings.md || rc=1; exit $$rc
 
 # The phase path alone at the four corners, 0.3 and 0.9 GHz (also part of the sign-off).
 phase-path: all
@@ -146,10 +149,15 @@ cal: all
 	signoff sim signoff/filter.toml cal cal_offset cal_temp --corner $(CORNER) --out build/cal
 
 # The review cases (benches/cases/), each a short deck at tt.
-# R2: one shift cell reversed (a patch on a copy of the project), open_loop at tt.
+# R2: one shift cell reversed; R9: no compensation nodes, against the filter as it is, at
+# 0.3 and 0.9 GHz (each a patch on a copy of the project), open_loop at tt.
 cases: all
 	signoff sim benches/cases/cases.toml reset_mid_cal no_clkref cm_step --corner tt \
 	  --at f0=9e8 -j 3 --out build/cases/run >build/cases.txt 2>&1; rc=$$?; cat build/cases.txt; exit $$rc
+	sh benches/cases/patched.sh no_compensation open_loop --corner tt --at f0=3e8,9e8 -j 2 \
+	  >build/cases_no_compensation.txt 2>&1; rc=$$?; cat build/cases_no_compensation.txt; exit $$rc
+	signoff sim signoff/filter.toml open_loop --corner tt --at f0=3e8,9e8 -j 2 --out build/cases/compensated \
+	  >build/cases_compensated.txt 2>&1; rc=$$?; cat build/cases_compensated.txt; exit $$rc
 	sh benches/cases/patched.sh reversed_cell open_loop --corner tt --at f0=9e8 \
 	  >build/cases_reversed_cell.txt 2>&1; rc=$$?; cat build/cases_reversed_cell.txt; exit $$rc
 

@@ -1,29 +1,7 @@
-* cmfb: AC loop gain of every CMFB loop, broken at the cmfb output, each loaded by its next stage.
-* Method: Middlebrook's double injection (exact for a bilateral break, no DC break needed).
-* At the break a 0 V source vz runs from the cells' gate line vctl (load side, node b) to the
-* cmfb output vco (driver side, node a), and a current source iz feeds node b.
-*   run 1 (vz ac 1, iz ac 0): Tv = -v(a)/v(b)
-*   run 2 (vz ac 0, iz ac 1): Ti = i(vz)/(1 - i(vz)), current into the driver over current
-*                             into the load
-*   L = (Tv Ti - 1)/(Tv + Ti + 2); closed loop = 1/(1 + L)
-* The loop stays closed at DC (vz is 0 V), so the operating point is the circuit's own.
-* The break needs the node between the cmfb and its load, which the levels keep inside:
-* core_brk and cal_brk are written from spice/filter_core.spice and spice/cal_loop.spice
-* by tools/derive_views.py (`make`) with only that node split.
-* Cases, each with its own bias_dac at code 32 (d5 high through 1 kohm) fed by iref 10 uA
-* with 1 Mohm beside it, so that no loop's injection reaches another:
-*   off     main loop, p1..p4 low through 50 ohm: all switches open
-*   p1on    main loop, p1 high through 50 ohm: b1, b3 on the rfp/rfn lines with their
-*           50 ohm through 1 nF and the LNA load (20 pF, 5 kohm, 0.3 pF)
-*   replica replica loop of cal_loop during calibration: chop low, strobe low (strongarm in
-*           reset, its inputs on the outputs), output caps and wires as drawn. Each
-*           sc_resistor stands as its mean conductance f_ref C_ref = 1/2.55 kohm (a kit rppd
-*           resistor): an AC analysis has no clock, and with a static clock the SC resistors
-*           carry no DC current, the test legs sit at their unloaded 0.47/0.21 V and the
-*           replica outputs rail (0.60 V and 0.02 V at tt), far from calibration. The mean
-*           conductance holds for loop frequencies well below f_ref = 40 MHz.
-* Writes cmfb_<case>.txt (frequency lr li) for meas.cmfb (phase_margin_deg, pm_<case>_deg).
+* CMFB loop gain
 
+* Views with only the node between each cmfb and its load split (a: driver side, b: load
+* side), written from spice/ by tools/derive_views.py
 .include $ROOT/build/bench/core_brk.spice
 .include $ROOT/build/bench/cal_brk.spice
 
@@ -60,6 +38,8 @@ Rln ln vss 5k
 Vdd vdd 0 {vdd}
 Vhi phi 0 {vdd}
 
+* Middlebrook's double injection at each break: vz (0 V, so the loop stays closed at DC)
+* from b to a, iz into b. Each case has its own bias so that no injection reaches another.
 * case off: all phases low through 50 ohm
 xb_off vt_off vc_off vdd 0 bias32
 xl_off rfp_off rfn_off 0 rfload
@@ -71,7 +51,7 @@ xf_off rfp_off rfn_off p1_off p2_off p3_off p4_off vt_off vc_off a_off b_off vdd
 vz_off b_off a_off dc 0 ac 1
 iz_off 0 b_off dc 0 ac 0
 
-* case p1on: p1 high through 50 ohm, the others low
+* case p1on: p1 high through 50 ohm, the others low: b1, b3 on the loaded RF lines
 xb_p1 vt_p1 vc_p1 vdd 0 bias32
 xl_p1 rfp_p1 rfn_p1 0 rfload
 Rq1_p1 phi p1_p1 50
@@ -82,7 +62,10 @@ xf_p1 rfp_p1 rfn_p1 p1_p1 p2_p1 p3_p1 p4_p1 vt_p1 vc_p1 a_p1 b_p1 vdd 0 core_brk
 vz_p1 b_p1 a_p1 dc 0 ac 1
 iz_p1 0 b_p1 dc 0 ac 0
 
-* case replica: clkref, strobe and chop low through 50 ohm
+* case replica: clkref, strobe and chop low through 50 ohm (strongarm in reset). An AC
+* analysis has no clock, so cal_brk puts each sc_resistor's mean conductance f_ref C_ref
+* (a 2.55 kohm rppd) in its place; with a static clock the replica outputs would rail.
+* It holds for loop frequencies well below f_ref = 40 MHz.
 xb_rep vt_rep vc_rep vdd 0 bias32
 Rck_rep 0 ck_rep 50
 Rst_rep 0 st_rep 50
@@ -122,6 +105,7 @@ set wr_vecnames
 set wr_singlescale
 let lr = real(l_off)
 let li = imag(l_off)
+* for meas.cmfb: frequency, real and imaginary loop gain
 wrdata cmfb_off.txt lr li
 let lr = real(l_p1)
 let li = imag(l_p1)

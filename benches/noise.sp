@@ -1,38 +1,4 @@
-* noise: noise figure at the passband peak (f0 - 5 MHz), an ESTIMATE from .noise, not a
-* periodic noise analysis. The 4-path is time-varying; its noise is combined by hand from
-* three linear time-invariant runs on the project's blocks:
-*  1. the shift cells' short-circuit noise: both shift_cell blocks, the cmfb and the four
-*     bb_cap, with the switch_bank and its phase_driver blocks off (phases low), biased by
-*     bias_dac at code 32 from iref 10 uA. Each b node is held at AC ground by 1 F through
-*     a 0 V probe (open at DC: the operating point is the circuit's own). S_I is the PSD of
-*     i_I = i(b1) - i(b3), the I cell's differential output current, at the baseband offset
-*     df = 5 MHz of the passband peak (the Q cell gives the same).
-*  2. the switch's on resistance R_sw: switch_bank with g1 driven high by its phase_driver,
-*     b nodes held at 0.305 V (the b nodes' level in run 1), 100 uA into rfp.
-*  3. kT from the noise of an ideal 1 kohm resistor (the header sets the temperature), and a
-*     check that the kit's rppd and rhigh resistors make noise (the shift cells'
-*     degeneration, the cmfb's sense resistors): the run stops with no figure if either
-*     gives under half of 4kTR.
-* Combination (R_s = 50 ohm a side; differential source EMF noise 4kT0 2R_s). At f0 the RF
-* line sees Z_s = R_s + 1/(j w0 1nF) and the LNA load Z_L = 0.3 pF beside (20 pF + 5 kohm);
-* the line's Thevenin source into a switch and a b node at AC ground drives the current
-* e Z_L/(Z_s + Z_L)/(Z_s||Z_L + R_sw) = e/R with R = |(Z_s||Z_L + R_sw)(Z_s + Z_L)/Z_L|.
-*  - a differential EMF of amplitude a at f0 - df, with the b nodes at AC ground, drives
-*    i_I = a (sqrt(2)/pi)/R (each b node takes the RF current for a quarter period, from
-*    rfp in its phase and from rfn two phases later), and i_Q the same in quadrature.
-*    Referred to the source EMF, the cells' current noise (independent in I and Q, half of
-*    it at -df where the shifted filter keeps it) is e_n^2 = S_I R^2 pi^2/4 (V^2/Hz).
-*  - the source and switch noise at the odd harmonics k f0 - df, k = -3, 5, -7, ... folds
-*    onto the same baseband with weight 1/k^2: sum = pi^2/8 (0.91 dB for four paths).
-*  F = (pi^2/8) (1 + (R_sw/R_s) T/T0) + e_n^2/(4 k T0 2 R_s);  nf_db = 10 log10(F)
-*  with the source at T0 = 290 K (the definition of F) and the switch at the corner's T.
-* The signal and the cells' noise are both Norton currents into the b nodes, so their
-* ratio does not depend on the b nodes' impedance: the AC ground of run 1 loses nothing.
-* Left out: the LNA load's own noise (it is the next stage), the phase drivers' edge noise
-* and the switches' flicker noise. KLU breaks .noise: this deck uses the Sparse solver.
-* Prints nf_db, nf_passive_db, en_cells_nv (cells' input-referred EMF noise, nV/rtHz),
-* r_sw_ohm, r_eff_ohm (R above), rppd_noise_ratio and
-* rhigh_noise_ratio (measured over 4kTR).
+* Noise figure estimate
 
 * filter_core with the b nodes as ports (switches open in this deck), written from
 * spice/filter_core.spice by tools/derive_views.py
@@ -41,6 +7,8 @@
 Vdd vdd 0 {vdd}
 
 * --- run 1: the shift cells' noise ---
+* Switches off (phases low), code 32; each b node at AC ground through 1 F and a 0 V probe
+* (open at DC). S_I: PSD of i(b1) - i(b3), the I cell's output current, at 5 MHz.
 Iref 0 iref 10u
 Rir iref 0 1meg
 Rd0 d0 0 1k
@@ -84,6 +52,7 @@ Vnin nin 0 dc 0 ac 1
 Rnin nin 0 1k
 
 * --- run 2: switch on resistance ---
+* g1 high through its driver, b nodes at 0.305 V (their level in run 1), 100 uA into rfp
 xds phi gs1 vdd 0 phase_driver
 Rph vdd phi 50
 Rg2 gs2 0 1k
@@ -94,6 +63,7 @@ Vbs bs 0 0.305
 Irs 0 rs 100u
 
 * --- run 3: kT and the rppd check ---
+* kT from an ideal 1 kohm; no figure if rppd or rhigh gives under half of 4kTR
 Vk nk 0 dc 0 ac 1
 Ck nk rk 1f
 Rk rk 0 1k
@@ -110,6 +80,7 @@ xrhd hd 0 0 rhigh w=0.5u l=73.5u m=1 b=0
 
 * rshunt: 1 Tohm to ground at every node, see benches/cmfb.sp; it lets the operating point
 * converge by source stepping instead of the transient fallback.
+* KLU breaks .noise
 .options sparse rshunt=1e12
 .csparam f0c={f0}
 .control
@@ -131,6 +102,14 @@ let r_hh = 0.2/abs(i(vhd))
 let pp_ratio = (noise5.onoise_spectrum[1])^2/(4*kt*r_pp)
 let hh_ratio = 0
 let hh_ratio = (noise7.onoise_spectrum[1])^2/(4*kt*r_hh)
+* Not a periodic noise analysis: the three time-invariant runs combined by hand.
+* R_s = 50 ohm a side. The line's Thevenin source into a switch and a b node
+* at AC ground drives e/R, R = |(Z_s||Z_L + R_sw)(Z_s + Z_L)/Z_L|. A differential EMF a
+* at f0 - df gives i_I = a (sqrt(2)/pi)/R, so the cells' noise referred to the EMF is
+* e_n^2 = S_I R^2 pi^2/4 (I and Q independent, half of it at -df). Source and switch
+* noise fold from k f0 - df with weight 1/k^2: pi^2/8 in all.
+*   F = (pi^2/8)(1 + (R_sw/R_s) T/T0) + e_n^2/(4 k T0 2 R_s)
+* Left out: the LNA load's noise, the drivers' edge noise, the switches' flicker noise.
 let rs = 50
 let w0 = 2*pi*f0c
 let zs = rs + 1/j(w0*1e-9)

@@ -1,36 +1,18 @@
-"""cal bench: the calibration block from reset.
-
-Reads cal.txt (time clkref rst_n done strobe chop cmp d0..d5 rop ron vcm vtail ia ib ic
-id icref), cal.vcd (the logic's inputs lclk, lrst as the logic sees them: 0, 1, x, z) and
-cal.par (vdd t_rst t_stop t_ramp ramp_v ramp_s f_ref vd_probe slices cm_probe). Prints:
-  clkref_edges, logic_edges  clkref falling edges (the logic runs on clkref inverted) and
-                             the logic's clock edges, from reset release to the record's end
-  clock_slips                clkref periods with other than one logic edge
-  decisions, done_edge       comparator firings before done; the clkref edge, counted from
-                             reset release, at which done rises
-  done_us                    done after reset release
-  code_a, code_b, code       the first and second search's codes and the kept code
-  rep_cm_mv                  replica output CM minus vcm, after done
-  rep_cm_gm_pct              what that CM offset does to a slice's G_m (probe pair with its
-                             outputs cm_probe higher, scaled to rep_cm_mv)
-  gm_ms, cref_pf             a shift cell's G_m (slices x the probe slice's) and C_ref
-  cal_error_pct              G_m / (slices f_ref C_ref) - 1
-A clkref period with other than one logic edge, a decision count other than 12, unequal
-decision spacing within or between the searches, or a kept code that is not the rounded
-mean of the two fails the run.
-"""
+"""Calibration block figures."""
 
 import sys
 
 import numpy as np
 
 from .power import window_mean
-from .wave import MeasError, need, read_par, read_table, run
+from .wave import MeasError, crossings, need, read_par, read_table, run
 
 BITS = [f"d{k}" for k in range(6)]
 COLS = ["time", "clkref", "rst_n", "done", "strobe", "chop", "cmp"] + BITS + [
     "rop", "ron", "vcm", "ia", "ib", "ic", "id", "icref"]
 PAR = ["vdd", "t_rst", "t_stop", "t_ramp", "ramp_v", "ramp_s", "f_ref", "vd_probe", "slices", "cm_probe"]
+# A clkref period with other than one logic edge, a decision count other than 12, unequal
+# decision spacing or a kept code that is not the rounded mean of the two fails the run.
 DECISIONS = 12            # two searches of six bits
 LOOK_BACK = 2e-9          # s: codes and cmp are read this long before a decision
 # Verilog counts each of these value changes as a posedge
@@ -100,15 +82,6 @@ def posedges(changes, t0, t1):
             ts.append(t)
         prev = v
     return np.array(ts)
-
-
-def crossings(t, x, level, rising):
-    """Times at which x crosses `level` (rising or falling), linear between points."""
-    if rising:
-        k = np.nonzero((x[:-1] < level) & (x[1:] >= level))[0]
-    else:
-        k = np.nonzero((x[:-1] > level) & (x[1:] <= level))[0]
-    return t[k] + (level - x[k]) / (x[k + 1] - x[k]) * (t[k + 1] - t[k])
 
 
 def edges_per_period(ref, logic):

@@ -1,36 +1,17 @@
-"""phase_path bench: timing of the four switch gates, switch R_on, gate and line charge.
-
-Reads phase.txt (time, g1..g4, en, supply currents, the idle copies' source currents and
-the threshold ramp) and phase.par (f0, vdd, von, vcm, t_en, t_w0, nper, dvr, dvl and the
-fixture's step times). The window is nper whole periods of f0 from t_w0.
-
-Timing at one level, V_on (von): each gate's duty is its time above V_on over the window;
-at each hand-over k -> k+1 (4 -> 1 closes the cycle) d = t(g_k+1 rises through V_on) -
-t(g_k falls through V_on): d > 0 is a gap (no switch on), d < 0 an overlap (two on).
-Edges are 10-90 % of vdd. Each gate must pulse once a period, in the order g1..g4.
-"""
+"""Phase path figures."""
 
 import sys
 
 import numpy as np
 
 from .power import window_mean
-from .wave import MeasError, clip, need, read_par, read_table, run
+from .wave import MeasError, clip, crossings, need, read_par, read_table, run
 
 GATES = ("g1", "g2", "g3", "g4")
 PAR = ("f0", "vdd", "von", "vcm", "t_en", "t_w0", "nper", "dvr", "dvl",
        "ron_a0", "ron_a1", "ron_b0", "ron_b1", "q_up0", "q_up1", "q_dn1")
 EN_LOW_MAX = 0.1     # of vdd: every gate below this while en is low
 SETTLED = 0.01       # a charge step has settled when |i| at its end is below 1 % of its peak
-
-
-def crossings(t, x, level, rising):
-    """Times at which x crosses level upward (rising) or downward, linear between points."""
-    if rising:
-        idx = np.nonzero((x[:-1] < level) & (x[1:] >= level))[0]
-    else:
-        idx = np.nonzero((x[:-1] > level) & (x[1:] <= level))[0]
-    return t[idx] + (level - x[idx]) / (x[idx + 1] - x[idx]) * (t[idx + 1] - t[idx])
 
 
 def time_above(t, x, level, t0, t1, what="signal"):
@@ -67,7 +48,10 @@ def edge_times(t, x, lo, hi, t0, t1, name):
 
 
 def handovers(fall, rise, T, name):
-    """d = t_rise - t_fall for each falling crossing of g_k and the rise of g_k+1 nearest it."""
+    """d = t_rise - t_fall for each falling crossing of g_k and the rise of g_k+1 nearest it.
+
+    Both at V_on: d > 0 is a gap (no switch on), d < 0 an overlap (two on).
+    """
     if rise.size == 0:
         raise MeasError(f"{name}: the next gate never rises through V_on", code=1)
     d = []

@@ -1,14 +1,4 @@
-"""Reading what the decks write, windows on ngspice's uneven time points, and printing.
-
-ngspice 45 `wrdata` with `set wr_singlescale` and `set wr_vecnames` writes one header
-line of vector names, then one row per point, whitespace separated, no index column:
-
-     time            done            vthru
-     0.00000000e+00  0.00000000e+00  0.00000000e+00
-
-A complex vector (AC) takes two columns under the same name, real then imaginary.
-Listing `time` itself gives a second, equal time column. Both forms are handled here.
-"""
+"""Reading the decks' tables."""
 
 import math
 import os
@@ -45,7 +35,11 @@ def _name(raw):
 
 
 def read_table(path):
-    """Read one wrdata file into {name: column}; the first key is the scale (time, frequency)."""
+    """Read one wrdata file into {name: column}; the first key is the scale (time, frequency).
+
+    wr_singlescale and wr_vecnames: one header line of names, one row a point. A complex
+    vector takes two columns under one name (real, imaginary); a listed `time` repeats it.
+    """
     path = Path(path)
     if not path.is_file():
         raise MeasError(f"{path}: file missing")
@@ -190,3 +184,12 @@ def run(measure, argv=None):
     for msg in failures:
         print(f"meas: {msg}", file=sys.stderr)
     return 1 if failures else 0
+
+
+def crossings(t, x, level, rising):
+    """Times at which x crosses level upward (rising) or downward, linear between points."""
+    if rising:
+        idx = np.nonzero((x[:-1] < level) & (x[1:] >= level))[0]
+    else:
+        idx = np.nonzero((x[:-1] > level) & (x[1:] <= level))[0]
+    return t[idx] + (level - x[idx]) / (x[idx + 1] - x[idx]) * (t[idx + 1] - t[idx])

@@ -1,30 +1,8 @@
-* cal_loop: the start-up calibration's analog side.
-* A one-slice replica of the shift cells is balanced against two switched-capacitor
-* resistors clocked by the fixed 40 MHz reference: at balance G_rep = f_ref C_ref, so the
-* 8-slice shift cells carry G_m = 8 f_ref C_ref and the passband sits
-* 8 f_ref C_ref / (2 pi C_BB) = 5.0 MHz below f0.
-*
-* Test input: legs hi/lo = vcm +- 50 mV (vdd/4 +- vdd/24, an rppd divider tracking the vcm
-* divider of bias_dac), muxed by chop into tp/tn. The replica sees (tp, tn); each replica
-* output meets one sc_resistor fed from the opposite leg, so the outputs balance at vcm
-* when G_rep R_sc = 1, and their difference is Vd (G_rep R_sc - 1), 1 mV per 1 % of error.
-* chop swaps only the test polarity: the comparator inputs stay fixed and the logic inverts
-* cmp while chop is high, so the mean of the two searches cancels both the replica's and
-* the comparator's offsets.
-* Timing: ck1 (clkref high) charges C_ref from the leg, ck2 (clkref low) dumps it onto the
-* output. The balance holds on the C_ref plates at the instant ck2 opens; the replica
-* current keeps ramping the outputs after it (about 3 mV/ns differential, 3 % of G_m per
-* ns), so the comparator does not look at the outputs: a tenth-scale copy of each dump path
-* (2 um switch on ck2, one 0.98 pF unit) tracks the output with C_ref's own lag and holds
-* it from the same ck2 edge. The comparator fires on ck1 AND strobe, after the hold, and
-* its SR latch holds cmp for the logic, which samples it at clkref's falling edge.
-* The SC resistors take their charge through a mux of their own (20 um switches): the
-* replica's inputs carry no current, so they see the legs without the packets' drops.
-*
-* Ports: vtail vcm clkref strobe chop cmp vdd vss
+* Calibration loop
 .subckt cal_loop vtail vcm clkref strobe chop cmp vdd vss
 
 * --- non-overlapping clocks from clkref (kit cells) ---
+* ck1 (clkref high) charges C_ref from a test leg, ck2 (clkref low) dumps it onto an output
 xiref  crn  clkref vdd vss sg13g2_inv_1
 xn1    na   crn ck2d vdd vss sg13g2_nor2_1
 xn2    nb   clkref ck1d vdd vss sg13g2_nor2_1
@@ -54,6 +32,8 @@ xclo1 lo vss cap_cmim w=130u l=130u m=1
 xclo2 lo vss cap_cmim w=130u l=130u m=1
 
 * --- chop mux: tp = chop ? lo : hi, tn = chop ? hi : lo (4/0.13 um NMOS, gates at vdd) ---
+* chop swaps only the test polarity; the logic inverts cmp while chop is high, so the
+* mean of the two searches cancels the replica's and the comparator's offsets
 xic  chn chop vdd vss sg13g2_inv_1
 xm1 hi chn tp vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1
 xm2 lo chop tp vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1
@@ -67,6 +47,9 @@ xm7 lo chn fn vss sg13_lv_nmos w=20u l=0.13u ng=4 m=1
 xm8 hi chop fn vss sg13_lv_nmos w=20u l=0.13u ng=4 m=1
 
 * --- replica: one gm_slice, its own cmfb, output capacitors ---
+* Each output meets one sc_resistor fed from the opposite leg: the outputs balance at vcm
+* when G_rep = f_ref C_ref (the 8-slice cells then carry 8 f_ref C_ref), and their
+* difference is Vd (G_rep R_sc - 1), 1 mV per 1 % of error
 xrep tp tn rop ron vtail vctlr vdd vss gm_slice
 xcmr rop ron rop ron vcm vctlr vdd vss cmfb
 * 8 units (7.8 pF) a side: C_out/(C_out + C_ref) = 0.44 a cycle settles a step to 4 % in
@@ -89,9 +72,13 @@ xcn7 ron vss cap_cmim w=25.5u l=25.5u m=1
 xcn8 ron vss cap_cmim w=25.5u l=25.5u m=1
 
 * --- switched-capacitor resistors, each fed from the leg opposite its output's input ---
+* They take their charge through the mux of their own (xm5..xm8): the replica's inputs
+* carry no current, so they see the legs without the packets' drops
 xscp fn rop ck1 ck2 vss sc_resistor
 xscn fp ron ck1 ck2 vss sc_resistor
 
+* The balance holds on the C_ref plates when ck2 opens; after it the replica keeps ramping
+* the outputs (about 3 % of G_m per ns), so the comparator reads a held copy.
 * --- hold: a tenth of each dump path (2/0.13 um on ck2 against 20/0.13 um, one unit
 * against ten), so the held value follows the output with C_ref's lag ---
 xhp rop ck2 hp vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
@@ -100,6 +87,8 @@ xchp hp vss cap_cmim w=25.5u l=25.5u m=1
 xchn hn vss cap_cmim w=25.5u l=25.5u m=1
 
 * --- comparator: cmp = 1 when hp > hn (replica too strong while chop = 0) ---
+* fires on ck1 AND strobe, after the hold; its SR latch holds cmp until the logic samples
+* it at clkref's falling edge
 xcmp hp hn cclk cmp cmpn vdd vss strongarm
 * wire estimates: outputs, held nodes and the clock nets
 cw1 rop vss 30f

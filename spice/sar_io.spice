@@ -1,15 +1,9 @@
-* sar_io: the SAR logic (rtl/sar_cal.sv) inside the analog netlist.
-* Icarus Verilog runs sar_cal_cosim (one input vector, one output vector) in ngspice's
-* d_cosim; adc_bridge turns clk, rst_n and cmp into logic levels at vdd/2, dac_bridge gives
-* the logic's outputs 50 ps edges, and kit standard-cell buffers (transistor netlists)
-* drive every output into the analog blocks, so no bridge drives an analog node.
-* The input bridge has one threshold and no unknown band: Verilog takes 0->x and x->1 each
-* as a posedge, so a time point inside a band clocked the logic twice on one clkref edge.
-* The deck that includes this file defines the model sar_vl, because only the deck knows
-* where the build put the Icarus image:
+* SAR logic in ngspice
+* The including deck defines the model sar_vl (d_cosim), since only it knows where the
+* build put the Icarus image:
 *   .model sar_vl d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/sar_cal_cosim.vvp"]
-* Ports: clk rst_n cmp d0 d1 d2 d3 d4 d5 done strobe chop vdd vss
 .subckt sar_io clk rst_n cmp d0 d1 d2 d3 d4 d5 done strobe chop vdd vss
+* one threshold, no unknown band: a time point inside a band clocked the logic twice
 .model sar_in adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1p fall_delay=1p
 * out_undef=0: an output the logic has not yet set reads 0 V (see the d5 inverter below)
 .model sar_out dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=50p t_fall=50p

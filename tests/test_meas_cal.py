@@ -112,8 +112,8 @@ def make_run(folder, target=30.0, off=4.0, g_slice=0.392e-3, g_up=None, cref=9.8
     return folder
 
 
-def bench(folder):
-    r = subprocess.run([sys.executable, "-m", "meas.cal", str(folder)], cwd=ROOT,
+def bench(folder, module="meas.cal"):
+    r = subprocess.run([sys.executable, "-m", module, str(folder)], cwd=ROOT,
                        capture_output=True, text=True)
     figs = dict((k, float(v)) for k, v in (ln.split(" = ") for ln in r.stdout.splitlines()))
     return r.returncode, figs, r.stderr
@@ -221,10 +221,7 @@ def offset_run(folder, **kw):
 
 
 def offset_bench(folder):
-    r = subprocess.run([sys.executable, "-m", "meas.cal_offset", str(folder)], cwd=ROOT,
-                       capture_output=True, text=True)
-    figs = dict((k, float(v)) for k, v in (ln.split(" = ") for ln in r.stdout.splitlines()))
-    return r.returncode, figs, r.stderr
+    return bench(folder, "meas.cal_offset")
 
 
 @pytest.mark.parametrize("off, a, b", [(5.0, 35, 44), (-5.0, 45, 34)])

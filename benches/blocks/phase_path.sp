@@ -1,15 +1,4 @@
-* phase_path: phase_gen, four phase_driver and switch_bank, the clock-to-gate path
-* clk2x at 2 f0 through 50 ohm with 30 ps edges; en rises at t_en through 50 ohm.
-* The switch bank carries its loads as in filter_core: bb_cap on each b node, held at
-* vcm through 1 kohm (the cmfb's place), and on each RF line the fixture of every bench
-* (50 ohm through 1 nF, the LNA gate input: 20 pF, 5 kohm, 0.3 pF).
-* Idle copies of switch_bank, each on bench sources, give the static figures:
-*   xr      g1 at vdd, rfp-b1 at vcm +- 5 mV: R_on
-*   xg      g1 stepped 0 -> vdd -> 0 through 50 ohm, lines and b nodes at vcm: gate charge
-*   xl      gates low, rfp stepped vcm -+ 50 mV through 50 ohm with the LNA's 0.3 pF: line charge
-*   xt, xt0 g1 ramped 0 -> 1.5 V, rfp-b1 at vcm +- 5 mV and at vcm: the switch's threshold
-* Timing is judged at one level, V_on, over nper periods from t_w0; all gates must stay
-* low until en. Writes phase.txt and phase.par for meas.phase.
+* Phase path: clock to switch gates
 .param vcm=0.30
 * V_on: where the switch starts to conduct at ss, source at vcm. xt's tangent at the
 * steepest point of G(V_g) meets zero at 0.94 V at slow_cold and 0.86 V at slow_hot
@@ -41,7 +30,7 @@ xd3 p3 g3 vdd_d 0 phase_driver
 xd4 p4 g4 vdd_d 0 phase_driver
 xsw rfp rfn g1 g2 g3 g4 b1 b2 b3 b4 0 switch_bank
 
-* baseband nodes
+* baseband nodes, held at vcm through 1 kohm (the cmfb's place)
 xc1 b1 0 bb_cap
 xc2 b2 0 bb_cap
 xc3 b3 0 bb_cap
