@@ -32,7 +32,8 @@ phase_driver, gm_slice, cmfb, shift_cell, bias_dac, sc_resistor, strongarm); the
 above are hand-written SPICE in `spice/` (filter_core, cal_loop, sar_io, npath_analog,
 npath_filter); the SAR logic is `rtl/sar_cal.sv`. Benches are plain ngspice decks in
 `benches/` around one shared fixture (`benches/fixture.sp`); the measurement code they
-use is `meas/`, with its tests in `tests/`. `layout/` draws filter_core in Magic.
+use is `meas/`, with its tests in `tests/`. `layout/` draws filter_core in Magic; `flow/` runs sar_cal through the kit's stock
+OpenROAD flow.
 
 ## Results
 
@@ -58,7 +59,8 @@ blocker benches run from reset through calibration.
 | phase duty error / gap / overlap (own, <= 1 %) | | 0.65 / 0 / 0.53 | 0.69 / 0.28 / 0 | 0.64 / 0.47 / 0 | 0.85 / 0 / 0.67 | schematic, phase_path, 0.9 GHz |
 | noise_figure (stretch, estimate from .noise) | <= 6 dB | 5.11 | 5.09 | 5.60 | 4.71 | schematic, noise |
 | logic_bench / logic_reset | 0 | 0 / 0 | - | - | - | RTL, Icarus, logic |
-| model_*, flow_* | see limits | not built (listed) | | | | |
+| flow_violations / flow_setup / flow_hold | 0 / >= 0 / >= 0 ns | 0 / 17.19 / 0.097 (worst of the slow and fast libraries, 5 % derate) | - | - | - | routed logic, flow (OpenROAD, `signoff sim` of 23 December 2026) |
+| model_* | see limits | not built (listed) | | | | |
 
 Calibrated codes 26 (tt), 34 to 35 (slow_cold), 55 (slow_hot), 9 (fast_cold), all inside
 4..59; both searches' codes inside 1..62 also with a forced 3-sigma comparator offset.
