@@ -84,8 +84,8 @@ Figures are schematic ngspice runs unless a row says otherwise, and each names i
      - f0 C_p/(pi C_BB): 1.4 MHz at 0.9 GHz, 0.5 MHz at 0.3 GHz
      - high
      - two compensation nodes commutated in reverse order
-     - ``offset`` rows at 0.3 and 0.9 GHz
-     - offset at 0.3 and 0.9 GHz within 4.58 to 5.55 MHz at every corner after C_c was resized to 18.6 um (doc/failures.md 18); the no-compensation deck is not built (listed)
+     - ``offset`` rows at 0.3 and 0.9 GHz; ``make cases`` (no_compensation)
+     - offset at 0.3 and 0.9 GHz within 4.58 to 5.55 MHz at every corner after C_c was resized to 18.6 um (doc/failures.md 18). Without the compensation nodes (``make cases``, patch on a copy, open_loop at code 32, tt, schematic): 5.58 MHz at 0.3 GHz and 6.99 MHz at 0.9 GHz, a drift of +1.41 MHz (f0 C_p/(pi C_BB) with C_p = 0.74 pF); with them 4.99 and 5.23 MHz, +0.24 MHz (open_loop, tt, runs of 23 December 2026)
    * - R10
      - CI time did not add up
      - 232 core-minutes of benches

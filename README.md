@@ -103,7 +103,7 @@ Longer runs, outside CI, each printing its result:
 |---|---|
 | `make phase-path` | the phase path at the four corners, 0.3 and 0.9 GHz |
 | `make cal CORNER=c` | the calibration block from reset, the forced comparator offset, G_m drift |
-| `make cases` | review cases: reset mid-calibration, clkref held low, CM step while filtering |
+| `make cases` | review cases: reset mid-calibration, clkref held low, CM step while filtering, no compensation nodes (against the filter as it is), one cell reversed |
 | `make whole-empty` | whole from empty nodes (no operating point) at slow_cold |
 | `make mismatch` | 16 fixed-seed draws of whole at 0.9 GHz, tt; writes doc/mismatch.md |
 | `make crossings` | open_loop, startup and cmfb at the crossings; writes doc/crossings.md |
