@@ -1,0 +1,1 @@
+"""Model of the 4-path shifted filter."""
