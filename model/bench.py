@@ -1,0 +1,179 @@
+"""The model command bench."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from meas import open_loop as ol_meas
+from meas import phase as ph_meas
+from meas.wave import MeasError, crossings, read_table
+
+from .calibration import calibrate
+from .npath import Filter, figures
+
+ROOT = Path(__file__).resolve().parents[1]
+F_REF = 40e6
+SLICES = 8                       # a shift cell
+TARGET_MHZ = 5.0
+SWEEP = np.arange(3e8, 9e8 + 1, 5e7)
+LNA_GATE = 0.3e-12               # in the phase path's line figure; the model's fixture has it
+
+
+class BenchError(Exception):
+    pass
+
+
+def deck(name, body, header, netlist, extra=""):
+    """A deck from a body in benches/: its title, then the corner and the cells."""
+    lines = body.splitlines()
+    text = "\n".join([lines[0], f".include {header}", f".include {netlist}", extra] + lines[1:])
+    return text.replace("$ROOT", str(ROOT)) + "\n"
+
+
+def ngspice(work, name, text):
+    path = work / f"{name}.sp"
+    path.write_text(text)
+    r = subprocess.run(["ngspice", "-b", path.name], cwd=work, capture_output=True, text=True)
+    (work / f"{name}.log").write_text(r.stdout + r.stderr)
+    bad = [ln for ln in (r.stdout + r.stderr).splitlines()
+           if re.search(r"^\s*error|simulation interrupted|timestep too small|aborted", ln, re.I)]
+    if r.returncode != 0 or bad:
+        raise BenchError(f"{name}: ngspice failed ({bad[:2] or r.returncode}); see {work / name}.log")
+
+
+def numbers(path, keys):
+    vals = {}
+    for ln in Path(path).read_text().splitlines():
+        parts = ln.split()
+        if parts and parts[0] in keys:
+            try:
+                vals[parts[0]] = [float(x) for x in parts[1:]]
+            except ValueError:
+                raise BenchError(f"{path}: unparsed line '{ln}'")
+    missing = [k for k in keys if k not in vals]
+    if missing:
+        raise BenchError(f"{path}: no {', '.join(missing)}")
+    return vals
+
+
+def gate_windows(d):
+    """Each gate's on-interval at V_on, in periods of f0, from the phase path's record."""
+    par = {k: float(v) for k, v in (ln.split() for ln in (d / "phase.par").read_text().splitlines())}
+    tab = read_table(d / "phase.txt")
+    t, T, von = tab["time"], 1 / par["f0"], par["von"]
+    t0 = par["t_w0"]
+    up0 = crossings(t, tab["g1"], von, True)
+    up0 = up0[up0 >= t0]
+    if up0.size < 2:
+        raise BenchError("phase path: g1 does not rise twice in the window")
+    ref = up0[0]
+    out = []
+    for k in range(1, 5):
+        x = tab[f"g{k}"]
+        up = crossings(t, x, von, True)
+        dn = crossings(t, x, von, False)
+        up = up[up >= ref - 1e-15]
+        if up.size == 0:
+            raise BenchError(f"phase path: g{k} never rises after g1")
+        start = up[0]
+        dn = dn[dn > start]
+        if dn.size == 0:
+            raise BenchError(f"phase path: g{k} never falls")
+        out.append(((start - ref) / T, (dn[0] - ref) / T))
+    return tuple(out)
+
+
+def slice_table(path):
+    rows = np.loadtxt(path, skiprows=1, ndmin=2)
+    if rows.shape != (64, 4) or not np.all(np.isfinite(rows)):
+        raise BenchError(f"{path}: want 64 codes of code, g_ss, g_ls, g_o")
+    if not np.all(rows[:, 1] > 0) or not np.all(np.diff(rows[4:, 1]) > 0):
+        raise BenchError(f"{path}: G_m not positive and rising with the code")
+    return rows
+
+
+def held_code(held, code):
+    """benches/held.sp as subcircuit held_code, its buffers holding the DAC at code."""
+    if not 0 <= code < 64:
+        raise BenchError(f"code {code} outside 0..63")
+    for k in range(6):
+        level = "thi" if (code >> k) & 1 else "tlo"
+        held, n = re.subn(rf"^(xb{k} d{k}) t(hi|lo) ", rf"\1 {level} ", held, flags=re.M)
+        if n != 1:
+            raise BenchError(f"benches/held.sp: no buffer line for d{k}")
+    return held.replace(".subckt held ", ".subckt held_code ").replace(".ends held", ".ends held_code")
+
+
+def transistor_offset(work, header, netlist, code):
+    """The open_loop rig with the DAC held at the model's code, at 0.9 GHz."""
+    body = (ROOT / "benches/open_loop.sp").read_text()
+    cells = Path(netlist).read_text().lower()
+    if ".subckt filter_core " in cells:
+        body = body.replace(".include $ROOT/spice/filter_core.spice\n", "")
+    held = held_code((ROOT / "benches/held.sp").read_text(), code)
+    body = body.replace(".include $ROOT/benches/held.sp\n", "")
+    body, n = re.subn(r"^(xhd .*) held ", r"\1 held_code ", body, flags=re.M)
+    if n != 1:
+        raise BenchError("benches/open_loop.sp: no held instance")
+    ngspice(work, "open_loop", deck("open_loop", body, header, netlist, held + "\n.param f0=9e8"))
+    figs, failures = ol_meas.measure(work)
+    figs = dict(figs)
+    if failures or "offset_mhz" not in figs:
+        raise BenchError(f"open_loop at code {code}: {'; '.join(failures) or 'no offset'}")
+    if round(figs["code"]) != code:
+        raise BenchError(f"open_loop ran at code {figs['code']}, not {code}")
+    return figs["offset_mhz"]
+
+
+def main():
+    work = Path(os.environ["SIGNOFF_DIR"])
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    read = lambda name: (ROOT / "benches" / name).read_text()
+
+    # blocks
+    ngspice(work, "phase_path", deck("phase_path", read("blocks/phase_path.sp"), header, netlist,
+                                     ".param f0=9e8"))
+    ph = dict(ph_meas.measure(work)[0])
+    gates = gate_windows(work)
+    ngspice(work, "balance", deck("balance", read("model/balance.sp"), header, netlist))
+    bal = numbers(work / "balance.txt", ["v_test", "c_ref"])
+    v_test = bal["v_test"][0] - bal["v_test"][1]
+    c_ref = bal["c_ref"][0]
+    if not (0.01 < v_test < 0.3 and 1e-12 < c_ref < 1e-10):
+        raise BenchError(f"balance: test voltage {v_test} V or C_ref {c_ref} F out of reason")
+    ngspice(work, "slices", deck("slices", read("model/slices.sp"), header, netlist,
+                                 f".param vt={v_test:.6g}"))
+    sl = slice_table(work / "slices.txt")
+    ngspice(work, "caps", deck("caps", read("model/caps.sp"), header, netlist))
+    caps = numbers(work / "caps.txt", ["c_bb", "c_c"])
+
+    # the calibration: a slice's G at the test voltage against f_ref C_ref
+    a, b, code = calibrate(lambda c: sl[c, 2], F_REF * c_ref)
+    g_m, g_o = SLICES * sl[code, 1], SLICES * sl[code, 3]
+    base = dict(g_m=g_m, g_o=g_o, c_bb=(caps["c_bb"][0],) * 4, r_on=ph["r_on_ohm"],
+                r_on_c=ph["r_on_ohm"] * 160 / 20, c_line=ph["c_line_pf"] * 1e-12 - LNA_GATE,
+                c_c=caps["c_c"][0], gates=gates)
+    at = {f0: figures(Filter(f0=f0, **base))["offset_mhz"] for f0 in SWEEP}
+    model_09 = at[SWEEP[-1]]
+    tr = transistor_offset(work, header, netlist, code)
+    figs = [("offset_error_mhz", abs(model_09 - tr)),
+            ("offset_dev_mhz", max(abs(v - TARGET_MHZ) for v in at.values())),
+            ("offset_model_mhz", model_09), ("offset_transistor_mhz", tr),
+            ("offset_model_03_mhz", at[SWEEP[0]]), ("code", code), ("code_a", a), ("code_b", b),
+            ("g_m_ms", g_m * 1e3), ("c_ref_pf", c_ref * 1e12), ("v_test_mv", v_test * 1e3),
+            ("c_bb_pf", caps["c_bb"][0] * 1e12), ("c_c_pf", caps["c_c"][0] * 1e12),
+            ("c_line_pf", ph["c_line_pf"]), ("r_on_ohm", ph["r_on_ohm"])]
+    for k, v in figs:
+        print(f"{k} = {v:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, MeasError, KeyError, OSError, ValueError) as e:
+        print(f"model: {e}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,91 @@
+"""Tests of the model bench's readers."""
+
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model import bench
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def test_held_code_sets_each_bit():
+    text = bench.held_code((ROOT / "benches/held.sp").read_text(), 37)   # 100101
+    for k, level in enumerate(["thi", "tlo", "thi", "tlo", "tlo", "thi"]):
+        assert f"xb{k} d{k} {level} " in text
+    assert ".subckt held_code " in text and ".ends held_code" in text
+
+
+@pytest.mark.parametrize("code", [-1, 64])
+def test_held_code_outside_the_dac_fails(code):
+    with pytest.raises(bench.BenchError):
+        bench.held_code((ROOT / "benches/held.sp").read_text(), code)
+
+
+def phase_record(d, starts, duty=0.25, f0=1e9, vdd=1.2):
+    """Trapezoid gates with 10 ps edges, gate k on from starts[k] (periods) for duty."""
+    T = 1 / f0
+    t = np.arange(0, 6 * T, 1e-12)
+    cols = {"time": t}
+    for k, s in enumerate(starts):
+        ph = ((t / T - s) % 1.0) * T                 # time since this gate's rise
+        up = np.clip(ph / 10e-12, 0, 1)
+        down = np.clip((ph - duty * T) / 10e-12, 0, 1)
+        cols[f"g{k + 1}"] = vdd * (up - down)
+    names = list(cols)
+    rows = np.column_stack([cols[n] for n in names])
+    (d / "phase.txt").write_text(" ".join(names) + "\n"
+                                 + "\n".join(" ".join(f"{v:.9e}" for v in r) for r in rows) + "\n")
+    (d / "phase.par").write_text(f"f0 {f0}\nvon 0.6\nt_w0 {2 * T}\n")
+
+
+def test_gate_windows_known_answer(tmp_path):
+    phase_record(tmp_path, [0.0, 0.25, 0.52, 0.75])
+    w = bench.gate_windows(tmp_path)
+    assert w[0][0] == pytest.approx(0.0, abs=1e-3)
+    assert w[2][0] == pytest.approx(0.52, abs=1e-3)
+    assert w[2][1] - w[2][0] == pytest.approx(0.25, abs=1e-3)
+    assert w[3][1] == pytest.approx(1.0, abs=1e-3)
+
+
+def test_gate_windows_missing_record_fails(tmp_path):
+    with pytest.raises((bench.BenchError, OSError, bench.MeasError)):
+        bench.gate_windows(tmp_path)
+
+
+def slices(tmp_path, rows):
+    p = tmp_path / "slices.txt"
+    p.write_text("code g_ss g_ls g_o\n" + "\n".join(" ".join(str(v) for v in r) for r in rows) + "\n")
+    return p
+
+
+def good_rows():
+    return [(c, 2.5e-4 + 4e-6 * c, 2.4e-4 + 4e-6 * c, 2e-5) for c in range(64)]
+
+
+def test_slice_table_reads_64_codes(tmp_path):
+    assert bench.slice_table(slices(tmp_path, good_rows()))[26, 1] == pytest.approx(2.5e-4 + 104e-6)
+
+
+@pytest.mark.parametrize("bad", ["short", "falling", "nan"])
+def test_slice_table_bad_fails(tmp_path, bad):
+    rows = good_rows()
+    if bad == "short":
+        rows = rows[:60]
+    elif bad == "falling":
+        rows[40] = (40, 1e-4, 1e-4, 2e-5)
+    else:
+        rows[5] = (5, float("nan"), 1e-4, 2e-5)
+    with pytest.raises((bench.BenchError, ValueError)):
+        bench.slice_table(slices(tmp_path, rows))
+
+
+def test_numbers_missing_or_garbled_fails(tmp_path):
+    p = tmp_path / "caps.txt"
+    p.write_text("c_bb 9.8e-11\n")
+    with pytest.raises(bench.BenchError):
+        bench.numbers(p, ["c_bb", "c_c"])
+    p.write_text("c_bb 9.8e-11\nc_c zero\n")
+    with pytest.raises(bench.BenchError):
+        bench.numbers(p, ["c_bb", "c_c"])

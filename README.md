@@ -60,7 +60,7 @@ blocker benches run from reset through calibration.
 | noise_figure (stretch, estimate from .noise) | <= 6 dB | 5.11 | 5.09 | 5.60 | 4.71 | schematic, noise |
 | logic_bench / logic_reset | 0 | 0 / 0 | - | - | - | RTL, Icarus, logic |
 | flow_violations / flow_setup / flow_hold | 0 / >= 0 / >= 0 ns | 0 / 17.19 / 0.097 (worst of the slow and fast libraries, 5 % derate) | - | - | - | routed logic, flow (OpenROAD, `signoff sim` of 23 December 2026) |
-| model_* | see limits | not built (listed) | | | | |
+| model_match / model_range | <= 0.3 / <= 0.75 MHz | 0.060 / 0.231 (model 5.004 MHz against 4.944 in transistors at code 26; 4.77 MHz at 0.3 GHz) | - | - | - | model with schematic block runs, model bench (`signoff sim`, 23 December 2026) |
 
 Calibrated codes 26 (tt), 34 to 35 (slow_cold), 55 (slow_hot), 9 (fast_cold), all inside
 4..59; both searches' codes inside 1..62 also with a forced 3-sigma comparator offset.
