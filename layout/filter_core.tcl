@@ -94,6 +94,19 @@ proc strip_range {m2 x ymax} {
     return [list $lo $hi]
 }
 
+# Union box of the Metal2 shapes under label x and below ymax.
+proc strip_box {m2 x ymax} {
+    set x1 1e9 ; set y1 1e9 ; set x2 -1e9 ; set y2 -1e9
+    foreach q $m2 {
+        lassign $q a b c d
+        if {$a <= $x && $x <= $c && $d <= $ymax} {
+            set x1 [expr {min($x1, $a)}] ; set y1 [expr {min($y1, $b)}]
+            set x2 [expr {max($x2, $c)}] ; set y2 [expr {max($y2, $d)}]
+        }
+    }
+    return [list $x1 $y1 $x2 $y2]
+}
+
 # A column cell: devices stacked top-down, each terminal on a Metal3 bar that runs
 # right to the Metal4 lane of its net. lanes: {net width ...}. Devices:
 # {kind params {term net ...}}, kind nmos/pmos (D G S B) or rppd/rhigh (R1 R2 B).
@@ -105,21 +118,28 @@ proc mkcol {name devs lanes} {
     # lane positions
     set lx 0.3
     array unset lane
+    # a lane named - is only space between its neighbours
     foreach {net w} $lanes {
-        set lane($net) [list $lx [expr {$lx + $w}]]
+        if {$net ne "-"} { set lane($net) [list $lx [expr {$lx + $w}]] }
         set lx [expr {$lx + $w + 0.3}]
     }
     set lanes_end $lx
     array unset lspan
     set y 0.0 ; set wmax $lanes_end
     foreach d $devs {
-        lassign $d kind params terms
+        lassign $d kind params terms split
+        set split [expr {$split eq "split" && $kind in {nmos pmos} && [dict get $params w] >= 2.5}]
         switch $kind {
             nmos - pmos {
                 # guard ring 0.18 um further out than the generator's minimum (pSD.i, pSD.j);
                 # shorter S/D via columns clear the gate contacts of long devices (M2.b)
                 set extra {m 1 guard 1 gate_ring 0 conn_gates 1 topc 1 botc 0 diff_gate_space 0.25 diff_tap_space 0.35}
                 if {[dict get $params l] > 0.13} { lappend extra viasrc 90 viadrn 90 }
+                # split: Metal2 only on the drains' lower third and the sources' upper
+                # third, so that drain and source strips face each other on Metal1 alone,
+                # and contacts on the middle 70 % of each finger (a quarter less Metal1
+                # beside the other terminal; the silicided ends add well under 1 % to R_on)
+                if {$split} { lappend extra viadrn +30 viasrc -30 diffcov 70 }
                 set c [mkdev sg13_lv_$kind [concat $params $extra]]
             }
             default { set c [mkdev $kind [concat $params {m 1 bar 0}]] }
@@ -169,17 +189,31 @@ proc mkcol {name devs lanes} {
             }
             lappend bars [dict get $terms G] $xl [expr {$gb1 + 0.04}] [expr {$gb1 + 0.45}]
             pr metal3 $xl [expr {$gb1 + 0.04}] [expr {[lindex $gxs end] + 0.15}] [expr {$gb1 + 0.45}]
-            # drain on the upper part of the strips, source on the lower part
-            set yt [expr {min($yt, $gb1 - 0.2)}]
-            set d1 [expr {$yt - $bw}] ; set s2 [expr {$yb + $bw}]
-            foreach xx $dxs { pr via2 [expr {$xx - 0.1}] [expr {max($d1, $yb + 0.045)}] [expr {$xx + 0.1}] [expr {$yt - 0.045}] }
-            foreach xx $sxs { pr via2 [expr {$xx - 0.1}] [expr {$yb + 0.045}] [expr {$xx + 0.1}] [expr {min($s2, $yt - 0.045)}] }
             set dl [expr {min([lindex $dxs 0], [lindex $sxs 0]) - 0.15}]
             set dr [expr {[lindex $xs 0] + $nf * $pitch + 0.15}]
-            pr metal3 $dl $d1 $dr $yt
-            pr metal3 $dl $yb $dr $s2
-            lappend bars [dict get $terms D] $dl $d1 $yt
-            lappend bars [dict get $terms S] $dl $yb $s2
+            if {$split} {
+                # each bar on its own strips' Metal2: drain low, source next to the gate
+                lassign [strip_range $m2 [expr {[lindex $sxs 0] - $ox}] [expr {$gb1 - $oy - 0.1}]] sb st
+                set sb [expr {$sb + $oy}] ; set st [expr {min($st + $oy, $gb1 - 0.2)}]
+                if {$yt > $sb - 0.24} { error "$name: split strips overlap ($yb $yt, $sb $st)" }
+                # Metal1 under the vias where they pass the shortened contacts (V1.c, V1.c1)
+                foreach xx [concat $dxs $sxs] {
+                    lassign [strip_box $m2 [expr {$xx - $ox}] [expr {$gb1 - $oy - 0.1}]] a b c e
+                    pr metal1 [expr {$a + $ox - 0.01}] [expr {$b + $oy - 0.05}] [expr {$c + $ox + 0.01}] [expr {$e + $oy + 0.05}]
+                }
+                set d1 $yb ; set d2 $yt ; set s1 $sb ; set s2 $st
+            } else {
+                # drain on the upper part of the strips, source on the lower part
+                set yt [expr {min($yt, $gb1 - 0.2)}]
+                set d1 [expr {$yt - $bw}] ; set d2 $yt ; set s1 $yb ; set s2 [expr {$yb + $bw}]
+            }
+            foreach xx $dxs { pr via2 [expr {$xx - 0.1}] [expr {max($d1, $yb + 0.045)}] [expr {$xx + 0.1}] [expr {$d2 - 0.045}] }
+            set sv2 [expr {$split ? $s2 - 0.045 : min($s2, $yt - 0.045)}]
+            foreach xx $sxs { pr via2 [expr {$xx - 0.1}] [expr {$s1 + 0.045}] [expr {$xx + 0.1}] $sv2 }
+            pr metal3 $dl $d1 $dr $d2
+            pr metal3 $dl $s1 $dr $s2
+            lappend bars [dict get $terms D] $dl $d1 $d2
+            lappend bars [dict get $terms S] $dl $s1 $s2
         } else {
             foreach l $L {
                 lassign $l nm xx yy
@@ -217,6 +251,7 @@ proc mkcol {name devs lanes} {
     # level above extends it to its track or bus
     set info {}
     foreach {net w} $lanes {
+        if {$net eq "-"} continue
         lassign $lane($net) a b
         lassign $lspan($net) lo hi
         pr metal4 $a $lo $b $hi
@@ -254,9 +289,9 @@ proc putcol {col inst x ytop {flip 0}} {
 
 # per-finger width on the 10 nm grid
 proc wf {w nf} { return [format %.2f [expr {$w / $nf}]] }
-proc mos {kind wl terms} {
+proc mos {kind wl terms {split ""}} {
     lassign $wl w l nf
-    return [list $kind [list w [wf $w $nf] l $l nf $nf] $terms]
+    return [list $kind [list w [wf $w $nf] l $l nf $nf] $terms $split]
 }
 
 # --- leaf columns ---
@@ -287,20 +322,23 @@ set drv_devs {}
 set nets {in d1 d2 d3 out}
 foreach st $drv_stages a [lrange $nets 0 3] b [lrange $nets 1 4] {
     lassign $st wn nfn wp nfp
-    lappend drv_devs [mos nmos [list $wn $drv_l $nfn] [list D $b G $a S vss B vss]]
-    lappend drv_devs [mos pmos [list $wp $drv_l $nfp] [list D $b G $a S vdd B vdd]]
+    lappend drv_devs [mos nmos [list $wn $drv_l $nfn] [list D $b G $a S vss B vss] split]
+    lappend drv_devs [mos pmos [list $wp $drv_l $nfp] [list D $b G $a S vdd B vdd] split]
 }
-mkcol phase_driver $drv_devs {in 0.3 d1 0.3 d2 0.3 d3 0.4 out 1.0 vdd 1.0 vss 1.0}
+# the output lane apart from the stage inputs and the supplies
+mkcol phase_driver $drv_devs {in 0.3 - 0.6 d1 0.3 - 0.4 d2 0.3 - 0.4 d3 0.4 - 0.6 vss 1.0 vdd 1.0 - 2.0 out 1.0}
 
 # switch_bank halves: rf line to b_k on g_k, compensation node c to b_k on g_k
 proc swhalf {name bmain bcomp} {
     global sw_w sw_l sw_nf swc_w swc_l swc_nf
     set devs {}
     foreach k {1 2 3 4} bm $bmain bc $bcomp {
-        lappend devs [mos nmos [list $sw_w $sw_l $sw_nf] [list D rf G g$k S $bm B vss]]
-        lappend devs [mos nmos [list $swc_w $swc_l $swc_nf] [list D c G g$k S $bc B vss]]
+        lappend devs [mos nmos [list $sw_w $sw_l $sw_nf] [list D rf G g$k S $bm B vss] split]
+        lappend devs [mos nmos [list $swc_w $swc_l $swc_nf] [list D c G g$k S $bc B vss] split]
     }
-    mkcol $name $devs {rf 2.0 c 0.6 g1 0.6 g2 0.6 g3 0.6 g4 0.6 b1 1.5 b2 1.5 b3 1.5 b4 1.5 vss 0.6}
+    # c over the compensation switches, the RF lane apart, gate lanes spaced, b lanes
+    # beyond a vss lane
+    mkcol $name $devs {c 0.6 - 1.5 rf 2.0 - 3.0 g1 0.6 - 1.2 g2 0.6 - 1.2 g3 0.6 - 1.2 g4 0.6 - 1.5 vss 0.6 - 0.6 b1 1.5 b2 1.5 b3 1.5 b4 1.5}
 }
 swhalf sw_rfp {b1 b2 b3 b4} {b1 b4 b3 b2}
 swhalf sw_rfn {b3 b4 b1 b2} {b3 b2 b1 b4}
@@ -333,10 +371,15 @@ set cz_cols [expr {$cz_n / $cz_rows}]
 cellname create filter_core
 load filter_core
 
-# channel tracks, bottom up
-set tracks {vss vdd vtail vctl g1 g2 g3 g4 cp cn sc t1 t2 d1 z}
+# channel tracks, bottom up; the four gate tracks spread over six places of the pitch
+# (extra space before a track)
+set tracks {vss vdd vtail vctl g1 g2 g3 g4 sc t1 t2 d1 z}
+set tgap {g2 0.935 g3 0.935 g4 0.93}
 set ty 1.0
-foreach t $tracks { set trk($t) [list $ty [expr {$ty + $trw}]] ; set span($t) {} ; set ty [expr {$ty + $trp}] }
+foreach t $tracks {
+    if {[dict exists $tgap $t]} { set ty [expr {$ty + [dict get $tgap $t]}] }
+    set trk($t) [list $ty [expr {$ty + $trw}]] ; set span($t) {} ; set ty [expr {$ty + $trp}]
+}
 set chan_top $ty
 # columns hang from ytc; the zero capacitors stand in the same band
 set hmax [expr {$cz_rows * $czp}]
@@ -369,6 +412,14 @@ proc tapbus {net ab} {
     pr metal4 $a [expr {$hi - 0.1}] $b [expr {$y2 - 0.3}]
     pr via4 [expr {$a + 0.05}] [expr {$y1 + 0.3}] [expr {$b - 0.05}] [expr {$y2 - 0.3}]
 }
+# a compensation lane up to the jog below the buses (drawn with its capacitor)
+proc tapcap {net ab} {
+    global capl yj
+    lassign $ab a b lo hi
+    pr metal4 $a [expr {$hi - 0.1}] $b [expr {$yj + 0.5}]
+    pr via4 [expr {$a + 0.05}] [expr {$yj - 0.3}] [expr {$b - 0.05}] [expr {$yj + 0.3}]
+    set capl($net) [expr {($a + $b) / 2.0}]
+}
 # a lane down to the lower edge, labelled as a port
 proc tapport {name ab} {
     lassign $ab a b lo hi
@@ -382,6 +433,8 @@ proc hook {col lanes x map} {
         set net [dict get $map $ln]
         if {[string match b? $net]} {
             tapbus $net $ab
+        } elseif {$net in {cp cn}} {
+            tapcap $net $ab
         } elseif {[string match port:* $net]} {
             tapport [string range $net 5 end] $ab
         } else {
@@ -390,6 +443,8 @@ proc hook {col lanes x map} {
     }
 }
 
+# the compensation nets' jog, between the columns and the buses
+set yj [expr {$ytc - 2.0}]
 set gap 2.0
 # gm row: dummy, I Q I Q I Q I Q, Q I Q I Q I Q I, dummy (common centroid)
 set wgm [lindex $colinfo(gm_slice) 1]
@@ -434,15 +489,17 @@ set wblock [expr {2 * $wsw + 4 * $wdr + 5 * $gap}]
 set xend [expr {$X0 + $XW + 4.0}]
 set xs0 [expr {max($x, min($xc - $wblock / 2.0, $xend - 6.0 - $cz_cols * $czp - $gap - $wblock))}]
 set x $xs0
-set l [putcol sw_rfp xsw_p $x $ytc]
+# the switches and drivers hang just above the channel: short RF and gate lanes
+set ysw [expr {$chan_top + 2.0 + max([lindex $colinfo(sw_rfp) 2], [lindex $colinfo(phase_driver) 2])}]
+set l [putcol sw_rfp xsw_p $x $ysw]
 hook sw_rfp $l $x {rf port:rfp c cp g1 g1 g2 g2 g3 g3 g4 g4 b1 b1 b2 b2 b3 b3 b4 b4 vss vss}
 set x [expr {$x + $wsw + $gap}]
 foreach k {1 2 3 4} {
-    set l [putcol phase_driver xd$k $x $ytc]
+    set l [putcol phase_driver xd$k $x $ysw]
     hook phase_driver $l $x [list in port:p$k out g$k vdd vdd vss vss]
     set x [expr {$x + $wdr + $gap}]
 }
-set l [putcol sw_rfn xsw_n $x $ytc 1]
+set l [putcol sw_rfn xsw_n $x $ysw 1]
 hook sw_rfn $l $x {rf port:rfn c cn g1 g1 g2 g2 g3 g3 g4 g4 b1 b1 b2 b2 b3 b3 b4 b4 vss vss}
 set x [expr {$x + $wsw + $gap}]
 
@@ -478,7 +535,18 @@ if {$x > $xend} { error "the zero capacitor runs past the array" }
 
 # --- capacitor array: b1..b4 in 2 x 2 tiles mirrored about both centre lines ---
 proc par {i} { return [expr {$i <= 10 ? ($i - 1) % 2 : $i % 2}] }
-set ccols {10 cp 11 cn}
+# compensation capacitors: the ring places nearest above their switches' c lanes, both
+# under b2 and b4 strips
+set ccols {}
+foreach net {cp cn} {
+    set best -1
+    for {set i 1} {$i < $N - 1} {incr i} {
+        if {[par $i] != 1} continue
+        set d [expr {abs($X0 + ($i + 0.5) * $P - $capl($net))}]
+        if {$best < 0 || $d < $bd} { set best $i ; set bd $d }
+    }
+    dict set ccols $best $net
+}
 for {set i 0} {$i < $N} {incr i} {
     set cx [expr {$X0 + ($i + 0.5) * $P}]
     for {set j 0} {$j < $N} {incr j} {
@@ -486,16 +554,17 @@ for {set i 0} {$i < $N} {incr i} {
         set ring [expr {$i == 0 || $j == 0 || $i == $N - 1 || $j == $N - 1}]
         box 0 0 0 0
         if {$j == 0 && [dict exists $ccols $i]} {
-            # compensation capacitor, its top plate down the column's centre lane
+            # compensation capacitor: top plate down on TopMetal2 over the buses, a
+            # Metal5 jog below them to its switches' c lane
             getcell $ccomp child 0 0 parent [g5 $cx]um [g5 $cy]um
             identify xcc_$i
             vstack $cx $cy 2.0 2.0 6 7
             set net [dict get $ccols $i]
-            set yt [expr {[lindex $trk($net) 0] + $trw / 2.0}]
-            pr metal7 [expr {$cx - 1.2}] [expr {$yt - 1.2}] [expr {$cx + 1.2}] $cy
-            vstack $cx $yt 2.0 2.0 6 7
-            pr via5 [expr {$cx - 0.35}] [expr {$yt - 0.35}] [expr {$cx + 0.35}] [expr {$yt + 0.35}]
-            lappend span($net) $cx
+            pr metal7 [expr {$cx - 1.2}] [expr {$yj - 1.2}] [expr {$cx + 1.2}] $cy
+            vstack $cx $yj 2.0 2.0 5 7
+            set xl $capl($net)
+            pr metal5 [expr {min($xl, $cx) - 1.2}] [expr {$yj - 1.2}] [expr {max($xl, $cx) + 1.2}] [expr {$yj + 1.2}]
+            plabel $net metal5 $xl $yj 0
             continue
         }
         getcell $cunit child 0 0 parent [g5 $cx]um [g5 $cy]um

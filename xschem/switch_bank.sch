@@ -127,35 +127,35 @@ C {sg13g2_pr/cap_cmim.sym} 360 800 0 0 {name=Ccn model=cap_cmim w=18.6e-6 l=18.6
 C {lab_pin.sym} 360 770 0 0 {name=l78 sig_type=std_logic lab=cn}
 C {lab_pin.sym} 360 830 0 0 {name=l79 sig_type=std_logic lab=vss}
 T {C_c on cn: same} 420 840 0 0 0.18 0.18 {}
-C {capa.sym} 720 800 0 0 {name=Cwrfp m=1 value=30f footprint=1206 device="wire estimate"}
+C {capa.sym} 720 800 0 0 {name=Cwrfp m=1 value=100f footprint=1206 device="wire estimate"}
 C {lab_pin.sym} 720 770 0 0 {name=l80 sig_type=std_logic lab=rfp}
 C {lab_pin.sym} 720 830 0 0 {name=l81 sig_type=std_logic lab=vss}
-T {wire estimate: rfp line to the pad and 4 switches, about 200 um} 780 840 0 0 0.18 0.18 {}
-C {capa.sym} 1080 800 0 0 {name=Cwrfn m=1 value=30f footprint=1206 device="wire estimate"}
+T {wire estimate from the drawn core: 103 fF, most of it the four switches' own finger metal (76 fF to the b nodes)} 780 840 0 0 0.18 0.18 {}
+C {capa.sym} 1080 800 0 0 {name=Cwrfn m=1 value=100f footprint=1206 device="wire estimate"}
 C {lab_pin.sym} 1080 770 0 0 {name=l82 sig_type=std_logic lab=rfn}
 C {lab_pin.sym} 1080 830 0 0 {name=l83 sig_type=std_logic lab=vss}
 T {wire estimate: rfn line, same} 1140 840 0 0 0.18 0.18 {}
-C {capa.sym} 1440 800 0 0 {name=Cwcp m=1 value=5f footprint=1206 device="wire estimate"}
+C {capa.sym} 1440 800 0 0 {name=Cwcp m=1 value=40f footprint=1206 device="wire estimate"}
 C {lab_pin.sym} 1440 770 0 0 {name=l84 sig_type=std_logic lab=cp}
 C {lab_pin.sym} 1440 830 0 0 {name=l85 sig_type=std_logic lab=vss}
-T {wire estimate: cp, short local net} 1500 840 0 0 0.18 0.18 {}
-C {capa.sym} 1800 800 0 0 {name=Cwcn m=1 value=5f footprint=1206 device="wire estimate"}
+T {wire estimate from the drawn core: 39 fF} 1500 840 0 0 0.18 0.18 {}
+C {capa.sym} 1800 800 0 0 {name=Cwcn m=1 value=40f footprint=1206 device="wire estimate"}
 C {lab_pin.sym} 1800 770 0 0 {name=l86 sig_type=std_logic lab=cn}
 C {lab_pin.sym} 1800 830 0 0 {name=l87 sig_type=std_logic lab=vss}
-T {wire estimate: cn, short local net} 1860 840 0 0 0.18 0.18 {}
-C {capa.sym} 0 1000 0 0 {name=Cwg1 m=1 value=20f footprint=1206 device="wire estimate"}
+T {wire estimate: cn, same} 1860 840 0 0 0.18 0.18 {}
+C {capa.sym} 0 1000 0 0 {name=Cwg1 m=1 value=90f footprint=1206 device="wire estimate"}
 C {lab_pin.sym} 0 970 0 0 {name=l88 sig_type=std_logic lab=g1}
 C {lab_pin.sym} 0 1030 0 0 {name=l89 sig_type=std_logic lab=vss}
-T {wire estimate: g1 from its driver to 4 gates, about 100 um} 60 1040 0 0 0.18 0.18 {}
-C {capa.sym} 360 1000 0 0 {name=Cwg2 m=1 value=20f footprint=1206 device="wire estimate"}
+T {wire estimate from the drawn core: 83 to 92 fF, about 27 fF of it the driver's output stage} 60 1040 0 0 0.18 0.18 {}
+C {capa.sym} 360 1000 0 0 {name=Cwg2 m=1 value=90f footprint=1206 device="wire estimate"}
 C {lab_pin.sym} 360 970 0 0 {name=l90 sig_type=std_logic lab=g2}
 C {lab_pin.sym} 360 1030 0 0 {name=l91 sig_type=std_logic lab=vss}
-T {wire estimate: g2 from its driver to 4 gates, about 100 um} 420 1040 0 0 0.18 0.18 {}
-C {capa.sym} 720 1000 0 0 {name=Cwg3 m=1 value=20f footprint=1206 device="wire estimate"}
+T {wire estimate: g2, as g1} 420 1040 0 0 0.18 0.18 {}
+C {capa.sym} 720 1000 0 0 {name=Cwg3 m=1 value=90f footprint=1206 device="wire estimate"}
 C {lab_pin.sym} 720 970 0 0 {name=l92 sig_type=std_logic lab=g3}
 C {lab_pin.sym} 720 1030 0 0 {name=l93 sig_type=std_logic lab=vss}
-T {wire estimate: g3 from its driver to 4 gates, about 100 um} 780 1040 0 0 0.18 0.18 {}
-C {capa.sym} 1080 1000 0 0 {name=Cwg4 m=1 value=20f footprint=1206 device="wire estimate"}
+T {wire estimate: g3, as g1} 780 1040 0 0 0.18 0.18 {}
+C {capa.sym} 1080 1000 0 0 {name=Cwg4 m=1 value=90f footprint=1206 device="wire estimate"}
 C {lab_pin.sym} 1080 970 0 0 {name=l94 sig_type=std_logic lab=g4}
 C {lab_pin.sym} 1080 1030 0 0 {name=l95 sig_type=std_logic lab=vss}
-T {wire estimate: g4 from its driver to 4 gates, about 100 um} 1140 1040 0 0 0.18 0.18 {}
+T {wire estimate: g4, as g1} 1140 1040 0 0 0.18 0.18 {}
