@@ -13,7 +13,7 @@ from meas import phase as ph_meas
 from meas.wave import MeasError, crossings, read_table
 
 from .calibration import calibrate
-from .npath import Filter, figures
+from .npath import Filter, figures, transfer
 
 ROOT = Path(__file__).resolve().parents[1]
 F_REF = 40e6
@@ -159,6 +159,14 @@ def main():
                 c_c=caps["c_c"][0], gates=gates)
     at = {f0: figures(Filter(f0=f0, **base))["offset_mhz"] for f0 in SWEEP}
     model_09 = at[SWEEP[-1]]
+    # for the datasheet: offset against f0, and H(f) about 0.3, 0.6 and 0.9 GHz
+    (work / "model_sweep.txt").write_text(
+        "f0 offset_mhz\n" + "".join(f"{f0:.6g} {v:.6g}\n" for f0, v in at.items()))
+    df = np.arange(-80e6, 30e6 + 1, 0.5e6)
+    rows = ["df " + " ".join(f"h_{int(f0 / 1e6)}_db" for f0 in (3e8, 6e8, 9e8))]
+    hs = [20 * np.log10(np.abs(transfer(Filter(f0=f0, **base), f0 + df))) for f0 in (3e8, 6e8, 9e8)]
+    rows += [f"{d:.6g} " + " ".join(f"{h[i]:.6g}" for h in hs) for i, d in enumerate(df)]
+    (work / "model_hf.txt").write_text("\n".join(rows) + "\n")
     tr = transistor_offset(work, header, netlist, code)
     figs = [("offset_error_mhz", abs(model_09 - tr)),
             ("offset_dev_mhz", max(abs(v - TARGET_MHZ) for v in at.values())),

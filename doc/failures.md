@@ -272,3 +272,36 @@ ngspice runs at the typical corner unless stated.
   adds to the systematic error of entry 16, which already uses most of the 10 mV.
 - Fix: not made; it needs more loop gain in the cmfb or a load that tracks the code
   (listed: offset_mismatch).
+
+## 21. The drawn core's wiring was far above its estimates
+- Seen: the first drawing's extraction put 268 fF of wiring on each RF line and 179 to 228 fF
+  on each gate line, against 30 and 20 fF estimated; the core bench at code 32 gave 7.83 /
+  7.92 dB attenuation at slow_cold / slow_hot (extracted).
+- Cause: Metal2 over the whole of each switch finger faced the next finger's other terminal,
+  and the RF and gate lanes ran the full column height beside opposite-phase and b-node wiring.
+- Fix: Metal2 only on the drains' lower and the sources' upper 30 %, contacts on the middle
+  70 %, source bars beside the gate bars, the switch and driver columns right at the channel,
+  the compensation capacitors above their switch columns, gate tracks spread 1.53 um apart:
+  103 fF a line (79 fF of it the switches' own finger metal), 83 to 92 fF a gate line; 8.42 /
+  8.49 dB at slow_cold / slow_hot against the schematic's 8.49 / 8.45 (core bench, code 32).
+  The schematic's wire estimates now carry the drawn figures (100, 40 and 90 fF).
+
+## 22. With the drawn wire loads the gate edges miss 60 ps at slow_hot
+- Seen: phase_path with the switch bank's new estimates (schematic, 0.9 GHz): slowest edge
+  63.5 ps at slow_hot (57.1 at slow_cold), power 6.91 mW at tt, line 0.78 pF; duty, gap and
+  overlap stay within 1 %.
+- Cause: 90 fF of wiring on each gate line where 20 fF was estimated.
+- Tried: the last stage 8 % wider (60.67/13 and 160.6/33 um): 64.0 ps, 7.15 mW; stage 3 20 %
+  wider (19.4/5 and 32.7/7 um): 60.4 ps, but the duty error reaches 1.008 % at fast_cold; both:
+  60.6 ps, duty error 1.09 % at fast_cold, 7.26 mW. The edge then sits at the gate line's own
+  load; the committed driver is kept and phase_edge, phase_power and phase_line_cap are listed.
+
+## 23. The extracted core puts the passband 0.5 MHz closer to f0
+- Seen: core bench at code 32, tt (extracted): 4.76 MHz at 0.3 GHz and 4.73 MHz at 0.9 GHz,
+  against 4.99 and 5.23 MHz on the schematic. With the extraction's capacitors removed (its
+  devices kept): 4.94 MHz at 0.9 GHz.
+- Cause: the difference fits 0.11 MHz + 0.43 MHz per GHz of f0: the b nodes carry 2.5 to
+  2.7 pF of wiring beside their 97.9 pF (about 2.6 % more C_BB), and the drawn switches'
+  shared drains leave less junction capacitance on the lines than the schematic's devices,
+  so the compensation nodes now balance the lines (drift -0.02 MHz from 0.3 to 0.9 GHz,
+  +0.24 on the schematic).
