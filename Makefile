@@ -154,6 +154,8 @@ cal: all
 cases: all
 	signoff sim benches/cases/cases.toml reset_mid_cal no_clkref cm_step --corner tt \
 	  --at f0=9e8 -j 3 --out build/cases/run >build/cases.txt 2>&1; rc=$$?; cat build/cases.txt; exit $$rc
+	signoff sim benches/cases/cases.toml frozen_code --corner slow_hot,slow_cold --at f0=9e8 -j 2 \
+	  --out build/cases/frozen >build/cases_frozen_code.txt 2>&1; rc=$$?; cat build/cases_frozen_code.txt; exit $$rc
 	sh benches/cases/patched.sh no_compensation open_loop --corner tt --at f0=3e8,9e8 -j 2 \
 	  >build/cases_no_compensation.txt 2>&1; rc=$$?; cat build/cases_no_compensation.txt; exit $$rc
 	signoff sim signoff/filter.toml open_loop --corner tt --at f0=3e8,9e8 -j 2 --out build/cases/compensated \

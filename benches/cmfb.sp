@@ -64,7 +64,7 @@ iz_p1 0 b_p1 dc 0 ac 0
 
 * case replica: clkref, strobe and chop low through 50 ohm (strongarm in reset). An AC
 * analysis has no clock, so cal_brk puts each sc_resistor's mean conductance f_ref C_ref
-* (a 2.55 kohm rppd) in its place; with a static clock the replica outputs would rail.
+* (a 2.32 kohm rppd) in its place; with a static clock the replica outputs would rail.
 * It holds for loop frequencies well below f_ref = 40 MHz.
 xb_rep vt_rep vc_rep vdd 0 bias32
 Rck_rep 0 ck_rep 50

@@ -33,10 +33,10 @@ xc vddc 0 rig
 .options method=gear reltol=1e-3 klu rshunt=1e12
 .save v(xe.xana.vtail) v(xe.xana.vcm) v(xe.xana.xcore.vctl) v(xe.xana.xcal.vctlr)
 + v(xe.xana.xcore.b1) v(xe.xana.xcore.b2) v(xe.xana.xcore.b3) v(xe.xana.xcore.b4)
-+ v(xe.rfp) v(xe.rfn)
++ v(xe.rfp) v(xe.rfn) v(xe.xana.xdac.vbn) v(xe.xana.xdac.vbp)
 + v(xc.xana.vtail) v(xc.xana.vcm) v(xc.xana.xcore.vctl) v(xc.xana.xcal.vctlr)
 + v(xc.xana.xcore.b1) v(xc.xana.xcore.b2) v(xc.xana.xcore.b3) v(xc.xana.xcore.b4)
-+ v(xc.rfp) v(xc.rfn)
++ v(xc.rfp) v(xc.rfn) v(xc.xana.xdac.vbn) v(xc.xana.xdac.vbp)
 .csparam t_ramp_end={t_pre+t_ramp}
 .tran 0.1n {t_stop} 0 1n
 
@@ -53,7 +53,9 @@ let bcm = (v(xe.xana.xcore.b1) + v(xe.xana.xcore.b2) + v(xe.xana.xcore.b3) + v(x
 let vctlr = v(xe.xana.xcal.vctlr)
 let vrfp = v(xe.rfp)
 let vrfn = v(xe.rfn)
-wrdata startup_empty.txt vtail vcm vctl bcm vctlr vrfp vrfn
+let vbn = v(xe.xana.xdac.vbn)
+let vbp = v(xe.xana.xdac.vbp)
+wrdata startup_empty.txt vtail vcm vctl bcm vctlr vrfp vrfn vbn vbp
 let vtail = v(xc.xana.vtail)
 let vcm = v(xc.xana.vcm)
 let vctl = v(xc.xana.xcore.vctl)
@@ -61,7 +63,9 @@ let bcm = (v(xc.xana.xcore.b1) + v(xc.xana.xcore.b2) + v(xc.xana.xcore.b3) + v(x
 let vctlr = v(xc.xana.xcal.vctlr)
 let vrfp = v(xc.rfp)
 let vrfn = v(xc.rfn)
-wrdata startup_charged.txt vtail vcm vctl bcm vctlr vrfp vrfn
+let vbn = v(xc.xana.xdac.vbn)
+let vbp = v(xc.xana.xdac.vbp)
+wrdata startup_charged.txt vtail vcm vctl bcm vctlr vrfp vrfn vbn vbp
 echo "t_ramp_end $&t_ramp_end" > startup.par
 .endc
 .end

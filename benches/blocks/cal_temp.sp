@@ -3,15 +3,17 @@
 * the range gives at the other.
 .param code=28
 Vdd vdd 0 {vdd}
-* iref 10 uA with 1 Mohm beside it; code 28 from the rails through 1 kohm
+* iref 10 uA with 1 Mohm beside it (it starts bias_dac's reference); the code's bits from
+* the rails through 1 kohm: 28, then 8 and 50 (near the fast and the slow corners' codes)
 Iref 0 iref 10u
 Rir iref 0 1meg
-V0 s0 0 {vdd*(code%2)}
-V1 s1 0 {vdd*(floor(code/2)%2)}
-V2 s2 0 {vdd*(floor(code/4)%2)}
-V3 s3 0 {vdd*(floor(code/8)%2)}
-V4 s4 0 {vdd*(floor(code/16)%2)}
-V5 s5 0 {vdd*(floor(code/32)%2)}
+Vcn cn 0 {code}
+B0 s0 0 V = {vdd}*(floor((v(cn) + 0.5)/1) - 2*floor((v(cn) + 0.5)/2))
+B1 s1 0 V = {vdd}*(floor((v(cn) + 0.5)/2) - 2*floor((v(cn) + 0.5)/4))
+B2 s2 0 V = {vdd}*(floor((v(cn) + 0.5)/4) - 2*floor((v(cn) + 0.5)/8))
+B3 s3 0 V = {vdd}*(floor((v(cn) + 0.5)/8) - 2*floor((v(cn) + 0.5)/16))
+B4 s4 0 V = {vdd}*(floor((v(cn) + 0.5)/16) - 2*floor((v(cn) + 0.5)/32))
+B5 s5 0 V = {vdd}*(floor((v(cn) + 0.5)/32) - 2*floor((v(cn) + 0.5)/64))
 R0 s0 d0 1k
 R1 s1 d1 1k
 R2 s2 d2 1k
@@ -30,32 +32,39 @@ xg ip in op on vtail ct vdd 0 gm_slice
 
 .control
 set num_threads=1
-* four operating points: cold +, cold -, hot +, hot -; each leaves its own plot
-option temp=-40
-alter vip dc = 2.5m
-alter vin dc = -2.5m
-op
-set pc1 = $curplot
-alter vip dc = -2.5m
-alter vin dc = 2.5m
-op
-set pc2 = $curplot
-option temp=85
-alter vip dc = 2.5m
-alter vin dc = -2.5m
-op
-set ph1 = $curplot
-alter vip dc = -2.5m
-alter vin dc = 2.5m
-op
-set ph2 = $curplot
-let gc = ({$pc1}.vop#branch - {$pc1}.von#branch - {$pc2}.vop#branch + {$pc2}.von#branch)/10m
-let gh = ({$ph1}.vop#branch - {$ph1}.von#branch - {$ph2}.vop#branch + {$ph2}.von#branch)/10m
-let gcm = gc*1e3
-let ghm = gh*1e3
-let drift = 100*(gh/gc - 1)
-echo "gm_cold_ms = $&gcm"
-echo "gm_hot_ms = $&ghm"
-echo "gm_drift_pct = $&drift"
+* G_m at code c, cold and hot: four operating points (+ and - at each end), each its own plot
+foreach c 28 8 50
+  alter vcn dc = $c
+  option temp=-40
+  alter vip dc = 2.5m
+  alter vin dc = -2.5m
+  op
+  set pc1 = $curplot
+  alter vip dc = -2.5m
+  alter vin dc = 2.5m
+  op
+  set pc2 = $curplot
+  option temp=85
+  alter vip dc = 2.5m
+  alter vin dc = -2.5m
+  op
+  set ph1 = $curplot
+  alter vip dc = -2.5m
+  alter vin dc = 2.5m
+  op
+  set ph2 = $curplot
+  let gc = ({$pc1}.vop#branch - {$pc1}.von#branch - {$pc2}.vop#branch + {$pc2}.von#branch)/10m
+  let gh = ({$ph1}.vop#branch - {$ph1}.von#branch - {$ph2}.vop#branch + {$ph2}.von#branch)/10m
+  let gcm = gc*1e3
+  let ghm = gh*1e3
+  let drift = 100*(gh/gc - 1)
+  if $c = 28
+    echo "gm_cold_ms = $&gcm"
+    echo "gm_hot_ms = $&ghm"
+    echo "gm_drift_pct = $&drift"
+  else
+    echo "gm_drift_code{$c}_pct = $&drift"
+  end
+end
 .endc
 .end

@@ -8,10 +8,13 @@ capacitors, so the passband sits G_m/(2 pi C_BB) below f0. At start-up a calibra
 against a switched-capacitor resistor clocked by a fixed 40 MHz reference sets
 G_m = 8 f_ref C_ref, so the shift is
 
-    df = 8 f_ref C_ref / (2 pi C_BB) = 8 * 40 MHz * 9.8 pF / (2 pi * 100 pF) = 4.99 MHz
+    df = 8 f_ref C_ref / (2 pi C_BB) = 8 * 40 MHz * 10.8 pF / (2 pi * 97.9 pF) = 5.6 MHz
 
-at every corner, a ratio of two cap_cmim arrays and one fixed frequency: no bias is
-retuned by hand.
+before the drawn b nodes' wiring (about 5 pF a node) and the N-path's own pull toward f0
+(a few %; the model in `model/` gives it), which bring it to about 5.0 MHz: a ratio of two
+cap_cmim arrays of one unit and one fixed frequency at every corner, so no bias is retuned
+by hand. The DAC's unit current follows a constant-G_m reference inside bias_dac, so the
+calibrated G_m holds over temperature.
 
 ## Block diagram
 
@@ -25,7 +28,7 @@ retuned by hand.
         clkref (40 MHz) ─> cal_loop: replica gm_slice + own cmfb + 2 sc_resistor + hold + strongarm
                                │ cmp
         rst_n ─> sar_cal (SystemVerilog, Icarus in d_cosim) ─> d[5:0] ─> bias_dac ─> vtail
-        iref 10 uA ─> bias_dac ─> vtail (17 slices), vcm = 0.30 V             └─> done
+        iref 10 uA (start) ─> bias_dac: constant-G_m reference ─> vtail (17 slices), vcm = 0.30 V             └─> done
 
 Leaves are xschem schematics in `xschem/` (switch_bank, bb_cap, line_pre, phase_gen,
 phase_driver, gm_slice, cmfb, shift_cell, bias_dac, sc_resistor, strongarm); the levels

@@ -305,3 +305,36 @@ ngspice runs at the typical corner unless stated.
   shared drains leave less junction capacitance on the lines than the schematic's devices,
   so the compensation nodes now balance the lines (drift -0.02 MHz from 0.3 to 0.9 GHz,
   +0.24 on the schematic).
+
+## 24. A flat iref let the calibrated G_m drift 13.6 % over temperature; the centring after it
+- Seen: cal_temp (schematic): a slice's G_m at code 28 fell 13.5 to 13.8 % from -40 to 85 C.
+- Fix: a constant-G_m reference in bias_dac (beta multiplier, K = 9, MP1 one finger of a slice
+  input, R_B of the slice's own rppd units; iref starts it through a diode that a sense device
+  then turns off): drift -1.3 to +0.2 % at code 28. Tried on the way (figures in the cal and
+  startup benches, schematic): a kick start-up (startup 1.14 / 1.72 us at tt / slow_cold,
+  replaced); 7-unit diode with R_B 7 and K 8 (met, more power); 4 units with R_B 10 (the cal
+  bench stopped at fast_cold, timestep too small at reltol 1e-3); R_B 11 with K 8 (slow codes
+  52 to 53). Kept: K 9, R_B 11, codes 23 / 49 / 47 / 10.
+- Then the extracted core (entry 23) put the calibrated passband near 4.1 MHz at the slow
+  corners. C_ref 11 units instead of 10 (+10 % G_m): whole on the extracted core 5.02 / 5.08
+  MHz (tt, 0.9 / 0.3 GHz) and 5.45 / 5.26 MHz (fast_cold), but the slow corners ran out of
+  code (63; slow_cold 4.39 MHz at 0.9 GHz, slow_hot's lines 12.4 mV off vcm): a slice's G_m
+  grows slowly with current, so +10 % G_m takes about +20 % current. R_B 10 units (+21 %
+  current): codes 29 / 57 / 55 / 11; the comparator's regeneration then stopped the fast_cold
+  cal run at reltol 1e-3, which the cal decks now run at 1e-4 (fast_cold +2.59 %).
+
+## 25. The cmfb's own error, attempts with a new amplifier (not adopted yet)
+- Seen: entries 16 and 20; in open_loop (tt, code 26, 4 draws) the lines sat within 0.4 mV of
+  the amplifier's input error in every draw, so the error is the cmfb's: its tails (sigma
+  about 1.7 mV at the input) and mirror (1.7 mV), both referred through the degenerated pair's
+  low G_m, and a DC gain of only 14 to 20.
+- Tried (schematic, open_loop copies at the corners' codes): a cascoded mirror, gain 40 to 65,
+  error -2.6 to +3.1 mV; a load share in the shift cells that tracks the code (6 of 8 slice
+  currents), vctl's range cut by only a third and its level 0.1 V lower, error -12.9 to
+  -0.5 mV. A folded cascode (gain 100 to 190; 13 devices added: PMOS 24/1 tail, 24/4 NMOS
+  sinks, 20/1 NMOS and 16/0.5 PMOS cascodes, an 8/1 PMOS mirror, rppd and rhigh biases; 90 uA
+  more): lines 0.5 to 2.4 mV from vcm at codes 9 / 26 / 35 / 55 of the four corners, 0.1 to
+  3.3 mV in four mismatch draws, cmfb_pm 57.1 to 69.1 deg, 2.35 mW with the shift cells.
+- Not adopted in this revision: the cmfb is drawn in the core, so the cell needs its layout,
+  and its transient start failed to converge at tt and slow_cold without node sets (as did the
+  committed cell's in the same copy), which whole and blocker must show first.
