@@ -27,7 +27,7 @@ PORTS_strongarm    := inp inn clk outp outn vdd vss
 
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all netlists logic views layout drawn-views layout-png sim tools-check test clean phase-path cal mismatch crossings cases whole-empty
+.PHONY: all netlists logic views layout drawn-views layout-png datasheet-plots sim tools-check test clean phase-path cal mismatch crossings cases whole-empty
 all: netlists logic views layout
 
 netlists: $(NETLISTS)
@@ -76,6 +76,11 @@ build/layout/filter_core.merged.spice: build/layout/filter_core.gds layout/merge
 # The picture of the core in doc/ (committed; written by layout/plot_layout.py).
 layout-png: build/layout/filter_core.gds layout/plot_layout.py
 	$(KLAYOUT_PY) layout/plot_layout.py $< doc/layout.png
+
+# The datasheet's plots in doc/ (committed; written by tools/datasheet_plots.py) from the
+# last `make test`'s sign-off run of signoff/filter.toml.
+datasheet-plots:
+	$(PYTHON) tools/datasheet_plots.py build/signoff/filter doc
 
 # The Icarus image of sar_cal that ngspice's d_cosim loads (spice/sar_io.spice).
 logic: build/logic/sar_cal_cosim.vvp

@@ -4,7 +4,7 @@ Design review table
 Every finding of the reviews of the plan and of the first circuit, with its failing case,
 severity, fix, the test or run that covers it, and where it stands. R1 to R10: the review
 of the plan; S1 to S4: the second review of the plan; C1 to C10: the review of the first
-circuit; P1 to P5: the review of the revised plan. Severity: *high* breaks a binding row
+circuit; P1 to P5: the review of the revised plan; D1, D2: the review of the drawn core. Severity: *high* breaks a binding row
 or the function, *medium* costs margin or hides a fault, *low* is a record or a tool.
 Figures are schematic ngspice runs unless a row says otherwise, and each names its run;
 "open" items stand in ``signoff/pending``.
@@ -218,9 +218,9 @@ Figures are schematic ngspice runs unless a row says otherwise, and each names i
      - the offset drifts as the chip warms
      - calibrated cold, run hot: 3.99 to 4.20 MHz
      - high
-     - constant-G_m reference for the DAC
-     - open_loop cross-temperature runs
-     - open (see S2)
+     - constant-G_m reference for the DAC: a beta multiplier inside bias_dac against the slices' own rppd units, started by iref (doc/failures.md 24)
+     - ``cal_gm_drift`` row (cal_temp bench); ``cgm_overshoot`` and ``cgm_start`` rows (cgm_ref bench); ``make cases`` (frozen_code)
+     - drift -1.3 to +0.2 % at code 28 over the four corners' processes, against -13.6 % before (cal_temp, schematic, run of 23 December 2026); the reference starts from off within 0.84 us with no overshoot; frozen_code with the reference's first sizing (R_B 11 units): 4.50 MHz at slow_hot holding slow_cold's code, 4.34 MHz at slow_cold holding slow_hot's; with the kept sizing it is built and not yet run (listed)
    * - P5
      - the bench time could not be met at the measured cost per period
      - 1.2 s of CPU a period
@@ -228,3 +228,18 @@ Figures are schematic ngspice runs unless a row says otherwise, and each names i
      - cut periods, not accuracy (C3)
      - README speed table
      - see C3
+   * - D1
+     - the drawn core puts the passband 0.5 MHz closer to f0 than the schematic
+     - core bench, code 32, tt: 4.73 against 5.23 MHz at 0.9 GHz (extracted against schematic)
+     - high
+     - C_ref 11 units (10.8 pF) instead of 10, with the DAC's reference 21 % stronger (R_B 10 units) so the slow corners keep codes below 59: the b nodes carry about 5 pF of wiring and the N-path sits a few % below G_m/(2 pi C_BB) (doc/failures.md 23, 24); the specification names C_ref "about 9.8 pF"
+     - ``function`` and ``offset`` rows on the extracted core
+     - tt 5.04 / 5.14, slow_cold 4.45 / 4.86, fast_cold 5.54 / 5.35 MHz at 0.9 / 0.3 GHz (whole, extracted core, run of 23 December 2026); slow_hot gives no figure, its lines 10.1 mV from vcm (listed, doc/failures.md 25)
+   * - D2
+     - the drawn gate wiring slows the phase edges
+     - phase_path with the drawn wire loads: 63.5 ps at slow_hot
+     - medium
+     - the schematic's wire estimates carry the drawn figures; three driver sizings tried (doc/failures.md 22)
+     - ``phase_edge``, ``phase_power``, ``phase_line_cap`` rows
+     - open (listed): 63.5 ps, 6.91 mW, 0.78 pF
+

@@ -35,45 +35,49 @@ phase_driver, gm_slice, cmfb, shift_cell, bias_dac, sc_resistor, strongarm); the
 above are hand-written SPICE in `spice/` (filter_core, cal_loop, sar_io, npath_analog,
 npath_filter); the SAR logic is `rtl/sar_cal.sv`. Benches are plain ngspice decks in
 `benches/` around one shared fixture (`benches/fixture.sp`); the measurement code they
-use is `meas/`, with its tests in `tests/`. `layout/` draws filter_core in Magic; `flow/` runs sar_cal through the kit's stock
-OpenROAD flow.
+use is `meas/`, with its tests in `tests/`. `layout/` draws filter_core in Magic; `flow/`
+runs sar_cal through the kit's stock OpenROAD flow; `model/` is the filter's Python model
+(an exact piecewise-linear solution of the switched network and the calibration's
+searches), whose `model` bench takes its parameters from block runs of each corner.
+The datasheet is `doc/datasheet.rst`.
 
 ## Results
 
-Figures from the CI run of `.ci/run` on a clean clone, 23 December 2026 (`signoff run`
-on signoff/filter.toml and signoff/core.toml), each marked schematic or extracted with
-its bench; the core row and the drawn core's checks from the same run. The whole and
-blocker benches run from reset through calibration.
+Figures from one run of `.ci/run` on a clean clone, 23 December 2026 (`signoff run` on
+signoff/filter.toml and signoff/core.toml, 4045 s). The filter rows run on the drawn
+core's extraction inside the schematic rig (marked extracted); the blocks outside the
+core are schematics. A starred figure was printed by a run that then failed its RF-line DC
+check (lines 10.1 to 13.5 mV from vcm, limit 10), so it counts as no figure and the row
+stands in signoff/pending. The datasheet (`doc/datasheet.rst`) has the full table.
 
 | row | limit | tt | slow_cold | slow_hot | fast_cold | source, bench |
 |---|---|---|---|---|---|---|
-| function_tt / function / offset, 0.9 GHz | 4.25..5.75 MHz | 5.031 | 4.663 | 4.578 | 5.549 | schematic, whole |
-| offset, 0.3 GHz | 4.25..5.75 MHz | 4.900 | 4.807 | 4.766 | 5.105 | schematic, whole |
-| offset_mismatch, 0.3 GHz, 4 draws | 4.25..5.75 MHz | 4.904, 4.838, no figure, no figure (lines 14.8 and 10.7 mV off vcm; fitted 4.904, 4.940) | - | - | - | schematic, whole, CI run (listed) |
-| insertion_loss | <= 5 dB | 3.45 | 2.92 | 3.16 | 3.76 | schematic, whole |
-| insertion_loss_extracted | <= 5 dB | 3.18 | 2.66 | 2.77 | 3.41 | extracted core in the schematic rig, core (counted as schematic: listed) |
-| attenuation | >= 8 dB | 8.62 | 8.48 | 8.17 | 8.11 | schematic, whole |
-| blocker | <= 1 dB | 0.016 | -0.112 | no figure: lines 10.8 mV off vcm (listed) | 0.067 | schematic, blocker (from reset, at the code whole finds) |
-| cmfb_pm | >= 50 deg | 63.3 | 65.7 | 69.1 | 58.4 | schematic, cmfb |
-| cal_time | <= 2 us | 1.431 | 1.431 | 1.431 | 1.431 | schematic, whole (58th reference edge at every corner) |
-| power | <= 11 mW | 9.28 | - | - | - | schematic, whole |
-| startup | <= 1 us | 1.015 | 1.391 | 1.419 | 0.707 | schematic, startup (listed) |
-| cal_error (own, <= 3 %) | | +0.78 | +0.34 | -0.43 | +4.33 (listed) | schematic, cal |
-| phase duty error / gap / overlap (own, <= 1 %) | | 0.65 / 0 / 0.53 | 0.69 / 0.28 / 0 | 0.64 / 0.47 / 0 | 0.85 / 0 / 0.67 | schematic, phase_path, 0.9 GHz |
-| noise_figure (stretch, estimate from .noise) | <= 6 dB | 5.11 | 5.09 | 5.60 | 4.71 | schematic, noise |
-| logic_bench / logic_reset | 0 | 0 / 0 | - | - | - | RTL, Icarus, logic |
-| flow_violations / flow_setup / flow_hold | 0 / >= 0 / >= 0 ns | 0 / 17.19 / 0.097 (worst of the slow and fast libraries, 5 % derate) | - | - | - | routed logic, flow (OpenROAD, `signoff sim` of 23 December 2026) |
-| model_match / model_range | <= 0.3 / <= 0.75 MHz | 0.060 / 0.231 (model 5.004 MHz against 4.944 in transistors at code 26; 4.77 MHz at 0.3 GHz) | - | - | - | model with schematic block runs, model bench (`signoff sim`, 23 December 2026) |
+| function / offset, 0.9 GHz | 4.25..5.75 MHz | 5.05 | 4.43 | 4.53* | 5.54 | extracted, whole |
+| offset, 0.3 GHz | 4.25..5.75 MHz | 5.14 | 4.86 | 4.93* | 5.35 | extracted, whole |
+| offset_mismatch, 0.3 GHz, 4 draws | 4.25..5.75 MHz | 2 draws no figure (listed) | - | - | - | extracted, whole |
+| insertion_loss | <= 5 dB | 3.10 | 2.70 | 3.03* | 3.26 | extracted, whole |
+| insertion_loss_extracted (core) | <= 5 dB | 3.11 | 2.66 | 2.85 | 3.30 | extracted core in the schematic rig, core (counted as schematic: listed) |
+| attenuation | >= 8 dB | 8.97 | 8.37 | 8.01* | 8.77 | extracted, whole |
+| blocker | <= 1 dB | 0.000 | -0.016 | -0.063* | -0.017 | extracted, blocker |
+| cmfb_pm | >= 50 deg | 63.5 | 65.5 | 72.9 | 57.9 | schematic, cmfb |
+| cal_time | <= 2 us | 1.431 | 1.431 | 1.431* | 1.431 | whole (58th clkref edge) |
+| power | <= 11 mW | 8.86 | - | - | - | extracted, whole |
+| startup | <= 1 us | 0.99 | 1.54 | 1.39 | 0.71 | schematic, startup (listed) |
+| noise_figure (stretch, estimate) | <= 6 dB | 5.40 | 4.77 | 5.93 | 4.89 | schematic, noise |
+| model_match | <= 0.3 MHz | 0.115 | 0.192 | 0.063 | 0.008 | model against a schematic multitone, model |
+| model_range | <= 0.75 MHz | 0.55 | 0.26 | 0.26 | 0.84 (listed) | model, model |
+| flow_violations / setup / hold | 0 / >= 0 / >= 0 ns | 0 / 17.19 / 0.097 | - | - | - | routed logic, flow (slow and fast libraries, 5 % derate) |
+| logic_bench / logic_reset | 0 | 0 / 0 | - | - | - | RTL, logic |
+| cal_error (own, +-3 %) | | -1.22 | -2.90 | -2.27 | +2.59 | schematic, cal |
+| cal_gm_drift (own, +-3 %) | | -0.62 | +0.18 | +0.18 | -1.32 | schematic, cal_temp (code 28, -40 against 85 C) |
+| cgm_start (own, <= 1000 ns) | | 704 | 553 | 828 | 580 | schematic, cgm_ref (no overshoot) |
+| phase edge / power / line C (own) | 60 ps / 6.5 mW / 0.7 pF | 48.7 / 6.91 / 0.778 | 57.1 / - / 0.780 | 63.5 / - / 0.782 | 37.7 / - / 0.776 | schematic with the drawn wire loads, phase_path (listed) |
 
-Calibrated codes 26 (tt), 34 to 35 (slow_cold), 55 (slow_hot), 9 (fast_cold), all inside
-4..59; both searches' codes inside 1..62 also with a forced 3-sigma comparator offset.
-RF lines against vcm in whole: 2.3 (tt), 2.6, 8.5 and 7.9 mV at 0.9 GHz (limit 10).
-Before calibration (open_loop, code 32, stretch row): 5.23 (tt), 4.41, 3.74, 6.98 MHz.
-Power at tt, 0.9 GHz (whole, schematic, 9.28 mW): core (drivers, switches, shift cells,
-cmfb) 7.79, phase generator 1.04, bias and calibration 0.45, logic buffers 0.0001 mW
-(the Icarus logic itself draws nothing in a simulation). The drawn core is 611.8 x
-770.7 um (0.473 mm2): LVS matches and capacitance is extracted; DRC passes every rule but
-the kit's recommended total MIM area per chip (listed).
+Calibrated codes 29 (tt), 56 (slow_cold), 54 to 55 (slow_hot), 12 (fast_cold). Before
+calibration (open_loop, code 32, extracted, stretch row): 5.07, 3.50, 3.62, 6.75 MHz.
+Power at tt, 0.9 GHz: see doc/datasheet_power.png. The drawn core is 611.8 x 770.7 um
+(0.473 mm2): LVS matches, capacitance is extracted, DRC passes every rule but the kit's
+recommended total MIM area per chip (listed).
 
 ## Set-up and commands
 
@@ -106,19 +110,21 @@ Longer runs, outside CI, each printing its result:
 |---|---|
 | `make phase-path` | the phase path at the four corners, 0.3 and 0.9 GHz |
 | `make cal CORNER=c` | the calibration block from reset, the forced comparator offset, G_m drift |
-| `make cases` | review cases: reset mid-calibration, clkref held low, CM step while filtering, no compensation nodes (against the filter as it is), one cell reversed |
+| `make cases` | review cases: reset mid-calibration, clkref held low, CM step while filtering, a code held across the temperature range (frozen_code), no compensation nodes (against the filter as it is), one cell reversed |
 | `make whole-empty` | whole from empty nodes (no operating point) at slow_cold |
 | `make mismatch` | 16 fixed-seed draws of whole at 0.9 GHz, tt; writes doc/mismatch.md |
-| `make crossings` | open_loop, startup and cmfb at the crossings; writes doc/crossings.md |
+| `make crossings` | open_loop, startup, cmfb, cal, cal_offset and phase_path at the crossings (phase_path also at sf and fs); writes doc/crossings.md |
 | `make layout` | the drawn core into build/layout |
 
 ## Speed (one run, one corner, one thread)
 
-Measured at tt on this machine while other runs shared it (whole: `signoff sim`, 8 cores
-busy). The CI run took 2241 s in all: signoff/core.toml 538 s, signoff/filter.toml
-1673 s (8 runs at a time). The calibrating benches hold clk2x until 50 ns before done (done at 1.45 us);
-the window is 1/3 us on a 3 MHz tone grid from 60 ns after the phases start, which keeps
-the fit within 0.05 MHz of a longer settling at tt (doc/failures.md 14).
+The last CI run took 4045 s (67 min) on 8 cores: signoff/filter.toml 3428 s, signoff/core.toml
+588 s; the target once the extracted core runs is 45 min (listed under speed). The times
+below were measured at tt on this machine while other runs shared it, before the filter
+rows moved to the extracted core. The calibrating benches hold clk2x until 50 ns before
+done (done at 1.43 us); the window is 1/3 us on a 3 MHz tone grid from 60 ns after the
+phases start, which keeps the fit within 0.05 MHz of a longer settling at tt
+(doc/failures.md 14).
 
 | bench | target | time | periods after done | points after done (per f0 period) | points before done |
 |---|---|---|---|---|---|
@@ -134,8 +140,10 @@ are missed (signoff/pending, speed). The sign-off starts one run a core (`JOBS`,
 `nproc`); each ngspice run is single-threaded.
 
 ## Documents
+- `doc/datasheet.rst`: the user guide with the electrical characteristics and the main
+  curves (`tools/datasheet_plots.py` writes the plots from a sign-off run).
 - `doc/design_review.rst`: every review finding (R1 to R10, S1 to S4, C1 to C10, P1 to
-  P5), its failing case, fix, test or run, and status.
+  P5, D1, D2), its failing case, fix, test or run, and status.
 - `doc/failures.md`: design failures met on the way, with cause and fix.
 - `doc/layout.png`: the drawn core (written by `layout/plot_layout.py`).
 - `signoff/pending`: every unmet row and every part not built or not run yet.
