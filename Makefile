@@ -130,7 +130,7 @@ test: all
 mismatch: all
 	@rc=0; signoff sim signoff/filter.toml whole --corner tt --at f0=9e8 --samples 16 -j $(JOBS) \
 	  --out build/mismatch >build/mismatch.txt 2>&1 || rc=$$?; cat build/mismatch.txt; \
-	  $(PYTHON) tools/runs_report.py mismatch build/mismatch.txt doc/mismatch.md || rc=1; exit $$rc
+	  $(PYTHON) tools/runs_report.py mismatch build/mismatch/spec/whole doc/mismatch.md || rc=1; exit $$rc
 
 # Each block's shortest bench once at the crossings of benches/crossings.toml (the
 # skewed-device ones for the phase path alone); doc/crossings.md from the runs.
@@ -172,7 +172,7 @@ cases: all
 whole-empty: all
 	@mkdir -p build/cases
 	sed -e 's/^\.tran \(.*\)$$/.tran \1 uic/' \
-	    -e 's/^\.param t_rst=20n t_ck=1.4u t_stop=1.85u$$/.param t_rst=1u t_ck=2.38u t_stop=2.83u/' \
+	    -e 's/^\.param t_rst=20n t_ck=1.4u t_stop=1.85u$$/.param t_rst=1u t_ck=2.4u t_stop=2.85u/' \
 	    benches/whole.sp >build/cases/whole_empty.sp
 	grep -q '^\.param t_rst=1u' build/cases/whole_empty.sp
 	signoff sim benches/cases/cases.toml whole_empty --corner slow_cold --at f0=9e8 \

@@ -206,7 +206,8 @@ Each of these stands in ``signoff/pending`` with its figures.
   the cmfb's error amplifier has too little gain for the control swing that the DAC's code
   range asks of it. A folded-cascode amplifier that holds the lines within 2.4 mV is
   designed (doc/failures.md 25) but not drawn yet, so whole and blocker give no figure at
-  slow_hot, and mismatch draws fail the same check.
+  slow_hot, and mismatch draws fail the same check: 10 of 16 draws of whole at tt, 0.9 GHz
+  (doc/mismatch.md); the six that pass give 5.014 MHz with a sigma of 0.051 MHz.
 - Start-up from an empty supply takes 1.54 us at slow_cold and 1.39 us at slow_hot
   (limit 1 us); the replica's common-mode loop settles last.
 - The phase path with the drawn gate wiring: edges 63.5 ps at slow_hot (budget 60),
@@ -219,5 +220,6 @@ Each of these stands in ``signoff/pending`` with its figures.
 - The core's insertion-loss row counts as schematic because the rig's bias, calibration,
   precharge and phase-generator blocks are not drawn; the core's MIM area exceeds the
   kit's recommended total per chip (MIM.gR).
-- Not run yet: 16 mismatch draws, the crossings, whole from empty nodes, the frozen-code
-  case with the kept bias; the model's mismatch draws (stretch row).
+- Not run yet: the crossings and the model's mismatch draws (stretch row). A code held
+  from one end of the temperature range to the other keeps the passband at 4.53 MHz
+  (slow_hot) and 4.26 MHz (slow_cold), the latter 0.01 MHz inside the limit (frozen_code).

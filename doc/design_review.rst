@@ -220,7 +220,7 @@ Figures are schematic ngspice runs unless a row says otherwise, and each names i
      - high
      - constant-G_m reference for the DAC: a beta multiplier inside bias_dac against the slices' own rppd units, started by iref (doc/failures.md 24)
      - ``cal_gm_drift`` row (cal_temp bench); ``cgm_overshoot`` and ``cgm_start`` rows (cgm_ref bench); ``make cases`` (frozen_code)
-     - drift -1.3 to +0.2 % at code 28 over the four corners' processes, against -13.6 % before (cal_temp, schematic, run of 23 December 2026); the reference starts from off within 0.84 us with no overshoot; frozen_code with the reference's first sizing (R_B 11 units): 4.50 MHz at slow_hot holding slow_cold's code, 4.34 MHz at slow_cold holding slow_hot's; with the kept sizing it is built and not yet run (listed)
+     - drift -1.3 to +0.2 % at code 28 over the four corners' processes, against -13.6 % before (cal_temp, schematic, run of 23 December 2026); the reference starts from off within 0.84 us with no overshoot; frozen_code (``make cases``, extracted core, 0.9 GHz, run of 23 December 2026): 4.53 MHz at slow_hot holding slow_cold's code 57, 4.26 MHz at slow_cold holding slow_hot's code 55 (limit 4.25..5.75; slow_cold 0.01 MHz inside)
    * - P5
      - the bench time could not be met at the measured cost per period
      - 1.2 s of CPU a period

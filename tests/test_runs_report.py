@@ -46,3 +46,23 @@ def test_no_run_line_fails(tmp_path):
 def test_mismatch_with_one_sample_fails(tmp_path):
     rc, _ = report(tmp_path, "mismatch", "whole tt sample 1: offset_mhz=5.0\n")
     assert rc != 0
+
+
+def test_mismatch_from_run_folders_keeps_failed_samples_apart(tmp_path):
+    runs = tmp_path / "whole"
+    for name, text in [("tt_f0_900000000.0", "offset_mhz = 5.0\n"),
+                       ("tt_f0_900000000.0_sample_1", "offset_mhz = 4.8\n"),
+                       ("tt_f0_900000000.0_sample_2", "offset_mhz = 5.4\n"),
+                       ("tt_f0_900000000.0_sample_3",
+                        "offset_mhz = 5.6\nmeas: RF line DC off vcm: 16.7 mV, limit 10 mV\n")]:
+        (runs / name).mkdir(parents=True)
+        (runs / name / "post.log").write_text(text)
+    (runs / "tt_f0_900000000.0_sample_4").mkdir()
+    out = tmp_path / "out.md"
+    r = subprocess.run([sys.executable, "tools/runs_report.py", "mismatch", str(runs), str(out)],
+                       cwd=ROOT, capture_output=True, text=True)
+    md = out.read_text()
+    assert r.returncode == 0
+    # 4.8 and 5.4 count; 5.6 failed its check; sample 4 has no post.log
+    assert "Samples with a figure: 2; offset mean 5.100 MHz" in md and "worst 5.400" in md
+    assert "16.7 mV" in md and "simulation failed" in md
