@@ -338,3 +338,11 @@ ngspice runs at the typical corner unless stated.
 - Not adopted in this revision: the cmfb is drawn in the core, so the cell needs its layout,
   and its transient start failed to converge at tt and slow_cold without node sets (as did the
   committed cell's in the same copy), which whole and blocker must show first.
+
+## 26. Two long runs that could not give their record
+- whole from empty nodes (`make whole-empty`, slow_cold): the deck written from whole.sp
+  put the tone window 46 ns after done (done at 2.451 us: reset held 1 us, then the 58th
+  clkref edge), and the measurement wants 60 ns. Fix: t_ck 2.4 us and t_stop 2.85 us.
+- `make mismatch`: `signoff sim` prints one summary line for a bench's samples, so the
+  report found no sample figures. Fix: tools/runs_report.py reads each sample's own run
+  folder; a sample that fails its checks is kept in the table with what it printed.
