@@ -220,6 +220,8 @@ Each of these stands in ``signoff/pending`` with its figures.
 - The core's insertion-loss row counts as schematic because the rig's bias, calibration,
   precharge and phase-generator blocks are not drawn; the core's MIM area exceeds the
   kit's recommended total per chip (MIM.gR).
+- From empty nodes at slow_cold the calibration lands 5 codes lower than from an
+  operating point (4.30 MHz, make whole-empty), not yet explained.
 - Not run yet: the crossings and the model's mismatch draws (stretch row). A code held
   from one end of the temperature range to the other keeps the passband at 4.53 MHz
   (slow_hot) and 4.26 MHz (slow_cold), the latter 0.01 MHz inside the limit (frozen_code).

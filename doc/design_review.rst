@@ -213,7 +213,7 @@ Figures are schematic ngspice runs unless a row says otherwise, and each names i
      - high
      - switched precharge of about 55 ohm Thevenin from a vdd/4 copy while done is low
      - ``startup`` row; ``make whole-empty``
-     - line_pre built; startup lists V(rfp) and V(rfn) (0.86 to 1.06 us from empty); whole from empty at slow_cold not run (listed)
+     - line_pre built; startup lists V(rfp) and V(rfn); whole from empty at slow_cold (``make whole-empty``, extracted core, run of 23 December 2026): lines 0.10 mV from vcm through the window, done 1.451 us after the release (59th clkref edge), 4.30 MHz; it calibrated to code 51 where the run from an operating point finds 56 (listed)
    * - P4
      - the offset drifts as the chip warms
      - calibrated cold, run hot: 3.99 to 4.20 MHz
