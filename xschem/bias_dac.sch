@@ -121,7 +121,7 @@ C {lab_pin.sym} -300 -180 0 0 {name=l67 lab=vtail}
 C {lab_pin.sym} -300 -120 0 0 {name=l68 lab=vss}
 T {constant-G_m reference (beta multiplier, K = 9): gm(MP1) = c/R_B. MP1 is one finger of a slice
 input and R_B is 10 units of the slice's XRD (17.4 kohm), so at a fixed code a slice's G_m follows 1/R_B.
-I_B = 7.4 uA at tt, 27 C. MP1 runs at under half the slices' density (1.2 against about 3 uA/um) and
+I_B about 7.4 uA at tt, 27 C (6.1 uA measured with 11 units, times (11/10)^2). MP1 runs at under half the slices' density (1.2 against about 3 uA/um) and
 K = 9 rather than 4: both tilt I_B up with temperature and take back most of rppd's own 1.5 % rise.} -3400 -1060 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -3100 -800 0 0 {name=MP1 l=0.35u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -3120 -800 0 0 {name=l101 lab=vbp}

@@ -1,8 +1,8 @@
-* cgm_ref: the constant-G_m reference released from displaced states
+* Constant-G_m reference release
+.param code=28 dv=30m t_stop=2u vich=0.5 vicl=0.4
 * Three copies of bias_dac at code 28: vbn 30 mV high, 30 mV low, and off (vbn 0, vbp vdd)
 * with the supply up. The loop's positive feedback must stay below unity gain: near the
 * edge it would creep back or ring. meas.cgm_ref reads cgm_ref.txt and cgm_ref.par.
-.param code=28 dv=30m t_stop=2u vich=0.5 vicl=0.4
 
 .subckt rig iref vdd vss params: code=28
 * code from the rails through 1 kohm

@@ -1,7 +1,7 @@
-* frozen_code: open_loop at one end of -40..85 C with the code found at the other
+* Code held across the temperature range
+.param code_cold=57 code_hot=55
 * At slow_hot the DAC holds the code the cal bench finds at slow_cold, at slow_cold the one
 * it finds at slow_hot (cal bench, schematic). Measured by meas.open_loop.
-.param code_cold=57 code_hot=55
 .param t_en=5n t_stop=0.4034u
 .include $ROOT/spice/cal_loop.spice
 .include $ROOT/spice/filter_core.spice

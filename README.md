@@ -119,24 +119,27 @@ Longer runs, outside CI, each printing its result:
 ## Speed (one run, one corner, one thread)
 
 The last CI run took 4045 s (67 min) on 8 cores: signoff/filter.toml 3428 s, signoff/core.toml
-588 s; the target once the extracted core runs is 45 min (listed under speed). The times
-below were measured at tt on this machine while other runs shared it, before the filter
-rows moved to the extracted core. The calibrating benches hold clk2x until 50 ns before
+588 s; the target once the extracted core runs is 45 min (listed under speed). The calibrating benches hold clk2x until 50 ns before
 done (done at 1.43 us); the window is 1/3 us on a 3 MHz tone grid from 60 ns after the
 phases start, which keeps the fit within 0.05 MHz of a longer settling at tt
 (doc/failures.md 14).
 
-| bench | target | time | periods after done | points after done (per f0 period) | points before done |
-|---|---|---|---|---|---|
-| whole, 0.9 GHz | 6 min | 7.9 min | 360 | 43,500 (113) | 10,100 |
-| blocker | 5 min | 9.7 min | 470 | about 53,000 (113) | about 10,000 |
-| open_loop / core | 4 min | about 7 min / 9.4 min | 360 | about 40,000 (113) | - |
-| cmfb, noise, phase_path, cal | 2 min | 4 s to 1 min | - | - | - |
-| startup | 2 min | about 2 min | - | - | - |
+Each bench's time at tt in that CI run (one ngspice thread a run, eight runs at a time on
+eight cores; filter rows on the extracted core), from its run folder's first and last files:
 
-A point costs about 9.5 ms of CPU once the phases run (before: 17 ms in the first
-circuit's deck, 56,000 points before done). The targets of whole, blocker and open_loop
-are missed (signoff/pending, speed). The sign-off starts one run a core (`JOBS`, default
+| bench | target | time, CI run | periods after done |
+|---|---|---|---|
+| whole, 0.9 GHz | 6 min | 9.8 min | 360 |
+| blocker | 5 min | 13.0 min | 470 |
+| open_loop / core | 4 min | 7.5 min / 7.7 min | 360 |
+| model (block runs and one multitone) | 5 min | 11.0 min | 360 |
+| startup | 2 min | 3.7 min | - |
+| cal / phase_path / flow | 2 min | 1.5 / 0.8 / 2.5 min | - |
+| cmfb / cgm_ref / noise | 2 min | 15 / 7 / 2 s | - |
+
+On the schematic core a point cost about 9.5 ms of CPU once the phases ran (113 points an
+f0 period). The targets of whole, blocker, open_loop, model and startup are missed
+(signoff/pending, speed). The sign-off starts one run a core (`JOBS`, default
 `nproc`); each ngspice run is single-threaded.
 
 ## Documents

@@ -346,3 +346,5 @@ ngspice runs at the typical corner unless stated.
 - `make mismatch`: `signoff sim` prints one summary line for a bench's samples, so the
   report found no sample figures. Fix: tools/runs_report.py reads each sample's own run
   folder; a sample that fails its checks is kept in the table with what it printed.
+- The planted logic fault's patch stopped applying when sar_cal.sv's comments moved (the
+  CI run's faults check failed on it). Fix: the patch regenerated against the file as it is.
