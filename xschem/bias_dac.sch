@@ -4,9 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {bias_dac: 6-bit current DAC with an offset, I_tail = I_u (code + 14), I_u = I_B/4 from a
+T {bias_dac: 6-bit current DAC with an offset, I_tail = I_u (code + 17), I_u = I_B/4 from a
 constant-G_m reference (about 1.5 uA at tt, 27 C): at a fixed code a slice's G_m holds over temperature.
-iref (10 uA) only starts the reference. Range 18 to 73 units a tail device.
+iref (10 uA) only starts the reference. Range 17 to 80 units a tail device.
 The DAC current flows out of MD, a copy of one slice tail: vtail mirrors it 1:1 into
 every tail of the 16 main slices and the replica.
 vcm = 0.30 V at 1.2 V from an rppd divider (vdd/4), 30 uA, decoupled by 2 pF.} -900 -1100 0 0 0.3 0.3 {}
@@ -34,12 +34,13 @@ C {lab_pin.sym} -380 -470 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} -380 -500 0 0 {name=l8 lab=vss}
 T {MN2: the reference's diode, 4 repeated units (1/6 um, as every DAC unit):
 I_u = I_B/4; L = 6 um for matching and output resistance} -360 -580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -500 0 0 {name=MK l=6u w=14u ng=14 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -500 0 0 {name=MK l=6u w=17u ng=17 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 -500 0 0 {name=l9 lab=vbn}
 C {lab_pin.sym} 20 -530 0 0 {name=l10 lab=vtail}
 C {lab_pin.sym} 20 -470 0 0 {name=l11 lab=vss}
 C {lab_pin.sym} 20 -500 0 0 {name=l12 lab=vss}
-T {offset k = 14 units, always on: sets the bottom of the range (18 units at code 0)} 40 -560 0 0 0.2 0.2 {}
+T {offset k = 17 units, always on: sets the bottom of the range; 17 rather than 14 centres the
+corners' codes (9 at fast_cold, 53 at slow_cold) so that a 3-sigma comparator offset stays inside 1..62} 40 -560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 -300 0 0 {name=MU0 l=6u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 -300 0 0 {name=l13 lab=vbn}
 C {lab_pin.sym} 320 -330 0 0 {name=l14 lab=n0}
