@@ -27,7 +27,7 @@ PORTS_strongarm    := inp inn clk outp outn vdd vss
 
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all netlists logic views layout drawn-views layout-png datasheet-plots sim tools-check test clean phase-path cal mismatch crossings cases whole-empty
+.PHONY: all netlists logic views layout drawn-views layout-png datasheet-plots sim tools-check test clean phase-path cal mismatch compression crossings cases whole-empty
 all: netlists logic views layout
 
 netlists: $(NETLISTS)
@@ -142,6 +142,13 @@ crossings: all
 	  --out build/crossings_skew >>build/crossings.txt 2>&1 || rc=$$?; \
 	  cat build/crossings.txt; \
 	  $(PYTHON) tools/runs_report.py crossings build/crossings.txt doc/crossings.md || rc=1; exit $$rc
+
+# Compression of the passband tone against the blocker's level (EMF a side 0.25 to 1.0 V:
+# -5 to +7 dBm) at tt, 0.9 GHz; doc/datasheet_compression.png from the runs.
+compression: all
+	@rc=0; signoff sim signoff/filter.toml blocker --corner tt --at f0=9e8 --at v_b=0.25,0.5,0.71,1.0 \
+	  -j $(JOBS) --out build/compression >build/compression.txt 2>&1 || rc=$$?; cat build/compression.txt; \
+	  $(PYTHON) tools/datasheet_plots.py --compression build/compression doc || rc=1; exit $$rc
 
 # The phase path alone at the four corners, 0.3 and 0.9 GHz (also part of the sign-off).
 phase-path: all

@@ -1,6 +1,8 @@
 * blocker: compression of the passband tone by a -5 dBm blocker at f0 + 80 MHz
 * done at 1.45 us, clk2x from 1.4 us; 0.2 us windows before and 50 ns after t_b
 .param t_rst=20n t_ck=1.4u t_b=1.72u t_stop=1.97u
+* blocker EMF a side (0.25 V: -5 dBm); make compression sweeps it
+.param v_b=0.25
 .include $ROOT/spice/sar_io.spice
 .include $ROOT/spice/cal_loop.spice
 .include $ROOT/spice/filter_core.spice
@@ -14,9 +16,9 @@ xdut rfp rfn clk2x clkref rst_n done iref vdd 0 npath_filter
 xfx ep en rfp rfn lp ln tlp tln clk2x clkref iref fixture t_ck={t_ck}
 Vrst rsts 0 pwl(0 0 {t_rst} 0 {t_rst+100p} {vdd})
 Rrst rsts rst_n 1k
-* EMF per side: 2.5 mV tone at f0 - 5 MHz; 0.25 V blocker (-5 dBm) ramped in over 10 ns
+* EMF per side: 2.5 mV tone at f0 - 5 MHz; the blocker v_b ramped in over 10 ns
 Bep ep 0 V = 2.5m*sin(2*pi*({f0}-5e6)*time)
-+ + 0.25*min(max((time-{t_b})/10e-9, 0), 1)*sin(2*pi*({f0}+80e6)*(time-{t_b}))
++ + {v_b}*min(max((time-{t_b})/10e-9, 0), 1)*sin(2*pi*({f0}+80e6)*(time-{t_b}))
 Ben en 0 V = -v(ep)
 
 * rshunt: 1 pA per volt at every node; without it the operating point failed at slow_cold
@@ -29,6 +31,7 @@ Ben en 0 V = -v(ep)
 .csparam t_rstc={t_rst}
 .csparam t_ckc={t_ck}
 .csparam t_bc={t_b}
+.csparam v_bc={v_b}
 .csparam t_stopc={t_stop}
 * max step 0.2 ns: the phases' edges set the step once they run; before done a
 * 50 ps cap only added 19,000 quiet points (offset within 0.002 MHz of it at tt)
@@ -59,6 +62,7 @@ echo "f_sig $&fsig" >> blocker.par
 echo "t_rst $&t_rstc" >> blocker.par
 echo "t_ck $&t_ckc" >> blocker.par
 echo "t_b $&t_bc" >> blocker.par
+echo "v_b $&v_bc" >> blocker.par
 echo "t_stop $&t_stopc" >> blocker.par
 echo "window 0.2e-6" >> blocker.par
 .endc

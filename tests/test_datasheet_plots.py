@@ -53,3 +53,39 @@ def test_no_printed_figures_fails(tmp_path):
 def test_missing_run_fails(tmp_path):
     with pytest.raises(SystemExit):
         dp.main(tmp_path / "nothing", tmp_path)
+
+
+def test_blocker_level_in_dbm():
+    # 0.25 V EMF a side from 50 ohm a side is the specification's -5 dBm
+    assert abs(dp.dbm(0.25) - (-5.05)) < 0.01
+    assert abs(dp.dbm(0.5) - dp.dbm(0.25) - 6.02) < 0.01
+
+
+def blocker_run(d, v_b, comp):
+    d.mkdir(parents=True)
+    (d / "blocker.par").write_text(f"f0 9e8\nv_b {v_b}\n")
+    (d / "post.log").write_text(f"compression_db = {comp}\ncode = 26\n")
+
+
+def test_compression_points_sorted_by_level(tmp_path):
+    blocker_run(tmp_path / "spec/blocker/tt_b", 1.0, -1.4)
+    blocker_run(tmp_path / "spec/blocker/tt_a", 0.25, -0.01)
+    pts = dp.compression_points(tmp_path)
+    assert [round(p[0], 1) for p in pts] == [-5.1, 7.0]
+    assert [p[1] for p in pts] == [-0.01, -1.4]
+
+
+def test_compression_run_without_figure_fails(tmp_path):
+    blocker_run(tmp_path / "spec/blocker/a", 0.25, -0.01)
+    d = tmp_path / "spec/blocker/b"
+    d.mkdir()
+    (d / "blocker.par").write_text("v_b 0.5\n")
+    (d / "post.log").write_text("meas: no tone\n")
+    with pytest.raises(SystemExit):
+        dp.compression_points(tmp_path)
+
+
+def test_compression_needs_a_sweep(tmp_path):
+    blocker_run(tmp_path / "spec/blocker/a", 0.25, -0.01)
+    with pytest.raises(SystemExit):
+        dp.compression_points(tmp_path)

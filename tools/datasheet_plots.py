@@ -1,8 +1,11 @@
 """Datasheet plots from a sign-off run.
 
 Usage: python3 tools/datasheet_plots.py RUN OUTDIR
+       python3 tools/datasheet_plots.py --compression RUN OUTDIR
 RUN is a run folder of signoff/filter.toml (build/signoff/filter); writes datasheet_hf.png,
-datasheet_offset.png and datasheet_power.png into OUTDIR. A missing run folder or figure fails.
+datasheet_offset.png and datasheet_power.png into OUTDIR. With --compression, RUN holds blocker
+runs at several levels (make compression); writes datasheet_compression.png. A missing run
+folder or figure fails.
 """
 
 import sys
@@ -52,6 +55,39 @@ def need(path):
     if not path.exists():
         raise SystemExit(f"datasheet_plots: {path} missing")
     return path
+
+
+def dbm(v_b):
+    """Available power of a blocker of EMF v_b a side from 50 ohm a side, dBm."""
+    return 10 * np.log10((2 * v_b) ** 2 / (8 * 100.0) / 1e-3)
+
+
+def compression_points(run):
+    """(blocker level dBm, compression dB) of each blocker run, by level."""
+    pts = []
+    for d in sorted(need(Path(run) / "spec" / "blocker").iterdir()):
+        if not d.is_dir():
+            continue
+        v_b = read_par(d / "blocker.par", ["v_b"])["v_b"]
+        figs = figures(d)
+        if "compression_db" not in figs:
+            raise SystemExit(f"datasheet_plots: {d} printed no compression_db")
+        pts.append((dbm(v_b), figs["compression_db"]))
+    if len(pts) < 2:
+        raise SystemExit(f"datasheet_plots: {run} holds {len(pts)} blocker run(s), not a sweep")
+    return sorted(pts)
+
+
+def compression(run, out):
+    pts = np.array(compression_points(run))
+    fig, ax = plt.subplots(figsize=(5.5, 3.0))
+    ax.plot(pts[:, 0], pts[:, 1], "o-")
+    ax.axhline(1.0, color="0.5", ls="--", lw=0.8)
+    ax.set(xlabel="blocker at f0 + 80 MHz (dBm)", ylabel="compression (dB)",
+           title="Passband tone compression, tt, 0.9 GHz (transistors, extracted core)")
+    ax.grid(alpha=0.3)
+    fig.tight_layout()
+    fig.savefig(Path(out) / "datasheet_compression.png", dpi=110)
 
 
 def main(run, out):
@@ -107,6 +143,9 @@ def main(run, out):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
+    if len(sys.argv) == 4 and sys.argv[1] == "--compression":
+        compression(sys.argv[2], sys.argv[3])
+    elif len(sys.argv) == 3:
+        main(sys.argv[1], sys.argv[2])
+    else:
         raise SystemExit(__doc__)
-    main(sys.argv[1], sys.argv[2])

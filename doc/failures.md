@@ -348,3 +348,13 @@ ngspice runs at the typical corner unless stated.
   folder; a sample that fails its checks is kept in the table with what it printed.
 - The planted logic fault's patch stopped applying when sar_cal.sv's comments moved (the
   CI run's faults check failed on it). Fix: the patch regenerated against the file as it is.
+
+## 27. A 3-sigma comparator offset pushed the slow_cold search out of the DAC's range
+- Seen: cal_offset at slow_cold (schematic): searches 53 / 63 with the forced offset, the
+  second at the DAC's top (code 63 is outside 1..62); fast_cold 10 / 12. The corners' codes
+  ran from 12 to 56, off the middle of 0..63, and at slow_cold one code is only 1.4 % of
+  G_m, so the offset is worth 6 codes there.
+- Fix: bias_dac's always-on offset from 14 to 17 units (I_tail = I_u (code + 17)); the LSB
+  is unchanged, so the quantisation is too. cal_offset (schematic, folded-cascode cmfb):
+  slow_cold 47 / 59, fast_cold 8 / 9; cal: slow_cold code 55, cal_error -2.11 %; fast_cold
+  code 8, +2.32 %.
