@@ -3,7 +3,8 @@
 # Run from build/layout (Magic batch, kit rc file); writes filter_core.mag, its cells,
 # filter_core.gds and the flat extraction filter_core.ext.spice there.
 # Layers: Metal1-2 inside the kit's devices, Metal3 device bars, Metal4 vertical lanes,
-# Metal5 horizontal tracks, TopMetal1 b-node buses, TopMetal2 array strips.
+# Metal5 horizontal tracks and the cmfb's straps, TopMetal1 b-node buses, TopMetal2 array
+# strips.
 
 # --- device sizes (um); total widths as in the schematics, w per finger below ---
 # switch_bank.sch: 8 RF switches 160/0.13 ng 32; 8 compensation switches 20/0.13 ng 5;
@@ -17,12 +18,15 @@ set drv_l 0.13
 # gm_slice.sch: tails 20/0.5 ng 4, pair 20/0.35 ng 4, loads 6/1 ng 2, rppd 1 x 6.5
 set gm_tail {20.0 0.5 4} ; set gm_pair {20.0 0.35 4} ; set gm_load {6.0 1.0 2}
 set gm_rd {1.0 6.5}
-# cmfb.sch: sense rhigh 0.5 x 73.5; bias pmos 16/1 ng 4, rhigh 1 x 11; tails 16/1 ng 4;
-# rhigh 1 x 7.35 between the sources; pair 32/1 ng 1; loads 8.7/4 ng 1;
-# rppd 1 x 22.5 and cap_cmim units {side count rows} in the compensation
+# cmfb.sch: sense rhigh 0.5 x 73.5; bias pmos 16/1 ng 4 with rhigh 1 x 11; tails 16/1
+# ng 4, rhigh 1 x 7.35 between them; pair 32/1; folding: pmos 24/1 ng 6 with rppd 1 x 14,
+# nmos sinks and their diode 24/4, nmos cascodes 20/1; pmos mirror 8/1 with cascodes
+# 16/0.5 and rhigh 1 x 4; rppd 1 x 22.5 and cap_cmim units {side count rows} in the zero
 set cm_rs {0.5 73.5} ; set cm_bias {16.0 1.0 4} ; set cm_rb {1.0 11.0}
 set cm_tail {16.0 1.0 4} ; set cm_rd {1.0 7.35} ; set cm_pair {32.0 1.0 1}
-set cm_load {8.7 4.0 1} ; set cm_rz {1.0 22.5} ; set cm_cz {50.0 8 2}
+set cm_bx {24.0 1.0 6} ; set cm_rbc {1.0 14.0} ; set cm_sink {24.0 4.0 1}
+set cm_casn {20.0 1.0 1} ; set cm_mir {8.0 1.0 1} ; set cm_casp {16.0 0.5 1}
+set cm_rcp {1.0 4.0} ; set cm_rz {1.0 22.5} ; set cm_cz {50.0 8 2}
 # bb_cap.sch: 100 units of 25.5 x 25.5 a node
 set cu_side 25.5
 
@@ -343,20 +347,36 @@ proc swhalf {name bmain bcomp} {
 swhalf sw_rfp {b1 b2 b3 b4} {b1 b4 b3 b2}
 swhalf sw_rfn {b3 b4 b1 b2} {b3 b2 b1 b4}
 
-# cmfb: sense resistors (one a column), bias and tails, pair and compensation
-mkcol cmfb_rs [list [list rhigh [list w [lindex $cm_rs 0] l [lindex $cm_rs 1]] {R1 s R2 sc B vss}]] {s 0.3 sc 0.3 vss 0.4}
-mkcol cmfb_bias [list \
-    [mos pmos $cm_bias {D nb G nb S vdd B vdd}] \
-    [list rhigh [list w [lindex $cm_rb 0] l [lindex $cm_rb 1]] {R1 nb R2 vss B vss}] \
-    [mos pmos $cm_tail {D t1 G nb S vdd B vdd}] \
+# cmfb: sense resistors (one a column); pair with its tails; sinks; bias and cascodes;
+# mirror and zero resistor. Each matched pair shares a column, with like neighbours.
+proc res {kind wl terms} { return [list $kind [list w [lindex $wl 0] l [lindex $wl 1]] $terms] }
+mkcol cmfb_rs [list [res rhigh $cm_rs {R1 s R2 sc B vss}]] {s 0.3 sc 0.3 vss 0.4}
+mkcol cmfb_pair [list \
     [mos pmos $cm_tail {D t2 G nb S vdd B vdd}] \
-    [list rhigh [list w [lindex $cm_rd 0] l [lindex $cm_rd 1]] {R1 t1 R2 t2 B vss}] \
-    [mos nmos $cm_load {D d1 G d1 S vss B vss}] \
-    [mos nmos $cm_load {D vctl G d1 S vss B vss}]] {nb 0.3 t1 0.3 t2 0.3 d1 0.3 vctl 0.3 vdd 0.5 vss 0.5}
-mkcol cmfb_amp [list \
-    [mos pmos $cm_pair {D d1 G sc S t1 B t1}] \
-    [mos pmos $cm_pair {D vctl G vcm S t2 B t2}] \
-    [list rppd [list w [lindex $cm_rz 0] l [lindex $cm_rz 1]] {R1 vctl R2 z B vss}]] {sc 0.3 vcm 0.3 d1 0.3 t1 0.3 t2 0.3 vctl 0.3 z 0.3 vss 0.5}
+    [mos pmos $cm_pair {D f2 G vcm S t2 B t2}] \
+    [res rhigh $cm_rd {R1 t2 R2 t1 B vss}] \
+    [mos pmos $cm_pair {D f1 G sc S t1 B t1}] \
+    [mos pmos $cm_tail {D t1 G nb S vdd B vdd}]] {sc 0.3 vcm 0.3 t1 0.3 t2 0.3 nb 0.3 f1 0.3 f2 0.3 vdd 0.5 vss 0.5}
+mkcol cmfb_sink [list \
+    [mos nmos $cm_sink {D f2 G nd S vss B vss}] \
+    [mos nmos $cm_sink {D nd G nd S vss B vss}] \
+    [mos nmos $cm_sink {D f1 G nd S vss B vss}]] {f1 0.3 f2 0.3 nd 0.3 vss 0.5}
+# the cascodes between two resistors, level with their pair's drains
+mkcol cmfb_bias [list \
+    [res rppd $cm_rbc {R1 nd R2 nbc B vss}] \
+    [mos nmos $cm_casn {D vctl G nbc S f2 B vss}] \
+    [mos nmos $cm_casn {D a G nbc S f1 B vss}] \
+    [res rhigh $cm_rb {R1 vss R2 nb B vss}] \
+    [mos pmos $cm_bias {D nb G nb S vdd B vdd}] \
+    [mos pmos $cm_bx {D nbc G nb S vdd B vdd}]] {f1 0.3 f2 0.3 nb 0.3 nd 0.3 nbc 0.3 a 0.3 vctl 0.3 vdd 0.5 vss 0.5}
+# mirror about its middle: MP3C MP3 MP4 MP4C between the two resistors
+mkcol cmfb_load [list \
+    [res rhigh $cm_rcp {R1 pg R2 a B vss}] \
+    [mos pmos $cm_casp {D pg G a S x5 B x5}] \
+    [mos pmos $cm_mir {D x5 G pg S vdd B vdd}] \
+    [mos pmos $cm_mir {D x6 G pg S vdd B vdd}] \
+    [mos pmos $cm_casp {D vctl G a S x6 B x6}] \
+    [res rppd $cm_rz {R1 vctl R2 z B vss}]] {a 0.3 vctl 0.3 pg 0.3 x5 0.3 x6 0.3 z 0.3 vdd 0.5 vss 0.5}
 
 # capacitors: the unit of bb_cap, the compensation capacitor, the cmfb's zero capacitor
 set cunit [mkdev cap_cmim [list w $cu_side l $cu_side lmax 100 wmax 100]]
@@ -372,10 +392,11 @@ cellname create filter_core
 load filter_core
 
 # channel tracks, bottom up; the four gate tracks spread over six places of the pitch
-# (extra space before a track)
-set tracks {vss vdd vtail vctl g1 g2 g3 g4 sc t1 t2 d1 z}
-set tgap {g2 0.935 g3 0.935 g4 0.93}
-set ty 1.0
+# (extra space before a track); z lowest, where the gate lanes do not cross it, its
+# TopMetal stack clear of the edge and of vss
+set tracks {z vss vdd vtail vctl g1 g2 g3 g4}
+set tgap {vss 0.3 g2 0.935 g3 0.935 g4 0.93}
+set ty 1.1
 foreach t $tracks {
     if {[dict exists $tgap $t]} { set ty [expr {$ty + [dict get $tgap $t]}] }
     set trk($t) [list $ty [expr {$ty + $trw}]] ; set span($t) {} ; set ty [expr {$ty + $trp}]
@@ -469,19 +490,58 @@ set l [putcol gm_dummy xgd1 $x $ytc]
 hook gm_dummy $l $x {vdd vdd vss vss}
 set x [expr {$x + $wgd + $gap}]
 
-# cmfb beside the gm row: sense resistors, bias, amplifier
+# cmfb beside the gm row: sense resistors, pair, sinks, bias and cascodes, mirror; nets
+# between these columns on Metal5 straps across them, out of the channel
+set cmnets {sc nb f1 f2 nd a vctl}
+foreach n $cmnets { set cml($n) {} }
 set wrs [lindex $colinfo(cmfb_rs) 1]
 foreach k {1 2 3 4} {
     set l [putcol cmfb_rs xrs$k $x $ytc]
-    hook cmfb_rs $l $x [list s b$k sc sc vss vss]
+    hook cmfb_rs $l $x [list s b$k vss vss]
+    lappend cml(sc) [dict get $l sc]
     set x [expr {$x + $wrs + $gap}]
 }
-set l [putcol cmfb_bias xcmb $x $ytc]
-hook cmfb_bias $l $x {t1 t1 t2 t2 d1 d1 vctl vctl vdd vdd vss vss}
-set x [expr {$x + [lindex $colinfo(cmfb_bias) 1] + $gap}]
-set l [putcol cmfb_amp xcma $x $ytc]
-hook cmfb_amp $l $x {sc sc vcm port:vcm d1 d1 t1 t1 t2 t2 vctl vctl z z vss vss}
-set x [expr {$x + [lindex $colinfo(cmfb_amp) 1] + $gap}]
+foreach {col inst map} {
+    cmfb_pair xcmp {vcm port:vcm vdd vdd vss vss}
+    cmfb_sink xcms {vss vss}
+    cmfb_bias xcmb {vdd vdd vss vss}
+    cmfb_load xcml {vctl vctl z z vdd vdd vss vss}
+} {
+    set l [putcol $col $inst $x $ytc]
+    hook $col $l $x $map
+    foreach {n ab} $l { if {$n in $cmnets} { lappend cml($n) $ab } }
+    set x [expr {$x + [lindex $colinfo($col) 1] + $gap}]
+}
+# a strap where its lanes need the least stretching
+set straps {}
+foreach n $cmnets {
+    set best {}
+    foreach ab $cml($n) {
+        foreach yc [list [expr {[lindex $ab 2] + $trw / 2}] [expr {[lindex $ab 3] - $trw / 2}]] {
+            set cost 0.0
+            foreach q $cml($n) {
+                lassign $q a b lo hi
+                set cost [expr {$cost + max(0.0, $lo - $yc + $trw / 2) + max(0.0, $yc + $trw / 2 - $hi)}]
+            }
+            if {$best eq "" || $cost < [lindex $best 1]} { set best [list $yc $cost] }
+        }
+    }
+    set yc [lindex $best 0]
+    set xa 1e9 ; set xb -1e9
+    foreach q $cml($n) {
+        lassign $q a b lo hi
+        pr metal4 $a [expr {min($lo, $yc - $trw / 2)}] $b [expr {max($hi, $yc + $trw / 2)}]
+        pr via4 [expr {$a + 0.05}] [expr {$yc - $trw / 2 + 0.05}] [expr {$b - 0.05}] [expr {$yc + $trw / 2 - 0.05}]
+        set xa [expr {min($xa, $a - 0.3)}] ; set xb [expr {max($xb, $b + 0.3)}]
+    }
+    foreach s $straps {
+        lassign $s m ya sa sb
+        if {abs($ya - $yc) < $trp && $xa < $sb + 0.3 && $sa < $xb + 0.3} { error "cmfb straps $n and $m collide" }
+    }
+    lappend straps [list $n $yc $xa $xb]
+    pr metal5 $xa [expr {$yc - $trw / 2}] $xb [expr {$yc + $trw / 2}]
+    puts "cmfb strap $n y [g5 $yc] x [g5 $xa] .. [g5 $xb] stretch [g5 [lindex $best 1]]"
+}
 # switch bank and phase drivers, centred under the array unless the sides push them
 set wsw [lindex $colinfo(sw_rfp) 1]
 set wdr [lindex $colinfo(phase_driver) 1]
