@@ -13,14 +13,15 @@ from meas import phase as ph_meas
 from meas.wave import MeasError, crossings, read_table
 
 from .calibration import calibrate
-from .npath import Filter, figures, transfer
+from .npath import B, CN, CP, RFN, RFP, Filter, figures, transfer
 
 ROOT = Path(__file__).resolve().parents[1]
 F_REF = 40e6
 SLICES = 8                       # a shift cell
 TARGET_MHZ = 5.0
 SWEEP = np.arange(3e8, 9e8 + 1, 5e7)
-LNA_GATE = 0.3e-12               # in the phase path's line figure; the model's fixture has it
+CORE = ("rfp", "rfn", "b1", "b2", "b3", "b4", "cp", "cn")      # core_caps.sp's rows
+NODES = (RFP, RFN) + B + (CP, CN)                               # the same in the model
 
 
 class BenchError(Exception):
@@ -60,10 +61,10 @@ def numbers(path, keys):
     return vals
 
 
-def gate_windows(d):
-    """Each gate's on-interval at V_on, in periods of f0, from the phase path's record."""
-    par = {k: float(v) for k, v in (ln.split() for ln in (d / "phase.par").read_text().splitlines())}
-    tab = read_table(d / "phase.txt")
+def gate_windows(d, stem="phase"):
+    """Each gate's on-interval at V_on, in periods of f0, from a record of the gates."""
+    par = {k: float(v) for k, v in (ln.split() for ln in (d / f"{stem}.par").read_text().splitlines())}
+    tab = read_table(d / f"{stem}.txt")
     t, T, von = tab["time"], 1 / par["f0"], par["von"]
     t0 = par["t_w0"]
     up0 = crossings(t, tab["g1"], von, True)
@@ -108,6 +109,55 @@ def held_code(held, code):
     return held.replace(".subckt held ", ".subckt held_code ").replace(".ends held", ".ends held_code")
 
 
+def core_run(work, header, netlist, name, code, extra=""):
+    """A deck of benches/model/ around filter_core (the netlist's, else the schematic),
+    the DAC's bits b0..b5 set to code."""
+    body = (ROOT / f"benches/model/{name}.sp").read_text()
+    cells = Path(netlist).read_text().lower()
+    extra += "\n.param " + " ".join(f"b{k}={(code >> k) & 1}" for k in range(6))
+    if ".subckt filter_core " not in cells:
+        extra += "\n.include $ROOT/spice/filter_core.spice"
+        cells = (ROOT / "spice/filter_core.spice").read_text().lower()
+    # the compensation nodes: inside the switch bank in the schematic, flat in the extraction
+    core = cells.split(".subckt filter_core ", 1)[1].split(".ends", 1)[0]
+    inner = "xcore.xsw." if re.search(r"^xsw .* switch_bank\s*$", core, re.M) else "xcore."
+    body = body.replace("$CP", inner + "cp").replace("$CN", inner + "cn")
+    ngspice(work, name, deck(name, body, header, netlist, extra))
+
+
+def core_caps(work, header, netlist, code):
+    """The core's capacitance matrix over CORE (F), phases off, the DAC at code."""
+    core_run(work, header, netlist, "core_caps", code)
+    rows = numbers(work / "core_caps.txt", [f"c_{n}" for n in CORE])
+    M = np.array([rows[f"c_{n}"] for n in CORE])
+    if M.shape != (8, 8) or not np.all(np.isfinite(M)):
+        raise BenchError("core_caps: want an 8 x 8 matrix")
+    return M
+
+
+def split_caps(M):
+    """A capacitance matrix over CORE as the model's terms: each node's capacitance to
+    ground (its row's sum), and the couplings between nodes (minus the off-diagonal).
+
+    The cells' transconductance lags a little, which shows as an antisymmetric part; the
+    capacitance is the symmetric part.
+    """
+    M = 0.5 * (M + M.T)
+    if not np.all(np.diag(M) > 0):
+        raise BenchError("core_caps: a node with no capacitance")
+    ground = dict(zip(CORE, M.sum(axis=1)))
+    c_x = tuple((NODES[i], NODES[j], -M[i, j]) for i in range(8) for j in range(i + 1, 8)
+                if M[i, j] != 0)
+    base = dict(c_line=(ground["rfp"] + ground["rfn"]) / 2,
+                c_bb=tuple(ground[f"b{k}"] for k in range(1, 5)),
+                c_c=(ground["cp"] + ground["cn"]) / 2, c_x=c_x)
+    if not (0.05e-12 < base["c_line"] < 2e-12 and 0.05e-12 < base["c_c"] < 2e-12
+            and all(50e-12 < c < 200e-12 for c in base["c_bb"])):
+        raise BenchError(f"core_caps: line, C_BB or C_c out of reason ({base['c_line']:.3g}, "
+                         f"{base['c_bb'][0]:.3g}, {base['c_c']:.3g} F)")
+    return base
+
+
 def transistor_offset(work, header, netlist, code):
     """The open_loop rig with the DAC held at the model's code, at 0.9 GHz."""
     body = (ROOT / "benches/open_loop.sp").read_text()
@@ -138,7 +188,6 @@ def main():
     ngspice(work, "phase_path", deck("phase_path", read("blocks/phase_path.sp"), header, netlist,
                                      ".param f0=9e8"))
     ph = dict(ph_meas.measure(work)[0])
-    gates = gate_windows(work)
     ngspice(work, "balance", deck("balance", read("model/balance.sp"), header, netlist))
     bal = numbers(work / "balance.txt", ["v_test", "c_ref"])
     v_test = bal["v_test"][0] - bal["v_test"][1]
@@ -148,15 +197,17 @@ def main():
     ngspice(work, "slices", deck("slices", read("model/slices.sp"), header, netlist,
                                  f".param vt={v_test:.6g}"))
     sl = slice_table(work / "slices.txt")
-    ngspice(work, "caps", deck("caps", read("model/caps.sp"), header, netlist))
-    caps = numbers(work / "caps.txt", ["c_bb", "c_c"])
 
     # the calibration: a slice's G at the test voltage against f_ref C_ref
     a, b, code = calibrate(lambda c: sl[c, 2], F_REF * c_ref)
     g_m, g_o = SLICES * sl[code, 1], SLICES * sl[code, 3]
-    base = dict(g_m=g_m, g_o=g_o, c_bb=(caps["c_bb"][0],) * 4, r_on=ph["r_on_ohm"],
-                r_on_c=ph["r_on_ohm"] * 160 / 20, c_line=ph["c_line_pf"] * 1e-12 - LNA_GATE,
-                c_c=caps["c_c"][0], gates=gates)
+    # the core as drawn, at that code: the lines', b nodes' and compensation nodes'
+    # capacitance, and the gates' windows from its own drivers and gate wiring
+    M = core_caps(work, header, netlist, code)
+    core_run(work, header, netlist, "core_gates", code, ".param f0=9e8")
+    gates = gate_windows(work, "core_gates")
+    base = dict(g_m=g_m, g_o=g_o, r_on=ph["r_on_ohm"], r_on_c=ph["r_on_ohm"] * 160 / 20,
+                gates=gates, **split_caps(M))
     at = {f0: figures(Filter(f0=f0, **base))["offset_mhz"] for f0 in SWEEP}
     model_09 = at[SWEEP[-1]]
     # for the datasheet: offset against f0, and H(f) about 0.3, 0.6 and 0.9 GHz
@@ -173,8 +224,10 @@ def main():
             ("offset_model_mhz", model_09), ("offset_transistor_mhz", tr),
             ("offset_model_03_mhz", at[SWEEP[0]]), ("code", code), ("code_a", a), ("code_b", b),
             ("g_m_ms", g_m * 1e3), ("c_ref_pf", c_ref * 1e12), ("v_test_mv", v_test * 1e3),
-            ("c_bb_pf", caps["c_bb"][0] * 1e12), ("c_c_pf", caps["c_c"][0] * 1e12),
-            ("c_line_pf", ph["c_line_pf"]), ("r_on_ohm", ph["r_on_ohm"])]
+            ("c_bb_pf", np.mean(base["c_bb"]) * 1e12), ("c_c_pf", base["c_c"] * 1e12),
+            ("c_line_pf", base["c_line"] * 1e12), ("c_b13_pf", -M[2, 4] * 1e12),
+            ("c_b24_pf", -M[3, 5] * 1e12), ("r_on_ohm", ph["r_on_ohm"]),
+            ("gate_on_pct", 100 * np.mean([end - start for start, end in gates]))]
     for k, v in figs:
         print(f"{k} = {v:.6g}")
 

@@ -26,6 +26,9 @@ class Filter:
     c_c: float = 0.0                    # each compensation node; 0: none
     r_on_c: float = 58.0                # compensation switch
     g_o: float = 0.0                    # a cell's output conductance at each output, S
+    # capacitance between two of the nodes below, beyond the ones to ground above:
+    # ((node, node, C), ...), e.g. the drawn core's wiring and the cells' overlaps
+    c_x: tuple = ()
     # gate k's on-interval in periods of f0 (start, end); end may pass 1
     gates: tuple = ((0.0, 0.25), (0.25, 0.5), (0.5, 0.75), (0.75, 1.0))
     fixture: Fixture = field(default_factory=Fixture)
@@ -105,6 +108,10 @@ class Network:
         if flt.c_c > 0:
             cap(CP, None, flt.c_c)
             cap(CN, None, flt.c_c)
+        for a, b, c in flt.c_x:
+            if max(a, b) >= n:
+                raise ValueError("a coupling to a compensation node, with no C_c")
+            cap(a, b, c)
         self.C, self.G0, self.u = C, G, u
         self.spans = []
         for frac, on in on_sets(flt.gates):

@@ -89,3 +89,39 @@ def test_numbers_missing_or_garbled_fails(tmp_path):
     p.write_text("c_bb 9.8e-11\nc_c zero\n")
     with pytest.raises(bench.BenchError):
         bench.numbers(p, ["c_bb", "c_c"])
+
+
+def maxwell(ground, pairs):
+    """A capacitance matrix over bench.CORE from ground capacitances and couplings."""
+    M = np.diag([ground[n] for n in bench.CORE]).astype(float)
+    for a, b, c in pairs:
+        i, j = bench.CORE.index(a), bench.CORE.index(b)
+        M[i, i] += c
+        M[j, j] += c
+        M[i, j] -= c
+        M[j, i] -= c
+    return M
+
+
+def test_split_caps_known_answer():
+    ground = dict(rfp=0.34e-12, rfn=0.36e-12, b1=99e-12, b2=99.5e-12, b3=100e-12, b4=100.5e-12,
+                  cp=0.5e-12, cn=0.6e-12)
+    M = maxwell(ground, [("b1", "b3", 1.1e-12), ("rfp", "b2", 19e-15)])
+    # a lagging transconductance shows as an antisymmetric part, which is left out
+    M[2, 5] += 0.1e-12
+    M[5, 2] -= 0.1e-12
+    got = bench.split_caps(M)
+    assert got["c_line"] == pytest.approx(0.35e-12)
+    assert got["c_c"] == pytest.approx(0.55e-12)
+    assert got["c_bb"] == pytest.approx((99e-12, 99.5e-12, 100e-12, 100.5e-12))
+    x = {(a, b): c for a, b, c in got["c_x"]}
+    assert x[(bench.NODES[2], bench.NODES[4])] == pytest.approx(1.1e-12)
+    assert x[(bench.NODES[0], bench.NODES[3])] == pytest.approx(19e-15)
+    assert abs(x.get((bench.NODES[2], bench.NODES[5]), 0.0)) < 1e-18
+
+
+def test_split_caps_out_of_reason_fails():
+    ground = dict(rfp=0.34e-12, rfn=0.36e-12, b1=1e-12, b2=1e-12, b3=1e-12, b4=1e-12,
+                  cp=0.5e-12, cn=0.6e-12)
+    with pytest.raises(bench.BenchError):
+        bench.split_caps(maxwell(ground, []))

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from model.npath import Filter, Fixture, figures, on_sets
+from model.npath import B, CP, Filter, Fixture, figures, on_sets
 
 GM = 8 * 40e6 * 9.8e-12            # 8 f_ref C_ref
 SHIFT = GM / (2 * np.pi * 100e-12) / 1e6
@@ -56,3 +56,16 @@ def test_gates_wrap_and_overlap():
     on = {round(t, 6): g for t, g in spans}
     assert (0, 1) in on.values()          # 0.10..0.15: both on
     assert () in on.values()              # 0.40..0.90: none
+
+
+def test_coupling_across_a_pair_counts_twice():
+    # b1-b3 and b2-b4 carry opposite signals: a coupling c adds 2c to each node
+    c = 5e-12
+    pairs = ((B[0], B[2], c), (B[1], B[3], c))
+    got = figures(ideal(c_x=pairs))["offset_mhz"]
+    assert got == pytest.approx(SHIFT * 100e-12 / (100e-12 + 2 * c), rel=0.02)
+
+
+def test_coupling_to_an_absent_compensation_node_fails():
+    with pytest.raises(ValueError):
+        figures(ideal(c_x=((B[0], CP, 1e-15),)))

@@ -323,7 +323,7 @@ ngspice runs at the typical corner unless stated.
   current): codes 29 / 57 / 55 / 11; the comparator's regeneration then stopped the fast_cold
   cal run at reltol 1e-3, which the cal decks now run at 1e-4 (fast_cold +2.59 %).
 
-## 25. The cmfb's own error, attempts with a new amplifier (not adopted yet)
+## 25. The cmfb's own error; the folded-cascode amplifier
 - Seen: entries 16 and 20; in open_loop (tt, code 26, 4 draws) the lines sat within 0.4 mV of
   the amplifier's input error in every draw, so the error is the cmfb's: its tails (sigma
   about 1.7 mV at the input) and mirror (1.7 mV), both referred through the degenerated pair's
@@ -335,9 +335,13 @@ ngspice runs at the typical corner unless stated.
   sinks, 20/1 NMOS and 16/0.5 PMOS cascodes, an 8/1 PMOS mirror, rppd and rhigh biases; 90 uA
   more): lines 0.5 to 2.4 mV from vcm at codes 9 / 26 / 35 / 55 of the four corners, 0.1 to
   3.3 mV in four mismatch draws, cmfb_pm 57.1 to 69.1 deg, 2.35 mW with the shift cells.
-- Not adopted in this revision: the cmfb is drawn in the core, so the cell needs its layout,
-  and its transient start failed to converge at tt and slow_cold without node sets (as did the
-  committed cell's in the same copy), which whole and blocker must show first.
+- Adopted: the folded cascode, drawn in the core (five columns beside the gm row; the nets
+  between them on short Metal5 straps, so the channel lost its sc, t1, t2 and d1 tracks;
+  LVS match, DRC but MIM.gR). whole at 0.9 GHz on the extracted core (no mismatch): lines
+  2.2 (tt), 6.2 (slow_hot), 3.2 mV (fast_cold) from vcm, against 10.1 mV at slow_hot with
+  the old amplifier; of slow_hot's 6.2 mV about 4 mV come only once the switches run
+  (2.2 mV before the clock arrives, schematic). The whole and blocker decks reached their
+  operating points without node sets.
 
 ## 26. Two long runs that could not give their record
 - whole from empty nodes (`make whole-empty`, slow_cold): the deck written from whole.sp
@@ -358,3 +362,22 @@ ngspice runs at the typical corner unless stated.
   is unchanged, so the quantisation is too. cal_offset (schematic, folded-cascode cmfb):
   slow_cold 47 / 59, fast_cold 8 / 9; cal: slow_cold code 55, cal_error -2.11 %; fast_cold
   code 8, +2.32 %.
+
+## 28. The model saw the schematic's lines while the filter runs on the drawn core
+- Seen: model_range 0.84 MHz at fast_cold (limit 0.75): the model took the line capacitance
+  from the schematic phase path (0.478 pF with the wire estimate) and C_BB, C_c from the
+  schematic blocks, while every filter row runs on the extraction (line 0.346 pF to ground,
+  plus couplings: b1-b3 1.1 pF, 19 fF from each line to each b node).
+- Tried: the capacitance matrix of the drawn core (benches/model/core_caps.sp: phases off,
+  the DAC at the model's code, each model node driven in turn at 100 MHz; the symmetric part,
+  as the cells' lagging G_m adds an antisymmetric 0.07 pF), couplings stamped into the model:
+  model_match 0.434 MHz at slow_cold (limit 0.3). The gates' windows still came from the
+  schematic drivers (25.5 % of a period, overlapping); the drawn ones give 23.6 to 25.0 %
+  with gaps.
+- Fix: benches/model/core_gates.sp (phase_gen into the drawn core) gives the windows too.
+  Model bench on the extraction (cmfb before its last change): model_match 0.119 to 0.273,
+  model_range 0.080 to 0.407 MHz. The model still reads 0.12 to 0.27 MHz above the
+  transistors at every corner (the on switches' channel charge is not in the matrix; R_on
+  comes from the schematic phase path).
+- The planted fault model_cc_left_out removed C_c from the switch bank's schematic, which the
+  model no longer reads; it now leaves C_c out of the model's network.
