@@ -383,7 +383,7 @@ set cunit [mkdev cap_cmim [list w $cu_side l $cu_side lmax 100 wmax 100]]
 set ccomp [mkdev cap_cmim [list w $cc_side l $cc_side lmax 100 wmax 100]]
 lassign $cm_cz cz_side cz_n cz_rows
 set czc [mkdev cap_cmim [list w $cz_side l $cz_side lmax 200 wmax 200]]
-# zero capacitor units 1.9 um apart as in the array, on one Metal5 plate
+# zero capacitor units 1.9 um apart as in the array, on two Metal5 plates
 set czp [expr {$cz_side + 1.9}]
 set cz_cols [expr {$cz_n / $cz_rows}]
 
@@ -563,7 +563,8 @@ set l [putcol sw_rfn xsw_n $x $ysw 1]
 hook sw_rfn $l $x {rf port:rfn c cn g1 g1 g2 g2 g3 g3 g4 g4 b1 b1 b2 b2 b3 b3 b4 b4 vss vss}
 set x [expr {$x + $wsw + $gap}]
 
-# zero capacitor: z on the top plate through TopMetal2, the bottom plate on vss
+# zero capacitor: z on the top plate through TopMetal2, the bottom plates half on vdd,
+# half on vss
 set xz [expr {$x + 1.5}]
 lappend span(z) $xz
 set x [expr {$x + 6.0}]
@@ -584,9 +585,15 @@ for {set r 0} {$r < $cz_rows} {incr r} {
 # z: Metal5 track end up to TopMetal2 and to each row
 vstack $xz $yzt 1.0 1.0 5 7
 pr metal7 [expr {$xz - 1.2}] [expr {$yzt - 1.2}] [expr {$xz + 1.2}] [expr {$cy + 1.2}]
-# bottom plates: one Metal5 plate, down to the vss track
-pr metal5 $x $yz0 [expr {$x + $cz_cols * $czp}] [expr {$yz0 + $cz_rows * $czp}]
+# bottom plates: the left half's Metal5 plate down to the vdd track, the right half's
+# past the vdd track's end down to vss (the units' own plates 0.7 um apart)
+set xh [expr {$x + $cz_cols / 2 * $czp}]
+pr metal5 $x $yz0 [expr {$xh - 0.35}] [expr {$yz0 + $cz_rows * $czp}]
+pr metal5 [expr {$xh + 0.35}] $yz0 [expr {$x + $cz_cols * $czp}] [expr {$yz0 + $cz_rows * $czp}]
 set cx [expr {$x + 0.5 * $czp}]
+pr metal5 [expr {$cx - 2.0}] [lindex $trk(vdd) 0] [expr {$cx + 2.0}] [expr {$yz0 + 0.5}]
+lappend span(vdd) [expr {$cx + 2.0}]
+set cx [expr {$x + ($cz_cols - 0.5) * $czp}]
 pr metal5 [expr {$cx - 2.0}] [lindex $trk(vss) 0] [expr {$cx + 2.0}] [expr {$yz0 + 0.5}]
 lappend span(vss) [expr {$cx + 2.0}]
 set x [expr {$x + $cz_cols * $czp + $gap}]

@@ -17,7 +17,8 @@ Speed: each code step of the calibration moves the slices' tails by up to a thir
 vctl must follow by up to 0.1 V; the output sources or sinks up to the sinks' 54 uA, so it
 slews CZ (30 pF) at about 1.8 V/us, and the error left by the proportional gain decays with
 RZ CZ = 0.18 us.
-Self-biased: MB and RB set about 36 uA at 1.2 V; no other state exists, so it always starts.} -700 -900 0 0 0.3 0.3 {}
+Self-biased: MB and RB set about 36 uA at 1.2 V; no other state exists, so it always starts.
+Start-up: half of CZ sits on vdd, so a supply ramp carries vctl to about vdd/2.} -700 -900 0 0 0.3 0.3 {}
 C {ipin.sym} -900 -500 0 0 {name=p1 lab=s1}
 C {ipin.sym} -900 -460 0 0 {name=p2 lab=s2}
 C {ipin.sym} -900 -420 0 0 {name=p3 lab=s3}
@@ -144,7 +145,12 @@ C {lab_pin.sym} 700 -330 0 0 {name=l77 lab=vctl}
 C {lab_pin.sym} 700 -270 0 0 {name=l78 lab=z}
 T {PI zero: RZ = 6 kohm with CZ = 30 pF puts it near 0.9 MHz;
 RZ with the load gates (about 1.5 pF) leaves the next pole near 18 MHz} 730 -340 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 700 -160 0 0 {name=CZ[7:0] model=cap_cmim w=50u l=50u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 700 -160 0 0 {name=CZ[3:0] model=cap_cmim w=50u l=50u m=1 spiceprefix=X}
 T {8 x 3.75 pF: one MIM may not exceed 5,625 um2} 730 -170 0 0 0.2 0.2 {}
 C {lab_pin.sym} 700 -190 0 0 {name=l79 lab=z}
 C {lab_pin.sym} 700 -130 0 0 {name=l80 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1000 -160 0 0 {name=CZ[7:4] model=cap_cmim w=50u l=50u m=1 spiceprefix=X}
+C {lab_pin.sym} 1000 -190 0 0 {name=l81 lab=z}
+C {lab_pin.sym} 1000 -130 0 0 {name=l82 lab=vdd}
+T {half of CZ to vdd: from a supply ramp z rides at vdd/2,
+near its final 0.40 to 0.62 V, so vctl need not slew 30 pF up from 0} 1030 -170 0 0 0.2 0.2 {}

@@ -43,13 +43,13 @@ C {lab_pin.sym} -220 -50 0 0 {name=l17 lab=pre}
 C {lab_pin.sym} -180 -80 0 0 {name=l18 lab=f}
 C {lab_pin.sym} -180 -20 0 0 {name=l19 lab=vss}
 C {lab_pin.sym} -180 -50 0 0 {name=l20 lab=vss}
-T {line switches: about 50 ohm at vcm; 12 um adds about 10 fF to C_p} 200 -560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -500 0 0 {name=MSP l=0.13u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {line switches: about 25 ohm at vcm (80 ohm at slow_cold, low vdd); 24 um adds about 20 fF to C_p} 200 -560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -500 0 0 {name=MSP l=0.13u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 -500 0 0 {name=l21 lab=pre}
 C {lab_pin.sym} 320 -530 0 0 {name=l22 lab=rfp}
 C {lab_pin.sym} 320 -470 0 0 {name=l23 lab=vcp}
 C {lab_pin.sym} 320 -500 0 0 {name=l24 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 -500 0 0 {name=MSN l=0.13u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -500 0 0 {name=MSN l=0.13u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 -500 0 0 {name=l25 lab=pre}
 C {lab_pin.sym} 620 -530 0 0 {name=l26 lab=rfn}
 C {lab_pin.sym} 620 -470 0 0 {name=l27 lab=vcp}
