@@ -161,13 +161,19 @@ cal: all
 	signoff sim signoff/filter.toml cal cal_offset cal_temp --corner $(CORNER) --out build/cal
 
 # The review cases (benches/cases/), each a short deck at tt.
+# P4 (frozen code): open_loop at one end of the temperature range holding the code that the
+# cal bench finds at the other (cal, schematic, run of 23 December 2026).
+CODE_SLOW_COLD ?= 55
+CODE_SLOW_HOT ?= 55
 # R2: one shift cell reversed; R9: no compensation nodes, against the filter as it is, at
 # 0.3 and 0.9 GHz (each a patch on a copy of the project), open_loop at tt.
 cases: all
 	signoff sim benches/cases/cases.toml reset_mid_cal no_clkref cm_step --corner tt \
 	  --at f0=9e8 -j 3 --out build/cases/run >build/cases.txt 2>&1; rc=$$?; cat build/cases.txt; exit $$rc
-	signoff sim benches/cases/cases.toml frozen_code --corner slow_hot,slow_cold --at f0=9e8 -j 2 \
-	  --out build/cases/frozen >build/cases_frozen_code.txt 2>&1; rc=$$?; cat build/cases_frozen_code.txt; exit $$rc
+	signoff sim signoff/filter.toml open_loop --corner slow_hot --at f0=9e8 --at code=$(CODE_SLOW_COLD) \
+	  --out build/cases/frozen_hot >build/cases_frozen_code.txt 2>&1; rc=$$?; cat build/cases_frozen_code.txt; exit $$rc
+	signoff sim signoff/filter.toml open_loop --corner slow_cold --at f0=9e8 --at code=$(CODE_SLOW_HOT) \
+	  --out build/cases/frozen_cold >>build/cases_frozen_code.txt 2>&1; rc=$$?; cat build/cases_frozen_code.txt; exit $$rc
 	sh benches/cases/patched.sh no_compensation open_loop --corner tt --at f0=3e8,9e8 -j 2 \
 	  >build/cases_no_compensation.txt 2>&1; rc=$$?; cat build/cases_no_compensation.txt; exit $$rc
 	signoff sim signoff/filter.toml open_loop --corner tt --at f0=3e8,9e8 -j 2 --out build/cases/compensated \

@@ -33,9 +33,9 @@ Ben en 0 V = -v(ep)
 .csparam t_bc={t_b}
 .csparam v_bc={v_b}
 .csparam t_stopc={t_stop}
-* max step 0.2 ns: the phases' edges set the step once they run; before done a
-* 50 ps cap only added 19,000 quiet points (offset within 0.002 MHz of it at tt)
-.tran 20p {t_stop} 0 200p
+* max step 0.1 ns: the phases' edges set the step once they run; with 0.2 ns the
+* calibration stopped at slow_hot on a timestep too small (1.04 us, extracted core)
+.tran 20p {t_stop} 0 100p
 
 .control
 set num_threads=1

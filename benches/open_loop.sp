@@ -1,6 +1,6 @@
-* open_loop: the filter with the DAC held at code 32, phases on
-* code 32 held by kit buffers, done at t_en; window 1/3 us from 65 ns later
-.param t_en=5n t_stop=0.4034u
+* open_loop: the filter with the DAC held at a code, phases on
+* the code (32 unless set) held by kit buffers, done at t_en; window 1/3 us from 65 ns later
+.param t_en=5n t_stop=0.4034u code=32
 .include $ROOT/spice/cal_loop.spice
 .include $ROOT/spice/filter_core.spice
 .include $ROOT/spice/npath_analog.spice
@@ -12,7 +12,7 @@ Vdd vdd 0 {vdd}
 xana rfp rfn clk2x clkref d0 d1 d2 d3 d4 d5 done strobe chop cmp iref vdd 0 npath_analog
 xfx ep en rfp rfn lp ln tlp tln clk2x clkref iref fixture
 xtn ep en tones
-xhd d0 d1 d2 d3 d4 d5 strobe chop done vdd 0 held t_en={t_en}
+xhd d0 d1 d2 d3 d4 d5 strobe chop done vdd 0 held t_en={t_en} code={code}
 
 * rshunt: 1 pA per volt at every node; without it the operating point failed at slow_cold
 * (nodes between two off devices of the phase generator see only leakage at -40 C)

@@ -97,16 +97,14 @@ def slice_table(path):
     return rows
 
 
-def held_code(held, code):
-    """benches/held.sp as subcircuit held_code, its buffers holding the DAC at code."""
+def at_code(body, code):
+    """benches/open_loop.sp with its held DAC at code."""
     if not 0 <= code < 64:
         raise BenchError(f"code {code} outside 0..63")
-    for k in range(6):
-        level = "thi" if (code >> k) & 1 else "tlo"
-        held, n = re.subn(rf"^(xb{k} d{k}) t(hi|lo) ", rf"\1 {level} ", held, flags=re.M)
-        if n != 1:
-            raise BenchError(f"benches/held.sp: no buffer line for d{k}")
-    return held.replace(".subckt held ", ".subckt held_code ").replace(".ends held", ".ends held_code")
+    body, n = re.subn(r"^(\.param .*\bcode=)32\b", rf"\g<1>{code}", body, flags=re.M)
+    if n != 1:
+        raise BenchError("benches/open_loop.sp: no code parameter")
+    return body
 
 
 def core_run(work, header, netlist, name, code, extra=""):
@@ -164,12 +162,8 @@ def transistor_offset(work, header, netlist, code):
     cells = Path(netlist).read_text().lower()
     if ".subckt filter_core " in cells:
         body = body.replace(".include $ROOT/spice/filter_core.spice\n", "")
-    held = held_code((ROOT / "benches/held.sp").read_text(), code)
-    body = body.replace(".include $ROOT/benches/held.sp\n", "")
-    body, n = re.subn(r"^(xhd .*) held ", r"\1 held_code ", body, flags=re.M)
-    if n != 1:
-        raise BenchError("benches/open_loop.sp: no held instance")
-    ngspice(work, "open_loop", deck("open_loop", body, header, netlist, held + "\n.param f0=9e8"))
+    ngspice(work, "open_loop", deck("open_loop", at_code(body, code), header, netlist,
+                                    ".param f0=9e8"))
     figs, failures = ol_meas.measure(work)
     figs = dict(figs)
     if failures or "offset_mhz" not in figs:

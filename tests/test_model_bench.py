@@ -10,17 +10,21 @@ from model import bench
 ROOT = Path(__file__).resolve().parents[1]
 
 
-def test_held_code_sets_each_bit():
-    text = bench.held_code((ROOT / "benches/held.sp").read_text(), 37)   # 100101
-    for k, level in enumerate(["thi", "tlo", "thi", "tlo", "tlo", "thi"]):
-        assert f"xb{k} d{k} {level} " in text
-    assert ".subckt held_code " in text and ".ends held_code" in text
+def test_open_loop_at_code():
+    body = bench.at_code((ROOT / "benches/open_loop.sp").read_text(), 37)
+    assert ".param t_en=5n t_stop=0.4034u code=37\n" in body
+    assert "held t_en={t_en} code={code}" in body
 
 
 @pytest.mark.parametrize("code", [-1, 64])
-def test_held_code_outside_the_dac_fails(code):
+def test_code_outside_the_dac_fails(code):
     with pytest.raises(bench.BenchError):
-        bench.held_code((ROOT / "benches/held.sp").read_text(), code)
+        bench.at_code((ROOT / "benches/open_loop.sp").read_text(), code)
+
+
+def test_deck_without_code_parameter_fails():
+    with pytest.raises(bench.BenchError):
+        bench.at_code(".param t_en=5n t_stop=0.4034u\n", 37)
 
 
 def phase_record(d, starts, duty=0.25, f0=1e9, vdd=1.2):

@@ -32,10 +32,3 @@ name = "whole_clock"
 deck = "build/sim/whole_clock.sp"
 post = "python3 -m meas.whole"
 minutes = 40
-
-# P4: open_loop at one end of the temperature range with the code found at the other
-[[bench]]
-name = "frozen_code"
-deck = "benches/cases/frozen_code.sp"
-post = "python3 -m meas.open_loop"
-minutes = 30

@@ -110,8 +110,9 @@ Longer runs, outside CI, each printing its result:
 |---|---|
 | `make phase-path` | the phase path at the four corners, 0.3 and 0.9 GHz |
 | `make cal CORNER=c` | the calibration block from reset, the forced comparator offset, G_m drift |
-| `make cases` | review cases: reset mid-calibration, clkref held low, CM step while filtering, a code held across the temperature range (frozen_code), no compensation nodes (against the filter as it is), one cell reversed |
+| `make cases` | review cases: reset mid-calibration, clkref held low, CM step while filtering, a code held across the temperature range (open_loop at slow_hot and slow_cold holding the cal bench's code of the other end), no compensation nodes (against the filter as it is), one cell reversed |
 | `make whole-empty` | whole from empty nodes (no operating point) at slow_cold |
+| `make compression` | blocker at tt, 0.9 GHz, at four levels (-5 to +7 dBm); writes doc/datasheet_compression.png |
 | `make mismatch` | 16 fixed-seed draws of whole at 0.9 GHz, tt; writes doc/mismatch.md |
 | `make crossings` | open_loop, startup, cmfb, cal, cal_offset and phase_path at the crossings (phase_path also at sf and fs); writes doc/crossings.md |
 | `make layout` | the drawn core into build/layout |

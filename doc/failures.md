@@ -381,3 +381,32 @@ ngspice runs at the typical corner unless stated.
   comes from the schematic phase path).
 - The planted fault model_cc_left_out removed C_c from the switch bank's schematic, which the
   model no longer reads; it now leaves C_c out of the model's network.
+
+## 29. Start-up: the cmfbs slewed their zero capacitor from 0 V; slow line precharge
+- Seen: startup 1.54 us (slow_cold) and 1.42 us (slow_hot) from empty nodes (schematic,
+  folded-cascode cmfb): the replica's vctlr settled last, then the b nodes' common mode
+  (1.18 / 1.32 us), then the lines (1.05 / 1.06 us); the bias was settled at the ramp's end.
+  Each cmfb's output had to slew CZ (30 pF) from 0 to 0.53..0.59 V at about 0.7 V/us; the
+  lines charge their 1 nF through line_pre's switches, which conduct only above about 0.68 V
+  of supply.
+- The same lag set the cold-start code (whole from empty, slow_cold: 51 against 56 from an
+  operating point): at the first search's MSB decision (1.35 us) the replica's held
+  difference was +2.0..+4.7 mV where the settled replica gives -4.5 mV (code 48), so the
+  first search alone went low and the mean of the two searches did not cancel it.
+- Tried: half of CZ with its bottom plates on vdd (the loop is unchanged, as vdd and vss are
+  both ground for AC; a supply ramp carries z to about vdd/2): 1.05 / 1.06 us, now set by the
+  lines; the replica's held difference had the right sign from 1.30 us on.
+- Fix: that, and line_pre's switches 24/0.13 um (were 12): startup 0.64 (tt), 0.85
+  (slow_cold), 0.78 (slow_hot), 0.54 us (fast_cold); cmfb_pm 56.1 to 75.2 deg; whole from
+  empty at slow_cold: code 55 in both searches, as from its operating point (schematic,
+  4.99 MHz). Cost: about 10 fF more junction on each RF line. CZ's vdd half is drawn as its
+  own Metal5 plate to the vdd track.
+
+## 30. The blocker deck stopped at slow_hot during the calibration
+- Seen: blocker at slow_hot on the extracted core with the folded-cascode cmfb: "timestep too
+  small" at 1.039 us, while the whole deck (the same circuit and calibration, other tones)
+  ran through.
+- Tried: reltol 1e-4 in place of 1e-3 (run not finished in 35 min, dropped for time).
+- Fix: maximum step 0.1 ns in place of 0.2 ns: the run completes (compression -0.009 dB,
+  lines 8.2 mV from vcm, code 55; slow_hot, 0.9 GHz, extracted core before the zero
+  capacitor's split); the deck runs longer (see the README's speed table).
