@@ -410,3 +410,12 @@ ngspice runs at the typical corner unless stated.
 - Fix: maximum step 0.1 ns in place of 0.2 ns: the run completes (compression -0.009 dB,
   lines 8.2 mV from vcm, code 55; slow_hot, 0.9 GHz, extracted core before the zero
   capacitor's split); the deck runs longer (see the README's speed table).
+
+## 31. The start-up deck's operating point failed at slow_cold on the extracted core
+- Seen: startup at slow_cold (extracted core, zero capacitor half on vdd, line_pre's 24 um
+  switches): the charged rig's operating point failed (gmin and source stepping; singular
+  matrix at line_pre's foot node f); tt, slow_hot and fast_cold ran (0.64, 0.78, 0.54 us).
+- Tried: itl1 1000 with 100 gmin and source steps; rshunt 1e10; gmin 1e-11: each failed the
+  same way.
+- Fix: a node set of 0 V on that node (it sits at the foot switch's drain, on while done
+  is low): 0.848 us (charged; 0.778 us from empty).
