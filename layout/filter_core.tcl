@@ -7,9 +7,9 @@
 # strips.
 
 # --- device sizes (um); total widths as in the schematics, w per finger below ---
-# switch_bank.sch: 8 RF switches 160/0.13 ng 32; 8 compensation switches 20/0.13 ng 5;
+# switch_bank.sch: 8 RF switches 168/0.13 ng 32; 8 compensation switches 20/0.13 ng 5;
 # compensation capacitors 18.6 x 18.6
-set sw_w 160.0 ; set sw_l 0.13 ; set sw_nf 32
+set sw_w 168.0 ; set sw_l 0.13 ; set sw_nf 32
 set swc_w 20.0 ; set swc_l 0.13 ; set swc_nf 5
 set cc_side 18.6
 # phase_driver.sch: four tapered inverters {wn nfn wp nfp}, l 0.13

@@ -200,7 +200,7 @@ def main():
     M = core_caps(work, header, netlist, code)
     core_run(work, header, netlist, "core_gates", code, ".param f0=9e8")
     gates = gate_windows(work, "core_gates")
-    base = dict(g_m=g_m, g_o=g_o, r_on=ph["r_on_ohm"], r_on_c=ph["r_on_ohm"] * 160 / 20,
+    base = dict(g_m=g_m, g_o=g_o, r_on=ph["r_on_ohm"], r_on_c=ph["r_on_ohm"] * 168 / 20,
                 gates=gates, **split_caps(M))
     at = {f0: figures(Filter(f0=f0, **base))["offset_mhz"] for f0 in SWEEP}
     model_09 = at[SWEEP[-1]]

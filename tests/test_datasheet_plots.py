@@ -64,7 +64,7 @@ def test_blocker_level_in_dbm():
 def blocker_run(d, v_b, comp):
     d.mkdir(parents=True)
     (d / "blocker.par").write_text(f"f0 9e8\nv_b {v_b}\n")
-    (d / "post.log").write_text(f"compression_db = {comp}\ncode = 26\n")
+    (d / "post.log").write_text(f"compression_db = {comp}\ncode = 26\nrf_dc_mv = 1.5\n")
 
 
 def test_compression_points_sorted_by_level(tmp_path):
@@ -73,6 +73,7 @@ def test_compression_points_sorted_by_level(tmp_path):
     pts = dp.compression_points(tmp_path)
     assert [round(p[0], 1) for p in pts] == [-5.1, 7.0]
     assert [p[1] for p in pts] == [-0.01, -1.4]
+    assert [p[2] for p in pts] == [1.5, 1.5]
 
 
 def test_compression_run_without_figure_fails(tmp_path):

@@ -18,6 +18,7 @@ import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from meas.tones import FAR, GRID, TONE_WINDOW, phasor  # noqa: E402
+from meas.whole import RF_DC_LIMIT_MV  # noqa: E402
 from meas.wave import read_par, read_table  # noqa: E402
 
 CORNERS = ["tt", "slow_cold", "slow_hot", "fast_cold"]
@@ -63,7 +64,7 @@ def dbm(v_b):
 
 
 def compression_points(run):
-    """(blocker level dBm, compression dB) of each blocker run, by level."""
+    """(blocker level dBm, compression dB, RF-line DC mV) of each blocker run, by level."""
     pts = []
     for d in sorted(need(Path(run) / "spec" / "blocker").iterdir()):
         if not d.is_dir():
@@ -72,7 +73,7 @@ def compression_points(run):
         figs = figures(d)
         if "compression_db" not in figs:
             raise SystemExit(f"datasheet_plots: {d} printed no compression_db")
-        pts.append((dbm(v_b), figs["compression_db"]))
+        pts.append((dbm(v_b), figs["compression_db"], figs.get("rf_dc_mv", float("nan"))))
     if len(pts) < 2:
         raise SystemExit(f"datasheet_plots: {run} holds {len(pts)} blocker run(s), not a sweep")
     return sorted(pts)
@@ -82,6 +83,11 @@ def compression(run, out):
     pts = np.array(compression_points(run))
     fig, ax = plt.subplots(figsize=(5.5, 3.0))
     ax.plot(pts[:, 0], pts[:, 1], "o-")
+    # a run whose lines sat 10 mV or more from vcm fails its own check: marked, not met
+    off = ~(pts[:, 2] < RF_DC_LIMIT_MV)
+    if off.any():
+        ax.plot(pts[off, 0], pts[off, 1], "rx", ms=9, label="lines off vcm (check failed)")
+        ax.legend(fontsize=7)
     ax.axhline(1.0, color="0.5", ls="--", lw=0.8)
     ax.set(xlabel="blocker at f0 + 80 MHz (dBm)", ylabel="compression (dB)",
            title="Passband tone compression, tt, 0.9 GHz (transistors, extracted core)")

@@ -23,49 +23,49 @@ C_c = cap_cmim 18.6 um x 18.6 um (0.52 pF) + 4 compensation-switch drains (about
 the lines hand on only part of their charge (each line hangs on the 50 ohm source through 1 nF), the isolated compensation nodes all of theirs.
 Measured at 0.9 GHz, tt, code 30 (filter_core with pulse phases): the passband moves 1.5 MHz per pF of line capacitance and -2.5 to -2.9 MHz per pF of C_c;
 with C_c = C_p (20.8 um) the offset was 3.63 MHz, with 14.6 um 4.58 MHz.} -400 -360 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=Mp1 l=0.13u w=160u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=Mp1 l=0.13u w=168u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l12 sig_type=std_logic lab=rfp}
 C {lab_pin.sym} -20 0 0 0 {name=l13 sig_type=std_logic lab=g1}
 C {lab_pin.sym} 20 30 0 0 {name=l14 sig_type=std_logic lab=b1}
 C {lab_pin.sym} 20 0 0 0 {name=l15 sig_type=std_logic lab=vss}
-T {rfp-b1 in phase 1; 160u/0.13u, 32 fingers: R_on 7.3 ohm tt, 10.6 slow_hot (DC at vcm), gate 0.14..0.25 pF} 60 40 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 360 0 0 0 {name=Mn1 l=0.13u w=160u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {rfp-b1 in phase 1; 168u/0.13u, 32 fingers: R_on 7.0 ohm tt, 10.1 slow_hot (DC at vcm; 160u measured 7.3, 10.6); 168 rather than 160 for the attenuation at slow_hot} 60 40 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 0 0 0 {name=Mn1 l=0.13u w=168u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 -30 0 0 {name=l16 sig_type=std_logic lab=rfn}
 C {lab_pin.sym} 340 0 0 0 {name=l17 sig_type=std_logic lab=g1}
 C {lab_pin.sym} 380 30 0 0 {name=l18 sig_type=std_logic lab=b3}
 C {lab_pin.sym} 380 0 0 0 {name=l19 sig_type=std_logic lab=vss}
 T {rfn-b3 in phase 1; same size as Mp1} 420 40 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 0 0 0 {name=Mp2 l=0.13u w=160u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 0 0 0 {name=Mp2 l=0.13u w=168u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 -30 0 0 {name=l20 sig_type=std_logic lab=rfp}
 C {lab_pin.sym} 700 0 0 0 {name=l21 sig_type=std_logic lab=g2}
 C {lab_pin.sym} 740 30 0 0 {name=l22 sig_type=std_logic lab=b2}
 C {lab_pin.sym} 740 0 0 0 {name=l23 sig_type=std_logic lab=vss}
-T {rfp-b2 in phase 2; 160u/0.13u, 32 fingers: R_on 7.3 ohm tt, 10.6 slow_hot (DC at vcm), gate 0.14..0.25 pF} 780 40 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1080 0 0 0 {name=Mn2 l=0.13u w=160u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {rfp-b2 in phase 2; 168u/0.13u, 32 fingers: R_on 7.0 ohm tt, 10.1 slow_hot (DC at vcm; 160u measured 7.3, 10.6); 168 rather than 160 for the attenuation at slow_hot} 780 40 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 0 0 0 {name=Mn2 l=0.13u w=168u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1100 -30 0 0 {name=l24 sig_type=std_logic lab=rfn}
 C {lab_pin.sym} 1060 0 0 0 {name=l25 sig_type=std_logic lab=g2}
 C {lab_pin.sym} 1100 30 0 0 {name=l26 sig_type=std_logic lab=b4}
 C {lab_pin.sym} 1100 0 0 0 {name=l27 sig_type=std_logic lab=vss}
 T {rfn-b4 in phase 2; same size as Mp2} 1140 40 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1440 0 0 0 {name=Mp3 l=0.13u w=160u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 0 0 0 {name=Mp3 l=0.13u w=168u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1460 -30 0 0 {name=l28 sig_type=std_logic lab=rfp}
 C {lab_pin.sym} 1420 0 0 0 {name=l29 sig_type=std_logic lab=g3}
 C {lab_pin.sym} 1460 30 0 0 {name=l30 sig_type=std_logic lab=b3}
 C {lab_pin.sym} 1460 0 0 0 {name=l31 sig_type=std_logic lab=vss}
-T {rfp-b3 in phase 3; 160u/0.13u, 32 fingers: R_on 7.3 ohm tt, 10.6 slow_hot (DC at vcm), gate 0.14..0.25 pF} 1500 40 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 0 0 0 {name=Mn3 l=0.13u w=160u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {rfp-b3 in phase 3; 168u/0.13u, 32 fingers: R_on 7.0 ohm tt, 10.1 slow_hot (DC at vcm; 160u measured 7.3, 10.6); 168 rather than 160 for the attenuation at slow_hot} 1500 40 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 0 0 0 {name=Mn3 l=0.13u w=168u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 -30 0 0 {name=l32 sig_type=std_logic lab=rfn}
 C {lab_pin.sym} 1780 0 0 0 {name=l33 sig_type=std_logic lab=g3}
 C {lab_pin.sym} 1820 30 0 0 {name=l34 sig_type=std_logic lab=b1}
 C {lab_pin.sym} 1820 0 0 0 {name=l35 sig_type=std_logic lab=vss}
 T {rfn-b1 in phase 3; same size as Mp3} 1860 40 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=Mp4 l=0.13u w=160u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=Mp4 l=0.13u w=168u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 0 {name=l36 sig_type=std_logic lab=rfp}
 C {lab_pin.sym} -20 200 0 0 {name=l37 sig_type=std_logic lab=g4}
 C {lab_pin.sym} 20 230 0 0 {name=l38 sig_type=std_logic lab=b4}
 C {lab_pin.sym} 20 200 0 0 {name=l39 sig_type=std_logic lab=vss}
-T {rfp-b4 in phase 4; 160u/0.13u, 32 fingers: R_on 7.3 ohm tt, 10.6 slow_hot (DC at vcm), gate 0.14..0.25 pF} 60 240 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 360 200 0 0 {name=Mn4 l=0.13u w=160u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {rfp-b4 in phase 4; 168u/0.13u, 32 fingers: R_on 7.0 ohm tt, 10.1 slow_hot (DC at vcm; 160u measured 7.3, 10.6); 168 rather than 160 for the attenuation at slow_hot} 60 240 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 200 0 0 {name=Mn4 l=0.13u w=168u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 170 0 0 {name=l40 sig_type=std_logic lab=rfn}
 C {lab_pin.sym} 340 200 0 0 {name=l41 sig_type=std_logic lab=g4}
 C {lab_pin.sym} 380 230 0 0 {name=l42 sig_type=std_logic lab=b2}

@@ -419,3 +419,14 @@ ngspice runs at the typical corner unless stated.
   same way.
 - Fix: a node set of 0 V on that node (it sits at the foot switch's drain, on while done
   is low): 0.848 us (charged; 0.778 us from empty).
+
+## 32. Attenuation at slow_hot 0.02 dB short
+- Seen: whole at slow_hot, 0.9 GHz, extracted core: attenuation at f0 - 60 MHz 7.98 dB
+  (limit 8.0; tt 8.99). Not the capacitors (C_BB is 109 pF at the slow corners). The model
+  at slow_cold's parameters: 8.72 dB at R_on, 9.12 dB at 0.85 R_on, 9.53 dB at 0.7 R_on,
+  while halving or raising the cells' output conductance by half moves it by 0.05 dB: the
+  switches' R_on (10.7 ohm at slow_cold, 7.3 at tt) sets the far-out floor.
+- Fix: RF switches 168/0.13 um (were 160, same 32 fingers), drawn: 8.09 dB at slow_hot
+  (offset 4.72 MHz, insertion loss 3.18 dB). Cost, phase_path with the drawn wire loads
+  (schematic): edges 64.4 ps at slow_hot (was 63.5), power 7.01 mW at tt (was 6.91), line
+  0.80 pF (was 0.78); the drawn RF line's wiring 107 fF (was 103).
