@@ -97,12 +97,11 @@ Application notes
 Electrical characteristics
 --------------------------
 
-Figures from the sign-off run of 23 December 2026 (``.ci/run`` on a clean clone;
-``signoff run signoff/filter.toml`` and ``signoff/core.toml``). Source: *extracted* is the
-drawn core's extraction inside the schematic rig; *schematic* the blocks' schematics;
-*model* the Python model with its parameters from schematic block runs of the same
-corner. A starred figure was printed by a run that then failed its own RF-line DC check
-(lines 10.1 to 13.5 mV from vcm against 10), so it does not count as met.
+Figures from the sign-off run of 23 December 2026 (``.ci/run`` on a clean clone at commit
+5d64740; ``signoff run signoff/filter.toml`` and ``signoff/core.toml``). Source:
+*extracted* is the drawn core's extraction inside the schematic rig; *schematic* the
+blocks' schematics; *model* the Python model with its parameters from block runs of the
+same corner and from the drawn core.
 
 .. list-table::
    :header-rows: 1
@@ -114,38 +113,38 @@ corner. A starred figure was printed by a run that then failed its own RF-line D
      - source, bench
    * - passband offset below f0 after calibration, 0.9 GHz
      - 4.25 to 5.75 MHz
-     - 5.05
-     - 4.43 (slow_cold); 4.53* (slow_hot); 5.54 (fast_cold)
+     - 5.12
+     - 4.54 (slow_cold); 5.62 (fast_cold)
      - extracted, whole
    * - passband offset, 0.3 GHz
      - 4.25 to 5.75 MHz
-     - 5.14
-     - 4.86 (slow_cold); 4.93* (slow_hot); 5.35 (fast_cold)
+     - 5.11
+     - 4.91 (slow_cold); 5.37 (fast_cold)
      - extracted, whole
    * - offset before calibration (code 32), 0.9 GHz
      - reported
-     - 5.07
-     - 3.50 (slow_cold) to 6.75 (fast_cold)
+     - 5.29
+     - 3.73 (slow_cold) to 6.99 (fast_cold)
      - extracted, open_loop
    * - insertion loss, 0.9 GHz
      - at most 5 dB
-     - 3.10
-     - 3.26 (fast_cold); 3.03* (slow_hot)
+     - 3.16
+     - 3.31 (fast_cold)
      - extracted, whole
    * - attenuation at f0 - 60 MHz, 0.9 GHz
      - at least 8 dB
-     - 8.97
-     - 8.37 (slow_cold); 8.01* (slow_hot)
+     - 9.01
+     - 8.09 (slow_hot)
      - extracted, whole
    * - compression by a -5 dBm blocker at f0 + 80 MHz
      - at most 1 dB
-     - 0.000
-     - -0.017 (fast_cold); -0.063* (slow_hot)
+     - 0.002
+     - -0.057 (slow_cold)
      - extracted, blocker
    * - CMFB phase margin
      - at least 50 deg
-     - 63.5
-     - 57.9 (fast_cold)
+     - 63.1
+     - 56.1 (fast_cold)
      - schematic, cmfb
    * - calibration time (done after reset release)
      - at most 2 us
@@ -154,28 +153,23 @@ corner. A starred figure was printed by a run that then failed its own RF-line D
      - extracted, whole
    * - supply power, 0.9 GHz
      - at most 11 mW
-     - 8.86
-     - -
+     - 9.15
+     - 9.55 (slow_hot)
      - extracted, whole
    * - start-up of every bias and loop
      - at most 1 us
-     - 0.99
-     - 1.54 (slow_cold), 1.39 (slow_hot): missed
-     - schematic, startup
-   * - noise figure (estimate from .noise)
-     - at most 6 dB (stretch)
-     - 5.40
-     - 5.93 (slow_hot)
-     - schematic, noise
+     - 0.64
+     - 0.85 (slow_cold)
+     - extracted, startup
    * - model against transistors, 0.9 GHz
      - at most 0.3 MHz
-     - 0.11
-     - 0.19 (slow_cold)
-     - model and schematic, model
+     - 0.116
+     - 0.113 (slow_hot); slow_cold gave no figure in this run
+     - model and extracted, model
    * - model's worst distance from 5.0 MHz, 0.3 to 0.9 GHz
      - at most 0.75 MHz
-     - 0.55
-     - 0.84 (fast_cold): missed
+     - 0.146
+     - 0.159 (slow_hot)
      - model, model
    * - routed SAR logic: violations, setup and hold slack
      - 0, at least 0, at least 0 ns
@@ -202,26 +196,14 @@ Not met
 
 Each of these stands in ``signoff/pending`` with its figures.
 
-- At slow_hot the RF lines sit 10.1 to 13.5 mV from vcm (limit 10) once the filter runs:
-  the cmfb's error amplifier has too little gain for the control swing that the DAC's code
-  range asks of it. A folded-cascode amplifier that holds the lines within 2.4 mV is
-  designed (doc/failures.md 25) but not drawn yet, so whole and blocker give no figure at
-  slow_hot, and mismatch draws fail the same check: 10 of 16 draws of whole at tt, 0.9 GHz
-  (doc/mismatch.md); the six that pass give 5.014 MHz with a sigma of 0.051 MHz.
-- Start-up from an empty supply takes 1.54 us at slow_cold and 1.39 us at slow_hot
-  (limit 1 us); the replica's common-mode loop settles last.
-- The phase path with the drawn gate wiring: edges 63.5 ps at slow_hot (budget 60),
-  6.91 mW at tt (budget 6.5; the filter's 11 mW holds), 0.78 pF a line (budget 0.7).
-- With a forced 3-sigma comparator offset the second search reaches code 63 at
-  slow_cold (limit 62); without it the codes lie inside 4..59 at every corner.
-- The model's worst distance from 5.0 MHz reaches 0.84 MHz at fast_cold (limit 0.75): its
-  parameters come from the schematic blocks, whose lines now carry the drawn wiring while
-  the drawn switches' junctions are smaller, so it sees the lines under-compensated.
+- Mismatch: two of the four draws of whole at tt, 0.3 GHz, leave the RF lines 12.0 and
+  11.5 mV from vcm (limit 10), so they give no figure; the other two give 5.13 and
+  5.09 MHz. The 16-draw sweep (``make mismatch``) has not been run with the present cmfb.
+- The phase path with the drawn gate wiring and the 168 um switches: edges 64.4 ps at
+  slow_hot (budget 60), 7.01 mW at tt (budget 6.5; the filter's 11 mW holds), 0.80 pF a
+  line (budget 0.7).
 - The core's insertion-loss row counts as schematic because the rig's bias, calibration,
   precharge and phase-generator blocks are not drawn; the core's MIM area exceeds the
   kit's recommended total per chip (MIM.gR).
-- From empty nodes at slow_cold the calibration lands 5 codes lower than from an
-  operating point (4.30 MHz, make whole-empty), not yet explained.
-- Not run yet: the crossings and the model's mismatch draws (stretch row). A code held
-  from one end of the temperature range to the other keeps the passband at 4.53 MHz
-  (slow_hot) and 4.26 MHz (slow_cold), the latter 0.01 MHz inside the limit (frozen_code).
+- Not run yet: the crossings and the model's mismatch draws (stretch row); the replica
+  keeps running after done.

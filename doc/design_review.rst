@@ -206,21 +206,21 @@ Figures are schematic ngspice runs unless a row says otherwise, and each names i
      - high
      - one R_on limit from slow_hot attenuation; least line capacitance
      - whole at slow_hot and tt; the phase path bench prints R_on and capacitances
-     - switch width kept at 160 um: 130, 160, 200 um gave 8.23, 8.65, 8.98 dB at slow_hot (open_loop, code 32), 200 um over the power and line budgets; attenuation met at every corner
+     - switch width kept at 160 um: 130, 160, 200 um gave 8.23, 8.65, 8.98 dB at slow_hot (open_loop, code 32, schematic), 200 um over the power and line budgets; on the drawn core 160 um gave 7.98 dB at slow_hot, so 168 um (doc/failures.md 32): 8.09 dB (whole, extracted core, CI run of 23 December 2026, commit 5d64740)
    * - P3
      - a permanent line bias cannot charge the couplings by done
      - 3.6 kohm charges 1 nF with tau 3.7 us
      - high
      - switched precharge of about 55 ohm Thevenin from a vdd/4 copy while done is low
      - ``startup`` row; ``make whole-empty``
-     - line_pre built; startup lists V(rfp) and V(rfn); whole from empty at slow_cold (``make whole-empty``, extracted core, run of 23 December 2026): lines 0.10 mV from vcm through the window, done 1.451 us after the release (59th clkref edge), 4.30 MHz; it calibrated to code 51 where the run from an operating point finds 56 (listed)
+     - line_pre built (switches 24 um since doc/failures.md 29); startup 0.64 to 0.85 us at the four corners (startup, extracted core, CI run of 23 December 2026, commit 5d64740); whole from empty at slow_cold (schematic, run of 23 December 2026): code 55 in both searches, as from an operating point (before the cmfb's zero capacitor went half to vdd: 51 against 56)
    * - P4
      - the offset drifts as the chip warms
      - calibrated cold, run hot: 3.99 to 4.20 MHz
      - high
      - constant-G_m reference for the DAC: a beta multiplier inside bias_dac against the slices' own rppd units, started by iref (doc/failures.md 24)
      - ``cal_gm_drift`` row (cal_temp bench); ``cgm_overshoot`` and ``cgm_start`` rows (cgm_ref bench); ``make cases`` (frozen_code)
-     - drift -1.3 to +0.2 % at code 28 over the four corners' processes, against -13.6 % before (cal_temp, schematic, run of 23 December 2026); the reference starts from off within 0.84 us with no overshoot; frozen_code (``make cases``, extracted core, 0.9 GHz, run of 23 December 2026): 4.53 MHz at slow_hot holding slow_cold's code 57, 4.26 MHz at slow_cold holding slow_hot's code 55 (limit 4.25..5.75; slow_cold 0.01 MHz inside)
+     - drift -1.3 to +0.2 % at code 28 over the four corners' processes, against -13.6 % before (cal_temp, schematic, run of 23 December 2026); the reference starts from off within 0.84 us with no overshoot; frozen_code (``make cases``, extracted core, 0.9 GHz, run of 23 December 2026, with the DAC offset of 14 units): 4.53 MHz at slow_hot holding slow_cold's code 57, 4.26 MHz at slow_cold holding slow_hot's code 55 (limit 4.25..5.75); with the offset of 17 units the cal bench finds code 55 at both ends (CI run, commit 5d64740), so a held code is the calibrated one; the case was not rerun
    * - P5
      - the bench time could not be met at the measured cost per period
      - 1.2 s of CPU a period
@@ -234,12 +234,39 @@ Figures are schematic ngspice runs unless a row says otherwise, and each names i
      - high
      - C_ref 11 units (10.8 pF) instead of 10, with the DAC's reference 21 % stronger (R_B 10 units) so the slow corners keep codes below 59: the b nodes carry about 5 pF of wiring and the N-path sits a few % below G_m/(2 pi C_BB) (doc/failures.md 23, 24); the specification names C_ref "about 9.8 pF"
      - ``function`` and ``offset`` rows on the extracted core
-     - tt 5.04 / 5.14, slow_cold 4.45 / 4.86, fast_cold 5.54 / 5.35 MHz at 0.9 / 0.3 GHz (whole, extracted core, run of 23 December 2026); slow_hot gives no figure, its lines 10.1 mV from vcm (listed, doc/failures.md 25)
+     - tt 5.12 / 5.11, slow_cold 4.54 / 4.91, slow_hot 4.72 / 5.01, fast_cold 5.62 / 5.37 MHz at 0.9 / 0.3 GHz (whole, extracted core, CI run of 23 December 2026, commit 5d64740)
    * - D2
      - the drawn gate wiring slows the phase edges
      - phase_path with the drawn wire loads: 63.5 ps at slow_hot
      - medium
      - the schematic's wire estimates carry the drawn figures; three driver sizings tried (doc/failures.md 22)
      - ``phase_edge``, ``phase_power``, ``phase_line_cap`` rows
-     - open (listed): 63.5 ps, 6.91 mW, 0.78 pF
-
+     - open (listed): 64.4 ps, 7.01 mW, 0.80 pF with the 168 um switches (phase_path, CI run of 23 December 2026, commit 5d64740)
+   * - D3
+     - the RF lines sat 10 to 13.5 mV off vcm at slow_hot
+     - whole and blocker, extracted core, slow_hot: 10.1 and 13.5 mV (limit 10)
+     - high
+     - the cmfb's error amplifier as a folded cascode (gain 100 to 190 against 14 to 20), drawn in the core (doc/failures.md 25)
+     - the whole and blocker decks' RF-line DC check
+     - lines 0.001 to 6.2 mV from vcm in whole, 1.2 to 8.0 mV in blocker at the four corners (extracted core, CI run of 23 December 2026, commit 5d64740); mismatch: two of four draws 11.5 and 12.0 mV (listed)
+   * - D4
+     - a 3-sigma comparator offset took a search out of the DAC's range
+     - cal_offset, slow_cold: second search at code 63
+     - medium
+     - DAC offset 17 units in place of 14, the LSB unchanged (doc/failures.md 27)
+     - ``cal_search_offset_a`` and ``_b`` rows
+     - met: 8 to 59 at the four corners (cal_offset, CI run of 23 December 2026, commit 5d64740)
+   * - D5
+     - start-up missed 1 us at the slow corners
+     - startup, schematic: 1.54 us (slow_cold), 1.42 us (slow_hot)
+     - high
+     - half of each cmfb's zero capacitor on vdd; line_pre's switches 24 um (doc/failures.md 29)
+     - ``startup`` row; ``make whole-empty``
+     - met: 0.64, 0.85, 0.78, 0.54 us (startup, extracted core, CI run of 23 December 2026, commit 5d64740)
+   * - D6
+     - the model saw the schematic's lines
+     - model_range 0.84 MHz at fast_cold
+     - medium
+     - capacitance matrix and gate windows from the drawn core (doc/failures.md 28); the planted fault now in the model
+     - ``model_match`` and ``model_range`` rows; fault model_cc_left_out
+     - tt 0.116 / 0.146, slow_hot 0.113 / 0.159 MHz (model bench, CI run of 23 December 2026, commit 5d64740); slow_cold gave no figure there (doc/failures.md 33)

@@ -44,39 +44,37 @@ The datasheet is `doc/datasheet.rst`.
 ## Results
 
 Figures from one run of `.ci/run` on a clean clone, 23 December 2026 (`signoff run` on
-signoff/filter.toml and signoff/core.toml, 4045 s). The filter rows run on the drawn
-core's extraction inside the schematic rig (marked extracted); the blocks outside the
-core are schematics. A starred figure was printed by a run that then failed its RF-line DC
-check (lines 10.1 to 13.5 mV from vcm, limit 10), so it counts as no figure and the row
-stands in signoff/pending. The datasheet (`doc/datasheet.rst`) has the full table.
+signoff/filter.toml and signoff/core.toml, commit 5d64740). The filter rows run on the
+drawn core's extraction inside the schematic rig (marked extracted); the blocks outside
+the core are schematics. Rows marked listed stand in signoff/pending. The datasheet
+(`doc/datasheet.rst`) has the full table.
 
 | row | limit | tt | slow_cold | slow_hot | fast_cold | source, bench |
 |---|---|---|---|---|---|---|
-| function / offset, 0.9 GHz | 4.25..5.75 MHz | 5.05 | 4.43 | 4.53* | 5.54 | extracted, whole |
-| offset, 0.3 GHz | 4.25..5.75 MHz | 5.14 | 4.86 | 4.93* | 5.35 | extracted, whole |
-| offset_mismatch, 0.3 GHz, 4 draws | 4.25..5.75 MHz | 2 draws no figure (listed) | - | - | - | extracted, whole |
-| insertion_loss | <= 5 dB | 3.10 | 2.70 | 3.03* | 3.26 | extracted, whole |
-| insertion_loss_extracted (core) | <= 5 dB | 3.11 | 2.66 | 2.85 | 3.30 | extracted core in the schematic rig, core (counted as schematic: listed) |
-| attenuation | >= 8 dB | 8.97 | 8.37 | 8.01* | 8.77 | extracted, whole |
-| blocker | <= 1 dB | 0.000 | -0.016 | -0.063* | -0.017 | extracted, blocker |
-| cmfb_pm | >= 50 deg | 63.5 | 65.5 | 72.9 | 57.9 | schematic, cmfb |
-| cal_time | <= 2 us | 1.431 | 1.431 | 1.431* | 1.431 | whole (58th clkref edge) |
-| power | <= 11 mW | 8.86 | - | - | - | extracted, whole |
-| startup | <= 1 us | 0.99 | 1.54 | 1.39 | 0.71 | schematic, startup (listed) |
-| noise_figure (stretch, estimate) | <= 6 dB | 5.40 | 4.77 | 5.93 | 4.89 | schematic, noise |
-| model_match | <= 0.3 MHz | 0.115 | 0.192 | 0.063 | 0.008 | model against a schematic multitone, model |
-| model_range | <= 0.75 MHz | 0.55 | 0.26 | 0.26 | 0.84 (listed) | model, model |
+| function / offset, 0.9 GHz | 4.25..5.75 MHz | 5.12 | 4.54 | 4.72 | 5.62 | extracted, whole |
+| offset, 0.3 GHz | 4.25..5.75 MHz | 5.11 | 4.91 | 5.01 | 5.37 | extracted, whole |
+| offset_mismatch, 0.3 GHz, 4 draws | 4.25..5.75 MHz | 5.13, 5.09; two draws no figure, lines 12.0 and 11.5 mV from vcm (listed) | - | - | - | extracted, whole |
+| insertion_loss | <= 5 dB | 3.16 | 2.77 | 3.18 | 3.31 | extracted, whole |
+| insertion_loss_extracted (core) | <= 5 dB | 3.19 | 2.73 | 2.96 | 3.37 | extracted core in the schematic rig, core (counted as schematic: listed) |
+| attenuation | >= 8 dB | 9.01 | 8.50 | 8.09 | 8.76 | extracted, whole |
+| blocker | <= 1 dB | 0.002 | -0.057 | -0.028 | -0.005 | extracted, blocker |
+| cmfb_pm | >= 50 deg | 63.1 | 65.1 | 75.2 | 56.1 | schematic, cmfb |
+| cal_time | <= 2 us | 1.431 | 1.431 | 1.431 | 1.431 | whole (58th clkref edge) |
+| power, 0.9 GHz | <= 11 mW | 9.15 | 8.13 | 9.55 | 9.14 | extracted, whole |
+| startup | <= 1 us | 0.64 | 0.85 | 0.78 | 0.54 | extracted, startup |
+| cal_search_offset a / b | 1..62 | 22 / 27 | 47 / 59 | 47 / 55 | 8 / 9 | schematic, cal_offset |
 | flow_violations / setup / hold | 0 / >= 0 / >= 0 ns | 0 / 17.19 / 0.097 | - | - | - | routed logic, flow (slow and fast libraries, 5 % derate) |
-| logic_bench / logic_reset | 0 | 0 / 0 | - | - | - | RTL, logic |
-| cal_error (own, +-3 %) | | -1.22 | -2.90 | -2.27 | +2.59 | schematic, cal |
-| cal_gm_drift (own, +-3 %) | | -0.62 | +0.18 | +0.18 | -1.32 | schematic, cal_temp (code 28, -40 against 85 C) |
-| cgm_start (own, <= 1000 ns) | | 704 | 553 | 828 | 580 | schematic, cgm_ref (no overshoot) |
-| phase edge / power / line C (own) | 60 ps / 6.5 mW / 0.7 pF | 48.7 / 6.91 / 0.778 | 57.1 / - / 0.780 | 63.5 / - / 0.782 | 37.7 / - / 0.776 | schematic with the drawn wire loads, phase_path (listed) |
+| cal_error (own, +-3 %) | | +0.36 | -2.11 | -0.61 | +2.32 | schematic, cal |
+| cgm_start (own, <= 1000 ns) | | 724 | 568 | 852 | 596 | schematic, cgm_ref (no overshoot) |
+| phase edge / power / line C (own) | 60 ps / 6.5 mW / 0.7 pF | 49.5 / 7.01 / 0.797 | 58.0 / - / 0.799 | 64.4 / - / 0.801 | 38.3 / - / 0.795 | schematic with the drawn wire loads, phase_path (listed) |
 
-Calibrated codes 29 (tt), 56 (slow_cold), 54 to 55 (slow_hot), 12 (fast_cold). Before
-calibration (open_loop, code 32, extracted, stretch row): 5.07, 3.50, 3.62, 6.75 MHz.
-Power at tt, 0.9 GHz: see doc/datasheet_power.png. The drawn core is 611.8 x 770.7 um
-(0.473 mm2): LVS matches, capacitance is extracted, DRC passes every rule but the kit's
+Calibrated codes 26 (tt), 54 (slow_cold), 54 (slow_hot), 9 (fast_cold). Before
+calibration (open_loop, code 32, extracted, stretch row): 5.29, 3.73, 3.86, 6.99 MHz.
+The model rows (model bench) at tt: model_match 0.116, model_range 0.146 MHz; slow_hot
+0.113 / 0.159 MHz; at slow_cold the model bench's transistor multitone (open_loop at the
+model's code 61) failed its operating point in that run (doc/failures.md 33); the noise
+and G_m-drift figures are in the datasheet. The drawn core is 611.8 x 767.4 um
+(0.470 mm2): LVS matches, capacitance is extracted, DRC passes every rule but the kit's
 recommended total MIM area per chip (listed).
 
 ## Set-up and commands

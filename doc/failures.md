@@ -430,3 +430,11 @@ ngspice runs at the typical corner unless stated.
   (offset 4.72 MHz, insertion loss 3.18 dB). Cost, phase_path with the drawn wire loads
   (schematic): edges 64.4 ps at slow_hot (was 63.5), power 7.01 mW at tt (was 6.91), line
   0.80 pF (was 0.78); the drawn RF line's wiring 107 fF (was 103).
+
+## 33. The model bench's multitone failed its operating point at slow_cold
+- Seen: in the CI run at commit 5d64740 the model bench's open_loop at the model's code 61,
+  slow_cold, extracted core, stopped at the operating point (gmin and source stepping;
+  singular matrix at line_pre's foot node f), as the startup deck had (entry 31); the
+  sign-off's own open_loop runs at code 32 converged.
+- Fix: the same node set in benches/open_loop.sp: open_loop at slow_cold, code 61, ran
+  (4.61 MHz, lines 1.06 mV from vcm; signoff sim run).
