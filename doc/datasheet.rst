@@ -189,6 +189,13 @@ power split at tt, 0.9 GHz.
 .. image:: datasheet_hf.png
 .. image:: datasheet_offset.png
 .. image:: datasheet_power.png
+
+Compression of the passband tone against the blocker's level at f0 + 80 MHz (``make
+compression``, tt, 0.9 GHz, extracted core, run of 23 December 2026 at commit 5d64740):
+0.01 dB at -5 dBm, -0.11 at +1, -0.13 at +4 dBm; at +7 dBm the RF lines sit 21.4 mV from
+vcm, so that point fails its own check (marked).
+
+.. image:: datasheet_compression.png
 .. image:: layout.png
 
 Not met

@@ -90,7 +90,7 @@ def compression(run, out):
         ax.legend(fontsize=7)
     ax.axhline(1.0, color="0.5", ls="--", lw=0.8)
     ax.set(xlabel="blocker at f0 + 80 MHz (dBm)", ylabel="compression (dB)",
-           title="Passband tone compression, tt, 0.9 GHz (transistors, extracted core)")
+           title="Compression, tt, 0.9 GHz (transistors, extracted core)")
     ax.grid(alpha=0.3)
     fig.tight_layout()
     fig.savefig(Path(out) / "datasheet_compression.png", dpi=110)

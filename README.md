@@ -117,13 +117,13 @@ Longer runs, outside CI, each printing its result:
 
 ## Speed (one run, one corner, one thread)
 
-The last CI run took 4045 s (67 min) on 8 cores: signoff/filter.toml 3428 s, signoff/core.toml
-588 s; the target once the extracted core runs is 45 min (listed under speed). The calibrating benches hold clk2x until 50 ns before
+The last CI run (commit 5d64740) took 4990 s (83 min) on 8 cores: signoff/filter.toml 4216 s,
+signoff/core.toml 740 s (the run before, 4045 s); the target once the extracted core runs is 45 min (listed under speed). The calibrating benches hold clk2x until 50 ns before
 done (done at 1.43 us); the window is 1/3 us on a 3 MHz tone grid from 60 ns after the
 phases start, which keeps the fit within 0.05 MHz of a longer settling at tt
 (doc/failures.md 14).
 
-Each bench's time at tt in that CI run (one ngspice thread a run, eight runs at a time on
+Each bench's time at tt in the run of 4045 s (one ngspice thread a run, eight runs at a time on
 eight cores; filter rows on the extracted core), from its run folder's first and last files:
 
 | bench | target | time, CI run | periods after done |
