@@ -164,12 +164,12 @@ same corner and from the drawn core.
    * - model against transistors, 0.9 GHz
      - at most 0.3 MHz
      - 0.116
-     - 0.116 (fast_cold); slow_cold gave no figure in this run
+     - 0.228 (slow_cold, a later run with the fix of doc/failures.md 33)
      - model and extracted, model
    * - model's worst distance from 5.0 MHz, 0.3 to 0.9 GHz
      - at most 0.75 MHz
      - 0.146
-     - 0.570 (fast_cold); slow_cold gave no figure in this run
+     - 0.570 (fast_cold); slow_cold 0.158 in the later run
      - model, model
    * - routed SAR logic: violations, setup and hold slack
      - 0, at least 0, at least 0 ns

@@ -269,4 +269,4 @@ Figures are schematic ngspice runs unless a row says otherwise, and each names i
      - medium
      - capacitance matrix and gate windows from the drawn core (doc/failures.md 28); the planted fault now in the model
      - ``model_match`` and ``model_range`` rows; fault model_cc_left_out
-     - tt 0.116 / 0.146, slow_hot 0.113 / 0.159, fast_cold 0.116 / 0.570 MHz (model bench, CI run of 23 December 2026, commit 5d64740); slow_cold gave no figure there (doc/failures.md 33)
+     - tt 0.116 / 0.146, slow_hot 0.113 / 0.159, fast_cold 0.116 / 0.570 MHz (model bench, CI run of 23 December 2026, commit 5d64740); slow_cold gave no figure there; with the node set of doc/failures.md 33: 0.228 / 0.158 MHz (model bench, signoff sim run)

@@ -72,7 +72,8 @@ Calibrated codes 26 (tt), 54 (slow_cold), 54 (slow_hot), 9 (fast_cold). Before
 calibration (open_loop, code 32, extracted, stretch row): 5.29, 3.73, 3.86, 6.99 MHz.
 The model rows (model bench): model_match 0.116 (tt), 0.113 (slow_hot), 0.116 MHz
 (fast_cold); model_range 0.146, 0.159, 0.570 MHz; at slow_cold the model bench's transistor multitone (open_loop at the
-model's code 61) failed its operating point in that run (doc/failures.md 33); the noise
+model's code 61) failed its operating point in that run; with the node set of
+doc/failures.md 33 a signoff sim run of the model bench gives 0.228 / 0.158 MHz there; the noise
 and G_m-drift figures are in the datasheet. The drawn core is 611.8 x 767.4 um
 (0.470 mm2): LVS matches, capacitance is extracted, DRC passes every rule but the kit's
 recommended total MIM area per chip (listed).

@@ -437,4 +437,5 @@ ngspice runs at the typical corner unless stated.
   singular matrix at line_pre's foot node f), as the startup deck had (entry 31); the
   sign-off's own open_loop runs at code 32 converged.
 - Fix: the same node set in benches/open_loop.sp: open_loop at slow_cold, code 61, ran
-  (4.61 MHz, lines 1.06 mV from vcm; signoff sim run).
+  (4.61 MHz, lines 1.06 mV from vcm; signoff sim run), and the model bench at slow_cold gives
+  model_match 0.228, model_range 0.158 MHz.
