@@ -12,9 +12,9 @@ JOBS     ?= $(shell nproc)
 
 # xschem/xschemrc sources the kit's xschemrc and adds xschem/ for the project's symbols.
 # Leaf blocks (xschem) and the port order that the architecture fixes for each.
-LEAVES := switch_bank bb_cap line_pre phase_gen phase_driver gm_slice cmfb shift_cell bias_dac sc_resistor strongarm
+LEAVES := switch_bank bb_pair line_pre phase_gen phase_driver gm_slice cmfb shift_cell bias_dac sc_resistor strongarm
 PORTS_switch_bank  := rfp rfn g1 g2 g3 g4 b1 b2 b3 b4 vss
-PORTS_bb_cap       := top vss
+PORTS_bb_pair      := a b vss
 PORTS_line_pre     := rfp rfn done vdd vss
 PORTS_phase_gen    := clk2x en p1 p2 p3 p4 vdd vss
 PORTS_phase_driver := in out vdd vss

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {sc_resistor: C_ref = 11 units of the bb_cap unit (cap_cmim 25.5 x 25.5 um, 0.98 pF) = 10.8 pF,
+T {sc_resistor: C_ref = 11 units of the bb_pair unit (cap_cmim 25.5 x 25.5 um, 0.98 pF) = 10.8 pF,
 charged to a in ck1 and dumped to b in ck2 (non-overlapping): R = 1/(f_ref C_ref) = 2.32 kohm at 40 MHz.
 The ratio C_ref/C_BB of one unit type sets the calibrated shift: 11 units against 100, since the drawn
 b nodes carry about 5 pF of wiring and the N-path sits a few % below G_m/(2 pi C_BB) (doc/failures.md 24).} -900 -1100 0 0 0.3 0.3 {}

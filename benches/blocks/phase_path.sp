@@ -31,10 +31,8 @@ xd4 p4 g4 vdd_d 0 phase_driver
 xsw rfp rfn g1 g2 g3 g4 b1 b2 b3 b4 0 switch_bank
 
 * baseband nodes, held at vcm through 1 kohm (the cmfb's place)
-xc1 b1 0 bb_cap
-xc2 b2 0 bb_cap
-xc3 b3 0 bb_cap
-xc4 b4 0 bb_cap
+xc13 b1 b3 0 bb_pair
+xc24 b2 b4 0 bb_pair
 Vcm vcm 0 {vcm}
 Rb1 b1 vcm 1k
 Rb2 b2 vcm 1k
