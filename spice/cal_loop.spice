@@ -26,10 +26,13 @@ xrb lo  vss vss rppd w=1u l=32.2u m=1 b=0
 * it almost linearly, so the SC samples hi - lo about 2 % below its mean, which the replica
 * sees (seen at slow_cold: 80.6 against 82.3 mV); the replica's own compression at the test
 * voltage (0.6 to 3.5 %) lies the other way.
-xchi1 hi vss cap_cmim w=130u l=130u m=1
-xchi2 hi vss cap_cmim w=130u l=130u m=1
-xclo1 lo vss cap_cmim w=130u l=130u m=1
-xclo2 lo vss cap_cmim w=130u l=130u m=1
+* The reservoirs are PMOS capacitors (gate on the leg, channel at vdd, inverted at 0.25 to
+* 0.35 V): no ratio rests on them. 400/5 um, 80 fingers: about 23 pF each, 5 um fingers
+* keep the channel's series resistance near 20 ohm a leg
+xchi1 vdd hi vdd vdd sg13_lv_pmos w=400u l=5u ng=80 m=1
+xchi2 vdd hi vdd vdd sg13_lv_pmos w=400u l=5u ng=80 m=1
+xclo1 vdd lo vdd vdd sg13_lv_pmos w=400u l=5u ng=80 m=1
+xclo2 vdd lo vdd vdd sg13_lv_pmos w=400u l=5u ng=80 m=1
 
 * --- chop mux: tp = chop ? lo : hi, tn = chop ? hi : lo (4/0.13 um NMOS, gates at vdd) ---
 * chop swaps only the test polarity; the logic inverts cmp while chop is high, so the

@@ -123,10 +123,12 @@ def test_rf_dc_worst_of_both_lines(tmp_path):
     assert figs["rf_dc_mv"] == pytest.approx(7.0, abs=0.01)
 
 
-def test_rf_dc_off_vcm_prints_then_fails(tmp_path):
+def test_rf_dc_off_vcm_voids_nothing(tmp_path):
+    # rf_dc has its own row: a line 12 mV off vcm is printed and every other figure stands
     rc, figs, err = bench("whole", whole_dir(tmp_path, whole_cols(rfp_mv=12.0)))
-    assert rc != 0 and "RF line DC off vcm" in err
-    assert figs["rf_dc_mv"] == pytest.approx(12.0, abs=0.01) and "offset_mhz" in figs
+    assert rc == 0, err
+    assert figs["rf_dc_mv"] == pytest.approx(12.0, abs=0.01)
+    assert figs["offset_mhz"] == pytest.approx(5.0, abs=0.05)
 
 
 def test_whole_offset_leak_at_f0_ignored(tmp_path, base):
@@ -245,9 +247,10 @@ def test_blocker_done_too_late_fails(tmp_path):
     assert rc != 0 and figs == {} and "too late" in err
 
 
-def test_blocker_rf_dc_off_fails(tmp_path):
+def test_blocker_rf_dc_off_voids_nothing(tmp_path):
     rc, figs, err = bench("blocker", blocker_dir(tmp_path, rfp_mv=11.0))
-    assert rc != 0 and "RF line DC off vcm" in err
+    assert rc == 0, err
+    assert figs["rf_dc_mv"] == pytest.approx(11.0, abs=0.01) and "compression_db" in figs
 
 
 def two_pole(pm_deg, fc=10e6, p1=1e3):

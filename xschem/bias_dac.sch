@@ -112,10 +112,12 @@ C {sg13g2_pr/rppd.sym} -700 -150 0 0 {name=RB w=0.5u l=9.5u model=rppd body=vss 
 C {lab_pin.sym} -700 -180 0 0 {name=l63 lab=vcm}
 C {lab_pin.sym} -700 -120 0 0 {name=l64 lab=vss}
 T {10 kohm (19 squares): vcm = vdd/4} -670 -190 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} -500 -150 0 0 {name=CV[1:0] model=cap_cmim w=25.5u l=25.5u m=1 spiceprefix=X}
-C {lab_pin.sym} -500 -180 0 0 {name=l65 lab=vcm}
-C {lab_pin.sym} -500 -120 0 0 {name=l66 lab=vss}
-T {2 units of 0.98 pF: vcm decoupling} -470 -190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -500 -150 0 0 {name=MCV[1:0] l=10u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -520 -150 0 0 {name=l65 lab=vcm}
+C {lab_pin.sym} -480 -180 0 0 {name=l66 lab=vdd}
+C {lab_pin.sym} -480 -150 0 0 {name=l147 lab=vdd}
+C {lab_pin.sym} -480 -120 0 0 {name=l148 lab=vdd}
+T {vcm decoupling: 2 PMOS capacitors of 10/10 um, about 1.1 pF each (inverted: gate at vcm, channel at vdd); no ratio rests on it, so no MIM} -470 -190 0 0 0.2 0.2 {}
 C {capa.sym} -300 -150 0 0 {name=CW value=150f}
 T {wire estimate: vtail strap to 17 slices} -270 -170 0 0 0.2 0.2 {}
 C {lab_pin.sym} -300 -180 0 0 {name=l67 lab=vtail}
