@@ -149,11 +149,22 @@ def split_caps(M):
     base = dict(c_line=(ground["rfp"] + ground["rfn"]) / 2,
                 c_bb=tuple(ground[f"b{k}"] for k in range(1, 5)),
                 c_c=(ground["cp"] + ground["cn"]) / 2, c_x=c_x)
+    c_diff = diff_caps(M)
     if not (0.05e-12 < base["c_line"] < 2e-12 and 0.05e-12 < base["c_c"] < 2e-12
-            and all(50e-12 < c < 200e-12 for c in base["c_bb"])):
+            and all(50e-12 < c < 200e-12 for c in c_diff)):
         raise BenchError(f"core_caps: line, C_BB or C_c out of reason ({base['c_line']:.3g}, "
-                         f"{base['c_bb'][0]:.3g}, {base['c_c']:.3g} F)")
+                         f"{c_diff[0]:.3g}, {base['c_c']:.3g} F)")
     return base
+
+
+def diff_caps(M):
+    """C_BB of b1..b4 as the differential signal sees it: the node's capacitance to ground
+    plus twice its coupling to the opposite node (b1-b3, b2-b4), which always carries the
+    opposite voltage."""
+    M = 0.5 * (M + M.T)
+    i = {n: k for k, n in enumerate(CORE)}
+    pair = {"b1": "b3", "b3": "b1", "b2": "b4", "b4": "b2"}
+    return tuple(M[i[n]].sum() - 2 * M[i[n], i[pair[n]]] for n in ("b1", "b2", "b3", "b4"))
 
 
 def transistor_offset(work, header, netlist, code):
@@ -218,7 +229,7 @@ def main():
             ("offset_model_mhz", model_09), ("offset_transistor_mhz", tr),
             ("offset_model_03_mhz", at[SWEEP[0]]), ("code", code), ("code_a", a), ("code_b", b),
             ("g_m_ms", g_m * 1e3), ("c_ref_pf", c_ref * 1e12), ("v_test_mv", v_test * 1e3),
-            ("c_bb_pf", np.mean(base["c_bb"]) * 1e12), ("c_c_pf", base["c_c"] * 1e12),
+            ("c_bb_pf", np.mean(diff_caps(M)) * 1e12), ("c_g_pf", np.mean(base["c_bb"]) * 1e12), ("c_c_pf", base["c_c"] * 1e12),
             ("c_line_pf", base["c_line"] * 1e12), ("c_b13_pf", -M[2, 4] * 1e12),
             ("c_b24_pf", -M[3, 5] * 1e12), ("r_on_ohm", ph["r_on_ohm"]),
             ("gate_on_pct", 100 * np.mean([end - start for start, end in gates]))]

@@ -129,3 +129,21 @@ def test_split_caps_out_of_reason_fails():
                   cp=0.5e-12, cn=0.6e-12)
     with pytest.raises(bench.BenchError):
         bench.split_caps(maxwell(ground, []))
+
+
+def test_floating_pairs_pass_the_guard_on_their_differential_capacitance():
+    # C_g 13 pF a node, C_f 43 pF between opposite nodes: 13 + 2 x 43 = 99 pF differential
+    ground = dict(rfp=0.34e-12, rfn=0.36e-12, b1=13e-12, b2=13e-12, b3=13e-12, b4=14e-12,
+                  cp=0.5e-12, cn=0.6e-12)
+    M = maxwell(ground, [("b1", "b3", 43e-12), ("b2", "b4", 43e-12)])
+    got = bench.split_caps(M)
+    assert got["c_bb"] == pytest.approx((13e-12, 13e-12, 13e-12, 14e-12))
+    assert bench.diff_caps(M) == pytest.approx((99e-12, 99e-12, 99e-12, 100e-12))
+
+
+def test_floating_pairs_on_the_wrong_nodes_fail_the_guard():
+    # the same C_f between b1 and b2 (adjacent paths) gives b1..b4 no differential 100 pF
+    ground = dict(rfp=0.34e-12, rfn=0.36e-12, b1=13e-12, b2=13e-12, b3=13e-12, b4=13e-12,
+                  cp=0.5e-12, cn=0.6e-12)
+    with pytest.raises(bench.BenchError):
+        bench.split_caps(maxwell(ground, [("b1", "b2", 43e-12), ("b3", "b4", 43e-12)]))
