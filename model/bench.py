@@ -8,8 +8,10 @@ from pathlib import Path
 
 import numpy as np
 
+from meas import cal as cal_meas
 from meas import open_loop as ol_meas
 from meas import phase as ph_meas
+from meas.power import window_mean
 from meas.wave import MeasError, crossings, read_table
 
 from .calibration import calibrate
@@ -20,6 +22,7 @@ F_REF = 40e6
 SLICES = 8                       # a shift cell
 TARGET_MHZ = 5.0
 SWEEP = np.arange(3e8, 9e8 + 1, 5e7)
+LOOP_WINDOW = (0.9e-6, 1.1e-6)   # balance.sp's settled record
 CORE = ("rfp", "rfn", "b1", "b2", "b3", "b4", "cp", "cn")      # core_caps.sp's rows
 NODES = (RFP, RFN) + B + (CP, CN)                               # the same in the model
 
@@ -98,13 +101,83 @@ def slice_table(path):
 
 
 def at_code(body, code):
-    """benches/open_loop.sp with its held DAC at code."""
+    """A deck with a held DAC (open_loop.sp, model/balance.sp) at code."""
     if not 0 <= code < 64:
         raise BenchError(f"code {code} outside 0..63")
     body, n = re.subn(r"^(\.param .*\bcode=)32\b", rf"\g<1>{code}", body, flags=re.M)
     if n != 1:
-        raise BenchError("benches/open_loop.sp: no code parameter")
+        raise BenchError("deck: no code parameter")
     return body
+
+
+def loop_balance(tab, t0, t1):
+    """The calibration loop's terms over [t0, t1] from balance_loop.txt: v_rep, the
+    replica's test input over whole clkref periods; v_sc, the feed that C_ref takes away
+    where ck1 falls; lag, the held copy less the output where ck2 falls (the hold opens).
+    The replica balances C_ref when G v_rep = f_ref C_ref (v_sc + held)."""
+    for n in ("time", "ck1", "ck2", "v_rep", "v_feed", "v_out", "v_held"):
+        if n not in tab:
+            raise BenchError(f"balance_loop.txt: no {n}")
+    t = tab["time"]
+    level = 0.5 * float(np.max(tab["ck1"]))
+    f1 = [x for x in crossings(t, tab["ck1"], level, False) if t0 <= x <= t1]
+    f2 = [x for x in crossings(t, tab["ck2"], level, False) if t0 <= x <= t1]
+    if len(f1) < 3 or len(f2) < 2:
+        raise BenchError(f"balance: {len(f1)} ck1 and {len(f2)} ck2 falls in the window")
+    v_rep = window_mean(t, tab["v_rep"], f1[0], f1[-1], "v_rep")
+    v_sc = float(np.mean(np.interp(f1, t, tab["v_feed"])))
+    lag = float(np.mean(np.interp(f2, t, tab["v_held"]) - np.interp(f2, t, tab["v_out"])))
+    if not (0.01 < v_sc < 0.3 and 0.01 < v_rep < 0.3):
+        raise BenchError(f"balance: test voltages {v_rep} and {v_sc} V out of reason")
+    return dict(v_rep=v_rep, v_sc=v_sc, lag=lag)
+
+
+def balance(work, header, netlist, code):
+    """The calibration loop held at code: its balance terms and C_ref."""
+    name = f"balance_{code}"
+    body = at_code((ROOT / "benches/model/balance.sp").read_text(), code)
+    ngspice(work, name, deck(name, body, header, netlist).replace("balance.txt", f"{name}.txt")
+            .replace("balance_loop.txt", f"{name}_loop.txt"))
+    bal = numbers(work / f"{name}.txt", ["v_test", "c_ref"])
+    c_ref = bal["c_ref"][0]
+    if not 1e-12 < c_ref < 1e-10:
+        raise BenchError(f"balance: C_ref {c_ref} F out of reason")
+    out = loop_balance(read_table(work / f"{name}_loop.txt"), *LOOP_WINDOW)
+    out["c_ref"] = c_ref
+    return out
+
+
+def slices(work, header, netlist, v_rep, tag):
+    """A slice's G_m, its G at the test voltage v_rep and its output conductance, per code."""
+    name = f"slices_{tag}"
+    body = (ROOT / "benches/model/slices.sp").read_text().replace("slices.txt", f"{name}.txt")
+    ngspice(work, name, deck(name, body, header, netlist, f".param vt={v_rep:.6g}"))
+    return slice_table(work / f"{name}.txt")
+
+
+def model_search(work, header, netlist):
+    """The model's calibration: the replica's G at its test input against f_ref C_ref
+    times v_sc / v_rep, both read from the loop held at the code it looks at; once from
+    code 32, once more from the code found."""
+    bal = balance(work, header, netlist, 32)
+    sl = slices(work, header, netlist, bal["v_rep"], 32)
+    first = calibrate(lambda c: sl[c, 2], F_REF * bal["c_ref"] * bal["v_sc"] / bal["v_rep"])[2]
+    bal = balance(work, header, netlist, first)
+    sl = slices(work, header, netlist, bal["v_rep"], first)
+    a, b, code = calibrate(lambda c: sl[c, 2], F_REF * bal["c_ref"] * bal["v_sc"] / bal["v_rep"])
+    return a, b, code, sl, bal
+
+
+def transistor_calibration(work, header, netlist):
+    """The calibration block deck from reset: the transistors' code."""
+    d = work / "cal"
+    d.mkdir(exist_ok=True)
+    ngspice(d, "cal", deck("cal", (ROOT / "benches/blocks/cal.sp").read_text(), header, netlist))
+    figs, failures = cal_meas.measure(d)
+    figs = dict(figs)
+    if failures or "code" not in figs:
+        raise BenchError(f"cal: {'; '.join(failures) or 'no code'}")
+    return int(round(figs["code"]))
 
 
 def core_run(work, header, netlist, name, code, extra=""):
@@ -168,7 +241,7 @@ def diff_caps(M):
 
 
 def transistor_offset(work, header, netlist, code):
-    """The open_loop rig with the DAC held at the model's code, at 0.9 GHz."""
+    """The open_loop rig with the DAC held at code, at 0.9 GHz: its figures."""
     body = (ROOT / "benches/open_loop.sp").read_text()
     cells = Path(netlist).read_text().lower()
     if ".subckt filter_core " in cells:
@@ -181,7 +254,7 @@ def transistor_offset(work, header, netlist, code):
         raise BenchError(f"open_loop at code {code}: {'; '.join(failures) or 'no offset'}")
     if round(figs["code"]) != code:
         raise BenchError(f"open_loop ran at code {figs['code']}, not {code}")
-    return figs["offset_mhz"]
+    return figs
 
 
 def main():
@@ -193,44 +266,47 @@ def main():
     ngspice(work, "phase_path", deck("phase_path", read("blocks/phase_path.sp"), header, netlist,
                                      ".param f0=9e8"))
     ph = dict(ph_meas.measure(work)[0])
-    ngspice(work, "balance", deck("balance", read("model/balance.sp"), header, netlist))
-    bal = numbers(work / "balance.txt", ["v_test", "c_ref"])
-    v_test = bal["v_test"][0] - bal["v_test"][1]
-    c_ref = bal["c_ref"][0]
-    if not (0.01 < v_test < 0.3 and 1e-12 < c_ref < 1e-10):
-        raise BenchError(f"balance: test voltage {v_test} V or C_ref {c_ref} F out of reason")
-    ngspice(work, "slices", deck("slices", read("model/slices.sp"), header, netlist,
-                                 f".param vt={v_test:.6g}"))
-    sl = slice_table(work / "slices.txt")
-
-    # the calibration: a slice's G at the test voltage against f_ref C_ref
-    a, b, code = calibrate(lambda c: sl[c, 2], F_REF * c_ref)
-    g_m, g_o = SLICES * sl[code, 1], SLICES * sl[code, 3]
-    # the core as drawn, at that code: the lines', b nodes' and compensation nodes'
-    # capacitance, and the gates' windows from its own drivers and gate wiring
+    # the two calibrations: the model's search and the transistors' from reset
+    a, b, code, sl, bal = model_search(work, header, netlist)
+    code_tr = transistor_calibration(work, header, netlist)
+    # the core as drawn, at the model's code: the lines', b nodes' and compensation
+    # nodes' capacitance, and the gates' windows from its own drivers and gate wiring
     M = core_caps(work, header, netlist, code)
     core_run(work, header, netlist, "core_gates", code, ".param f0=9e8")
     gates = gate_windows(work, "core_gates")
-    base = dict(g_m=g_m, g_o=g_o, r_on=ph["r_on_ohm"], r_on_c=ph["r_on_ohm"] * 168 / 20,
-                gates=gates, **split_caps(M))
-    at = {f0: figures(Filter(f0=f0, **base))["offset_mhz"] for f0 in SWEEP}
+    common = dict(r_on=ph["r_on_ohm"], r_on_c=ph["r_on_ohm"] * 168 / 20, gates=gates,
+                  **split_caps(M))
+    at_c = lambda c, f0: Filter(f0=f0, g_m=SLICES * sl[c, 1], g_o=SLICES * sl[c, 3], **common)
+    at = {f0: figures(at_c(code, f0))["offset_mhz"] for f0 in SWEEP}
     model_09 = at[SWEEP[-1]]
+    model_tr = figures(at_c(code_tr, 9e8))
     # for the datasheet: offset against f0, and H(f) about 0.3, 0.6 and 0.9 GHz
     (work / "model_sweep.txt").write_text(
         "f0 offset_mhz\n" + "".join(f"{f0:.6g} {v:.6g}\n" for f0, v in at.items()))
     df = np.arange(-80e6, 30e6 + 1, 0.5e6)
     rows = ["df " + " ".join(f"h_{int(f0 / 1e6)}_db" for f0 in (3e8, 6e8, 9e8))]
-    hs = [20 * np.log10(np.abs(transfer(Filter(f0=f0, **base), f0 + df))) for f0 in (3e8, 6e8, 9e8)]
+    hs = [20 * np.log10(np.abs(transfer(at_c(code, f0), f0 + df))) for f0 in (3e8, 6e8, 9e8)]
     rows += [f"{d:.6g} " + " ".join(f"{h[i]:.6g}" for h in hs) for i, d in enumerate(df)]
     (work / "model_hf.txt").write_text("\n".join(rows) + "\n")
-    tr = transistor_offset(work, header, netlist, code)
-    figs = [("offset_error_mhz", abs(model_09 - tr)),
+    # the transistors at their own code, against the model calibrated by itself; the two
+    # parts: the codes' difference (in the model) and the offsets at the transistors' code
+    tr = transistor_offset(work, header, netlist, code_tr)
+    figs = [("offset_error_mhz", abs(model_09 - tr["offset_mhz"])),
             ("offset_dev_mhz", max(abs(v - TARGET_MHZ) for v in at.values())),
-            ("offset_model_mhz", model_09), ("offset_transistor_mhz", tr),
-            ("offset_model_03_mhz", at[SWEEP[0]]), ("code", code), ("code_a", a), ("code_b", b),
-            ("g_m_ms", g_m * 1e3), ("c_ref_pf", c_ref * 1e12), ("v_test_mv", v_test * 1e3),
-            ("c_bb_pf", np.mean(diff_caps(M)) * 1e12), ("c_g_pf", np.mean(base["c_bb"]) * 1e12), ("c_c_pf", base["c_c"] * 1e12),
-            ("c_line_pf", base["c_line"] * 1e12), ("c_b13_pf", -M[2, 4] * 1e12),
+            ("offset_code_part_mhz", model_09 - model_tr["offset_mhz"]),
+            ("offset_map_part_mhz", model_tr["offset_mhz"] - tr["offset_mhz"]),
+            ("offset_model_mhz", model_09), ("offset_transistor_mhz", tr["offset_mhz"]),
+            ("offset_model_03_mhz", at[SWEEP[0]]),
+            ("atten_model_db", model_tr["atten_60mhz_db"]),
+            ("atten_transistor_db", tr["atten_60mhz_db"]),
+            ("code", code), ("code_a", a), ("code_b", b), ("code_transistor", code_tr),
+            ("code_diff", code - code_tr),
+            ("g_m_ms", SLICES * sl[code, 1] * 1e3), ("c_ref_pf", bal["c_ref"] * 1e12),
+            ("v_test_mv", bal["v_rep"] * 1e3), ("v_sc_mv", bal["v_sc"] * 1e3),
+            ("hold_lag_mv", bal["lag"] * 1e3),
+            ("c_bb_pf", np.mean(diff_caps(M)) * 1e12), ("c_g_pf", np.mean(common["c_bb"]) * 1e12),
+            ("c_c_pf", common["c_c"] * 1e12),
+            ("c_line_pf", common["c_line"] * 1e12), ("c_b13_pf", -M[2, 4] * 1e12),
             ("c_b24_pf", -M[3, 5] * 1e12), ("r_on_ohm", ph["r_on_ohm"]),
             ("gate_on_pct", 100 * np.mean([end - start for start, end in gates]))]
     for k, v in figs:

@@ -22,17 +22,18 @@ xnc    cclk ck1n stn vdd vss sg13g2_nor2_1
 xrt vdd hi vss rppd w=1u l=110u m=1 b=0
 xrm hi  lo vss rppd w=1u l=38.2u m=1 b=0
 xrb lo  vss vss rppd w=1u l=32.2u m=1 b=0
-* 50 pF on each leg: a C_ref packet (0.5 pC) moves it by about 8 mV and the divider relaxes
-* it almost linearly, so the SC samples hi - lo about 2 % below its mean, which the replica
-* sees (seen at slow_cold: 80.6 against 82.3 mV); the replica's own compression at the test
-* voltage (0.6 to 3.5 %) lies the other way.
-* The reservoirs are PMOS capacitors (gate on the leg, channel at vdd, inverted at 0.25 to
-* 0.35 V): no ratio rests on them. 400/5 um, 80 fingers: about 23 pF each, 5 um fingers
-* keep the channel's series resistance near 20 ohm a leg
-xchi1 vdd hi vdd vdd sg13_lv_pmos w=400u l=5u ng=80 m=1
-xchi2 vdd hi vdd vdd sg13_lv_pmos w=400u l=5u ng=80 m=1
-xclo1 vdd lo vdd vdd sg13_lv_pmos w=400u l=5u ng=80 m=1
-xclo2 vdd lo vdd vdd sg13_lv_pmos w=400u l=5u ng=80 m=1
+* About 44 pF on each leg: a C_ref packet (0.5 pC) moves it by about 8 mV and the divider
+* relaxes it almost linearly, so C_ref takes hi - lo 1.5 to 3.6 % below the mean that the
+* replica sees (slow_cold the most); the replica's own compression at the test voltage (0.4
+* to 2.7 %) lies the other way. The reservoirs are PMOS capacitors (gate on the leg,
+* channel at vdd, inverted at 0.2 to 0.35 V): 380/5 um in 76 fingers, about 22 pF each;
+* 5 um fingers keep the channel's series resistance near 20 ohm a leg. Their size sets
+* that sag: 400 um put fast_cold's calibration one code higher (+4.1 %), 350 um
+* slow_cold's one lower (-3.2 %), doc/failures.md
+xchi1 vdd hi vdd vdd sg13_lv_pmos w=380u l=5u ng=76 m=1
+xchi2 vdd hi vdd vdd sg13_lv_pmos w=380u l=5u ng=76 m=1
+xclo1 vdd lo vdd vdd sg13_lv_pmos w=380u l=5u ng=76 m=1
+xclo2 vdd lo vdd vdd sg13_lv_pmos w=380u l=5u ng=76 m=1
 
 * --- chop mux: tp = chop ? lo : hi, tn = chop ? hi : lo (4/0.13 um NMOS, gates at vdd) ---
 * chop swaps only the test polarity; the logic inverts cmp while chop is high, so the

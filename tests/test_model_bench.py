@@ -147,3 +147,44 @@ def test_floating_pairs_on_the_wrong_nodes_fail_the_guard():
                   cp=0.5e-12, cn=0.6e-12)
     with pytest.raises(bench.BenchError):
         bench.split_caps(maxwell(ground, [("b1", "b2", 43e-12), ("b3", "b4", 43e-12)]))
+
+
+def loop_record(f_ref=40e6, periods=12, v_rep=0.09, sag=0.003, lag=-0.002, vdd=1.2):
+    """balance_loop.txt's columns: ck1 high in the first half of each clkref period, ck2 in
+    the second; the feed recovers linearly by 2 sag over each period from a dip at ck1's
+    rise, so that it reads v_rep - sag where ck1 falls and v_rep + sag where ck2 falls."""
+    T = 1 / f_ref
+    t = np.linspace(0, periods * T, periods * 400 + 1)
+    ph = (t % T) / T
+    ck1 = np.where(ph < 0.48, vdd, 0.0)
+    ck2 = np.where((ph >= 0.5) & (ph < 0.98), vdd, 0.0)
+    feed = v_rep - 2 * sag + 2 * sag * ph
+    out = 0.004 * np.sin(2 * np.pi * ph)
+    return {"time": t, "ck1": ck1, "ck2": ck2, "v_rep": np.full_like(t, v_rep),
+            "v_feed": feed, "v_out": out, "v_held": out + lag}
+
+
+def test_loop_balance_known_answer():
+    got = bench.loop_balance(loop_record(), 0.0, 12 / 40e6)
+    assert got["v_rep"] == pytest.approx(0.09, rel=1e-6)
+    # ck1 falls at 0.48 T, where the feed has made up 0.48 of its dip
+    assert got["v_sc"] == pytest.approx(0.09 - 0.006 + 0.006 * 0.48, abs=2e-5)
+    assert got["lag"] == pytest.approx(-0.002, abs=1e-6)
+
+
+def test_loop_balance_reads_the_feed_where_ck1_falls_not_where_it_rises():
+    # the same record with ck1 high in the second half: its fall now comes at the period's end
+    rec = loop_record()
+    ph = (rec["time"] % 25e-9) / 25e-9
+    rec["ck1"] = np.where((ph >= 0.5) & (ph < 0.98), 1.2, 0.0)
+    got = bench.loop_balance(rec, 0.0, 12 / 40e6)
+    assert got["v_sc"] == pytest.approx(0.09 - 0.006 + 0.006 * 0.98, abs=2e-5)
+
+
+def test_loop_balance_missing_column_or_short_window_fails():
+    rec = loop_record()
+    del rec["v_held"]
+    with pytest.raises(bench.BenchError):
+        bench.loop_balance(rec, 0.0, 12 / 40e6)
+    with pytest.raises(bench.BenchError):
+        bench.loop_balance(loop_record(), 0.0, 1.5 / 40e6)
