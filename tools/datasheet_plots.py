@@ -18,10 +18,11 @@ import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from meas.tones import FAR, GRID, TONE_WINDOW, phasor  # noqa: E402
-from meas.whole import RF_DC_LIMIT_MV  # noqa: E402
 from meas.wave import read_par, read_table  # noqa: E402
 
 CORNERS = ["tt", "slow_cold", "slow_hot", "fast_cold"]
+
+RF_DC_LIMIT_MV = 10.0            # the rf_dc row of signoff/filter.toml
 
 
 def figures(folder):
@@ -83,10 +84,10 @@ def compression(run, out):
     pts = np.array(compression_points(run))
     fig, ax = plt.subplots(figsize=(5.5, 3.0))
     ax.plot(pts[:, 0], pts[:, 1], "o-")
-    # a run whose lines sat 10 mV or more from vcm fails its own check: marked, not met
+    # a run whose lines sat 10 mV or more from vcm misses the rf_dc row: marked
     off = ~(pts[:, 2] < RF_DC_LIMIT_MV)
     if off.any():
-        ax.plot(pts[off, 0], pts[off, 1], "rx", ms=9, label="lines off vcm (check failed)")
+        ax.plot(pts[off, 0], pts[off, 1], "rx", ms=9, label="lines off vcm (rf_dc missed)")
         ax.legend(fontsize=7)
     ax.axhline(1.0, color="0.5", ls="--", lw=0.8)
     ax.set(xlabel="blocker at f0 + 80 MHz (dBm)", ylabel="compression (dB)",
