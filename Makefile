@@ -110,19 +110,23 @@ tools-check:
 # every configuration in signoff/ (the limits files are included by them, not run).
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # Each step's wall time goes to build/test/times.txt; a failing test or SIGNOFF FAIL fails.
+# The configurations run at once, each on every core: the short one fills the cores that the
+# long one leaves idle while its last runs finish.
 test: all
 	@mkdir -p build/test; : >build/test/times.txt
-	@t=$$(date +%s); $(PYTHON) -m pytest -q tests; \
-	  echo "pytest: $$(( $$(date +%s) - t )) s" >>build/test/times.txt
-	@t=$$(date +%s); sh tests/logic/run.sh; \
-	  echo "logic benches: $$(( $$(date +%s) - t )) s" >>build/test/times.txt
+	@t=$$(date +%s); rc=0; $(PYTHON) -m pytest -q tests || rc=$$?; \
+	  echo "pytest: $$(( $$(date +%s) - t )) s" >>build/test/times.txt; exit $$rc
+	@t=$$(date +%s); rc=0; sh tests/logic/run.sh || rc=$$?; \
+	  echo "logic benches: $$(( $$(date +%s) - t )) s" >>build/test/times.txt; exit $$rc
+	@for cfg in $(CONFIGS); do n=$$(basename $$cfg .toml); \
+	  ( t=$$(date +%s); signoff run $$cfg -j $(JOBS) >build/test/signoff_$$n.txt 2>&1; \
+	    echo $$? >build/test/signoff_$$n.rc; \
+	    echo "signoff run $$cfg: $$(( $$(date +%s) - t )) s" >build/test/time_$$n.txt ) & done; wait
 	@status=0; for cfg in $(CONFIGS); do n=$$(basename $$cfg .toml); \
-	  t=$$(date +%s); signoff run $$cfg -j $(JOBS) >build/test/signoff_$$n.txt 2>&1; rc=$$?; \
-	  cat build/test/signoff_$$n.txt; \
-	  echo "signoff run $$cfg: $$(( $$(date +%s) - t )) s" >>build/test/times.txt; \
+	  cat build/test/signoff_$$n.txt; cat build/test/time_$$n.txt >>build/test/times.txt; \
 	  last=$$(tail -n 1 build/test/signoff_$$n.txt); \
 	  case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; \
-	    *) echo "signoff $$cfg: $$last (exit $$rc)"; status=1 ;; esac; done; exit $$status
+	    *) echo "signoff $$cfg: $$last (exit $$(cat build/test/signoff_$$n.rc))"; status=1 ;; esac; done; exit $$status
 
 # Longer runs, outside CI; each keeps its printed result under build/ (and fails with
 # the run) and, where said, writes a generated page in doc/.
