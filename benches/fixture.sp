@@ -1,5 +1,6 @@
 * fixture: the filter's bench surroundings
-.subckt fixture ep en rfp rfn lp ln tlp tln clk2x clkref iref params: t_ck=0.2n t_ref=12.5n
+* rf_fixture: the RF source and LNA load of the filter, and a thru arm
+.subckt rf_fixture ep en rfp rfn lp ln tlp tln
 * filter arm
 Rsp ep sp 50
 Csp sp rfp 1n
@@ -25,6 +26,11 @@ Rtln tln 0 5k
 * the thru line has no DC path through its capacitors: 1 Gohm sets its level
 Rtdp tp 0 1g
 Rtdn tn 0 1g
+.ends rf_fixture
+
+* fixture: rf_fixture with the filter's clocks and iref
+.subckt fixture ep en rfp rfn lp ln tlp tln clk2x clkref iref params: t_ck=0.2n t_ref=12.5n
+xrf ep en rfp rfn lp ln tlp tln rf_fixture
 * clk2x held low until t_ck: a late clock, and no phase edges before done
 * clocks
 Vck2 ck2s 0 pulse(0 {vdd} {t_ck} 30p 30p {0.25/f0-30p} {0.5/f0})

@@ -8,6 +8,7 @@ import numpy as np
 import pytest
 
 from meas.tones import GRID
+from meas.whole import BITS
 
 ROOT = Path(__file__).resolve().parent.parent
 F0, VDD, T_RST, T_STOP = 0.9e9, 1.2, 20e-9, 2.0e-6
@@ -187,14 +188,20 @@ def test_record_shorter_than_t_stop(tmp_path, base):
     assert rc == 2 and figs == {}
 
 
-def open_loop_dir(d, cols):
+def window_dir(d, cols, name, bits=True):
+    """A tone-window bench's folder (open_loop, core): whole's columns with b13 and b24."""
     t = cols["time"]
-    cols = {k: v for k, v in cols.items() if k not in ("done", "ivdd", "i_phase", "sclk", "strobe")}
+    drop = ("done", "ivdd", "i_phase", "sclk", "strobe") + (() if bits else tuple(BITS))
+    cols = {k: v for k, v in cols.items() if k not in drop}
     cols["b13"] = np.full_like(t, 0.004) + 0.01 * np.cos(2 * np.pi * F0 * t)
     cols["b24"] = np.full_like(t, -0.012)
-    write_wrdata(d / "open_loop.txt", cols)
-    write_par(d / "open_loop.par", {"f0": F0, "vdd": VDD, "t_stop": T_STOP})
+    write_wrdata(d / f"{name}.txt", cols)
+    write_par(d / f"{name}.par", {"f0": F0, "vdd": VDD, "t_stop": T_STOP})
     return d
+
+
+def open_loop_dir(d, cols):
+    return window_dir(d, cols, "open_loop")
 
 
 def test_open_loop(tmp_path, base):
@@ -323,3 +330,37 @@ def test_startup_missing_par_fails(tmp_path):
     write_wrdata(tmp_path / "startup_empty.txt", {"time": t, "vcm": 0.3 + 0 * t})
     rc, figs, _ = bench("startup", tmp_path)
     assert rc == 2 and figs == {}
+
+
+
+def core_dir(d, cols):
+    return window_dir(d, cols, "core", bits=False)
+
+
+def test_core(tmp_path, base):
+    rc, figs, err = bench("core", core_dir(tmp_path, base))
+    assert rc == 0, err
+    assert set(figs) == {"b_split_mv", "offset_mhz", "insertion_loss_db", "atten_60mhz_db",
+                         "rf_dc_mv"}
+    assert figs["offset_mhz"] == pytest.approx(5.0, abs=0.05)
+    assert figs["insertion_loss_db"] == pytest.approx(3.0, abs=0.05)
+    assert figs["b_split_mv"] == pytest.approx(12.0, abs=0.01)
+
+
+def test_core_rf_dc_off_voids_nothing(tmp_path):
+    rc, figs, err = bench("core", core_dir(tmp_path, whole_cols(rfp_mv=12.0)))
+    assert rc == 0, err
+    assert figs["rf_dc_mv"] == pytest.approx(12.0, abs=0.01) and "insertion_loss_db" in figs
+
+
+def test_core_no_peak_fails(tmp_path):
+    rc, figs, err = bench("core", core_dir(tmp_path, whole_cols(fp=F0 + 30e6)))
+    assert rc == 1 and set(figs) == {"b_split_mv"} and "no peak" in err
+
+
+def test_core_record_starting_inside_the_window(tmp_path, base):
+    # the deck records from just before the window: a record that starts inside it fails
+    t = base["time"]
+    late = {k: v[t > T_STOP - 0.3e-6] for k, v in base.items()}
+    rc, figs, err = bench("core", core_dir(tmp_path, late))
+    assert rc == 2 and figs == {} and "outside the record" in err
