@@ -3,8 +3,8 @@
 # Run from build/layout (Magic batch, kit rc file); writes filter_core.mag, its cells,
 # filter_core.gds and the flat extraction filter_core.ext.spice there.
 # Layers: Metal1-2 inside the kit's devices, Metal3 device bars, Metal4 vertical lanes,
-# Metal5 horizontal tracks and the cmfb's straps, TopMetal1 b-node buses, TopMetal2 array
-# strips.
+# Metal5 horizontal tracks, the cmfb's straps and the capacitors' bottom plates, TopMetal1
+# b-node buses and bottom-plate pads, TopMetal2 array strips.
 
 # --- device sizes (um); total widths as in the schematics, w per finger below ---
 # switch_bank.sch: 8 RF switches 168/0.13 ng 32; 8 compensation switches 20/0.13 ng 5;
@@ -22,19 +22,31 @@ set gm_rd {1.0 6.5}
 # ng 4, rhigh 1 x 7.35 between them; pair 32/1; folding: pmos 24/1 ng 6 with rppd 1 x 14,
 # nmos sinks and their diode 24/4, nmos cascodes 20/1; pmos mirror 8/1 with cascodes
 # 16/0.5 and rhigh 1 x 4; rppd 1 x 22.5 and cap_cmim units {side count rows} in the zero
+# (its columns and their order: "cmfb" below; cm_cz {} when the zero capacitor is a column)
 set cm_rs {0.5 73.5} ; set cm_bias {16.0 1.0 4} ; set cm_rb {1.0 11.0}
 set cm_tail {16.0 1.0 4} ; set cm_rd {1.0 7.35} ; set cm_pair {32.0 1.0 1}
 set cm_bx {24.0 1.0 6} ; set cm_rbc {1.0 14.0} ; set cm_sink {24.0 4.0 1}
 set cm_casn {20.0 1.0 1} ; set cm_mir {8.0 1.0 1} ; set cm_casp {16.0 0.5 1}
 set cm_rcp {1.0 4.0} ; set cm_rz {1.0 22.5} ; set cm_cz {50.0 8 2}
-# bb_cap.sch: 100 units of 25.5 x 25.5 a node
+# bb_pair.sch: C_f 44 units between a and b (22 with the top plate on each), C_g 10 units
+# from each node to vss; 25.5 x 25.5
 set cu_side 25.5
 
 # --- floorplan (um) ---
-set P 27.4          ;# array pitch: MIM 25.5 plus 1.9 MIM space
-set N 22            ;# 20 x 20 units and a ring of dummies
 set trw 0.8         ;# channel track width
 set trp 1.4         ;# channel track pitch
+set gap 2.0         ;# between columns
+# baseband array: 22 columns x 6 rows of units hold the 128 units of both pairs, the two
+# compensation capacitors and two dummies of their size
+set NC 22 ; set NR 6
+set P 27.4          ;# column pitch: MIM 25.5 and 1.9 (Metal5 plates 0.7 apart: wide-metal space 0.6)
+set rgap {5.0 1.9 5.0 1.9 5.0}  ;# between rows; 5.0 holds bottom-plate pads 1.64 from both top plates
+set sp 5.48         ;# five TopMetal2 strip places a column
+set sw 2.5          ;# strip width: a 1.9 um TopVia2 landing inside
+# dummy MIM strips at the array's edge, 1.9 um from the edge units as the units are from
+# each other; 2.5 um wide, the narrowest whose top plate (0.2 inside the MIM) holds a
+# TopVia2 landing (1.9 um), which ties it to vss; a ring of units would cost 30,000 um2
+set dw 2.5
 
 # --- drawing helpers ---
 proc g5 {v} { return [format %.3f [expr {round($v * 200.0) / 200.0}]] }
@@ -311,7 +323,9 @@ set gm_devs [list \
     [list rppd [list w [lindex $gm_rd 0] l [lindex $gm_rd 1]] {R1 sp R2 sn B vss}] \
     [mos nmos $gm_load {D outn G vctl S vss B vss}] \
     [mos nmos $gm_load {D outp G vctl S vss B vss}]]
-mkcol gm_slice $gm_devs {inp 0.3 inn 0.3 outp 0.3 outn 0.3 vtail 0.3 vctl 0.3 vdd 0.5 vss 0.5 sp 0.3 sn 0.3}
+# b lanes between two supply lanes: each b node meets a supply, its partner and the other
+# pair's two nodes once over an I and a Q slice (equal C_BB)
+mkcol gm_slice $gm_devs {vdd 0.5 inp 0.3 outp 0.3 outn 0.3 inn 0.3 vss 0.5 vtail 0.3 vctl 0.3 sp 0.3 sn 0.3}
 # the row's end dummies: the same devices, every terminal on its supply
 set dum {}
 foreach d $gm_devs {
@@ -347,7 +361,8 @@ proc swhalf {name bmain bcomp} {
 swhalf sw_rfp {b1 b2 b3 b4} {b1 b4 b3 b2}
 swhalf sw_rfn {b3 b4 b1 b2} {b3 b2 b1 b4}
 
-# cmfb: sense resistors (one a column); pair with its tails; sinks; bias and cascodes;
+# --- cmfb (the core's common-mode loop) ---
+# columns: sense resistors (one a column); pair with its tails; sinks; bias and cascodes;
 # mirror and zero resistor. Each matched pair shares a column, with like neighbours.
 proc res {kind wl terms} { return [list $kind [list w [lindex $wl 0] l [lindex $wl 1]] $terms] }
 mkcol cmfb_rs [list [res rhigh $cm_rs {R1 s R2 sc B vss}]] {s 0.3 sc 0.3 vss 0.4}
@@ -377,15 +392,34 @@ mkcol cmfb_load [list \
     [mos pmos $cm_mir {D x6 G pg S vdd B vdd}] \
     [mos pmos $cm_casp {D vctl G a S x6 B x6}] \
     [res rppd $cm_rz {R1 vctl R2 z B vss}]] {a 0.3 vctl 0.3 pg 0.3 x5 0.3 x6 0.3 z 0.3 vdd 0.5 vss 0.5}
+# the columns in their order beside the gm row, each with its lanes' map: to a b bus, a
+# channel track or a port (port:NAME); a lane left out of the map is the block's own net,
+# strapped on Metal5 across the columns that share it
+set cmfb_row {
+    cmfb_rs   xrs1 {s b1 vss vss}
+    cmfb_rs   xrs2 {s b2 vss vss}
+    cmfb_rs   xrs3 {s b3 vss vss}
+    cmfb_rs   xrs4 {s b4 vss vss}
+    cmfb_pair xcmp {vcm port:vcm vdd vdd vss vss}
+    cmfb_sink xcms {vss vss}
+    cmfb_bias xcmb {vdd vdd vss vss}
+    cmfb_load xcml {vctl vctl z z vdd vdd vss vss}
+}
 
-# capacitors: the unit of bb_cap, the compensation capacitor, the cmfb's zero capacitor
+# capacitors: the unit of bb_pair, the compensation capacitor, the cmfb's zero capacitor
 set cunit [mkdev cap_cmim [list w $cu_side l $cu_side lmax 100 wmax 100]]
 set ccomp [mkdev cap_cmim [list w $cc_side l $cc_side lmax 100 wmax 100]]
-lassign $cm_cz cz_side cz_n cz_rows
-set czc [mkdev cap_cmim [list w $cz_side l $cz_side lmax 200 wmax 200]]
-# zero capacitor units 1.9 um apart as in the array, on two Metal5 plates
-set czp [expr {$cz_side + 1.9}]
-set cz_cols [expr {$cz_n / $cz_rows}]
+if {[llength $cm_cz]} {
+    lassign $cm_cz cz_side cz_n cz_rows
+    set czc [mkdev cap_cmim [list w $cz_side l $cz_side lmax 200 wmax 200]]
+    # zero capacitor units 1.9 um apart as in the array, on two Metal5 plates
+    set czp [expr {$cz_side + 1.9}]
+    set cz_cols [expr {$cz_n / $cz_rows}]
+    set czh [expr {$cz_rows * $czp}]
+    set czw [expr {6.0 + $cz_cols * $czp + $gap}]
+} else {
+    set czh 0.0 ; set czw 0.0
+}
 
 # --- top cell ---
 cellname create filter_core
@@ -403,18 +437,25 @@ foreach t $tracks {
 }
 set chan_top $ty
 # columns hang from ytc; the zero capacitors stand in the same band
-set hmax [expr {$cz_rows * $czp}]
+set hmax $czh
 foreach c [array names colinfo] { set hmax [expr {max($hmax, [lindex $colinfo($c) 2])}] }
 set ytc [expr {$chan_top + 2.0 + $hmax}]
-# b buses (TopMetal1 over Metal5), b4 lowest
-foreach k {1 2 3 4} {
-    set yc [expr {$ytc + 5.5 + (4 - $k) * 8.0}]
-    set bus(b$k) [list [expr {$yc - 2.5}] [expr {$yc + 2.5}]]
+# b buses on TopMetal1, bottom up: a vss shield, b1, b3, a vss shield, b2, b4, the array's
+# lower dummy strip; each bus between its partner and vss, 2 um apart
+set yc [expr {$ytc + 3.0}]
+foreach n {s0 b1 b3 s1 b2 b4} w {2.0 4.0 4.0 2.0 4.0 4.0} {
+    set yc [expr {$yc + $w / 2.0}]
+    set bus($n) [list [expr {$yc - $w / 2.0}] [expr {$yc + $w / 2.0}]]
+    set yc [expr {$yc + $w / 2.0 + 2.0}]
 }
-set Y0 [expr {[lindex $bus(b1) 1] + 6.0}]
+# array: MIM of the units from XA to XR, YA to YT; the vss band's lower edge at YB
 set X0 4.0
-set XW [expr {$N * $P}]
-set xc [expr {$X0 + $XW / 2.0}]
+set XA [expr {$X0 + 1.0}]
+set XR [expr {$XA + $NC * $P - 1.9}]
+set XW [expr {$NC * $P}]
+set xc [expr {($XA + $XR) / 2.0}]
+set YB [expr {[lindex $bus(b4) 1] + 2.0 - 0.8}]
+set YA [expr {$YB + 0.6 + $dw + 1.9}]
 
 # a lane down to its channel track
 proc tap {net ab} {
@@ -425,13 +466,17 @@ proc tap {net ab} {
     pr via4 [expr {$a + 0.05}] [expr {$t1 + 0.05}] [expr {$b - 0.05}] [expr {$t2 - 0.05}]
     lappend span($net) $a $b
 }
-# a lane up to its b bus
+# a lane up to its b bus: Via4 just below the TopVia1, both on a Metal5 pad
 proc tapbus {net ab} {
     global bus
     lassign $ab a b lo hi
     lassign $bus($net) y1 y2
-    pr metal4 $a [expr {$hi - 0.1}] $b [expr {$y2 - 0.3}]
-    pr via4 [expr {$a + 0.05}] [expr {$y1 + 0.3}] [expr {$b - 0.05}] [expr {$y2 - 0.3}]
+    set yc [expr {($y1 + $y2) / 2.0}] ; set xl [expr {($a + $b) / 2.0}]
+    set hw [expr {max(0.9, ($b - $a) / 2.0 + 0.1)}]
+    pr metal4 $a [expr {$hi - 0.1}] $b [expr {$yc - 0.6}]
+    pr via4 [expr {$a + 0.05}] [expr {$yc - 1.2}] [expr {$b - 0.05}] [expr {$yc - 0.7}]
+    pr metal5 [expr {$xl - $hw}] [expr {$yc - 1.4}] [expr {$xl + $hw}] [expr {$yc + 0.9}]
+    pr via5 [expr {$xl - 0.5}] [expr {$yc - 0.4}] [expr {$xl + 0.5}] [expr {$yc + 0.6}]
 }
 # a compensation lane up to the jog below the buses (drawn with its capacitor)
 proc tapcap {net ab} {
@@ -466,7 +511,6 @@ proc hook {col lanes x map} {
 
 # the compensation nets' jog, between the columns and the buses
 set yj [expr {$ytc - 2.0}]
-set gap 2.0
 # gm row: dummy, I Q I Q I Q I Q, Q I Q I Q I Q I, dummy (common centroid)
 set wgm [lindex $colinfo(gm_slice) 1]
 set wgd [lindex $colinfo(gm_dummy) 1]
@@ -490,23 +534,18 @@ set l [putcol gm_dummy xgd1 $x $ytc]
 hook gm_dummy $l $x {vdd vdd vss vss}
 set x [expr {$x + $wgd + $gap}]
 
-# cmfb beside the gm row: sense resistors, pair, sinks, bias and cascodes, mirror; nets
-# between these columns on Metal5 straps across them, out of the channel
-set cmnets {sc nb f1 f2 nd a vctl}
-foreach n $cmnets { set cml($n) {} }
-set wrs [lindex $colinfo(cmfb_rs) 1]
-foreach k {1 2 3 4} {
-    set l [putcol cmfb_rs xrs$k $x $ytc]
-    hook cmfb_rs $l $x [list s b$k vss vss]
-    lappend cml(sc) [dict get $l sc]
-    set x [expr {$x + $wrs + $gap}]
+# cmfb beside the gm row; its own nets shared by two columns or more on Metal5 straps
+# across them, out of the channel
+set cmnets {}
+foreach {col inst map} $cmfb_row {
+    foreach {n ab} [lindex $colinfo($col) 0] {
+        if {$n in {vdd vss} || ([dict exists $map $n] && [dict get $map $n] ne $n)} continue
+        if {![info exists cmcols($n)]} { set cmcols($n) {} ; lappend cmorder $n }
+        if {$inst ni $cmcols($n)} { lappend cmcols($n) $inst }
+    }
 }
-foreach {col inst map} {
-    cmfb_pair xcmp {vcm port:vcm vdd vdd vss vss}
-    cmfb_sink xcms {vss vss}
-    cmfb_bias xcmb {vdd vdd vss vss}
-    cmfb_load xcml {vctl vctl z z vdd vdd vss vss}
-} {
+foreach n $cmorder { if {[llength $cmcols($n)] > 1} { lappend cmnets $n ; set cml($n) {} } }
+foreach {col inst map} $cmfb_row {
     set l [putcol $col $inst $x $ytc]
     hook $col $l $x $map
     foreach {n ab} $l { if {$n in $cmnets} { lappend cml($n) $ab } }
@@ -547,7 +586,7 @@ set wsw [lindex $colinfo(sw_rfp) 1]
 set wdr [lindex $colinfo(phase_driver) 1]
 set wblock [expr {2 * $wsw + 4 * $wdr + 5 * $gap}]
 set xend [expr {$X0 + $XW + 4.0}]
-set xs0 [expr {max($x, min($xc - $wblock / 2.0, $xend - 6.0 - $cz_cols * $czp - $gap - $wblock))}]
+set xs0 [expr {max($x, min($xc - $wblock / 2.0, $xend - $czw - $wblock))}]
 set x $xs0
 # the switches and drivers hang just above the channel: short RF and gate lanes
 set ysw [expr {$chan_top + 2.0 + max([lindex $colinfo(sw_rfp) 2], [lindex $colinfo(phase_driver) 2])}]
@@ -565,127 +604,216 @@ set x [expr {$x + $wsw + $gap}]
 
 # zero capacitor: z on the top plate through TopMetal2, the bottom plates half on vdd,
 # half on vss
-set xz [expr {$x + 1.5}]
-lappend span(z) $xz
-set x [expr {$x + 6.0}]
-set yz0 [expr {$chan_top + 1.0}]
-set yzt [expr {[lindex $trk(z) 0] + $trw / 2.0}]
-for {set r 0} {$r < $cz_rows} {incr r} {
-    set cy [expr {$yz0 + ($r + 0.5) * $czp}]
-    for {set c 0} {$c < $cz_cols} {incr c} {
-        set cx [expr {$x + ($c + 0.5) * $czp}]
-        box 0 0 0 0
-        getcell $czc child 0 0 parent [g5 $cx]um [g5 $cy]um
-        identify xcz_${r}_$c
-        vstack $cx $cy 2.0 2.0 6 7
-    }
-    # z: along the row on TopMetal2
-    pr metal7 [expr {$xz - 1.2}] [expr {$cy - 1.2}] [expr {$cx + 1.2}] [expr {$cy + 1.2}]
-}
-# z: Metal5 track end up to TopMetal2 and to each row
-vstack $xz $yzt 1.0 1.0 5 7
-pr metal7 [expr {$xz - 1.2}] [expr {$yzt - 1.2}] [expr {$xz + 1.2}] [expr {$cy + 1.2}]
-# bottom plates: the left half's Metal5 plate down to the vdd track, the right half's
-# past the vdd track's end down to vss (the units' own plates 0.7 um apart)
-set xh [expr {$x + $cz_cols / 2 * $czp}]
-pr metal5 $x $yz0 [expr {$xh - 0.35}] [expr {$yz0 + $cz_rows * $czp}]
-pr metal5 [expr {$xh + 0.35}] $yz0 [expr {$x + $cz_cols * $czp}] [expr {$yz0 + $cz_rows * $czp}]
-set cx [expr {$x + 0.5 * $czp}]
-pr metal5 [expr {$cx - 2.0}] [lindex $trk(vdd) 0] [expr {$cx + 2.0}] [expr {$yz0 + 0.5}]
-lappend span(vdd) [expr {$cx + 2.0}]
-set cx [expr {$x + ($cz_cols - 0.5) * $czp}]
-pr metal5 [expr {$cx - 2.0}] [lindex $trk(vss) 0] [expr {$cx + 2.0}] [expr {$yz0 + 0.5}]
-lappend span(vss) [expr {$cx + 2.0}]
-set x [expr {$x + $cz_cols * $czp + $gap}]
-
-if {$x > $xend} { error "the zero capacitor runs past the array" }
-
-# --- capacitor array: b1..b4 in 2 x 2 tiles mirrored about both centre lines ---
-proc par {i} { return [expr {$i <= 10 ? ($i - 1) % 2 : $i % 2}] }
-# compensation capacitors: the ring places nearest above their switches' c lanes, both
-# under b2 and b4 strips
-set ccols {}
-foreach net {cp cn} {
-    set best -1
-    for {set i 1} {$i < $N - 1} {incr i} {
-        if {[par $i] != 1} continue
-        set d [expr {abs($X0 + ($i + 0.5) * $P - $capl($net))}]
-        if {$best < 0 || $d < $bd} { set best $i ; set bd $d }
-    }
-    dict set ccols $best $net
-}
-for {set i 0} {$i < $N} {incr i} {
-    set cx [expr {$X0 + ($i + 0.5) * $P}]
-    for {set j 0} {$j < $N} {incr j} {
-        set cy [expr {$Y0 + ($j + 0.5) * $P}]
-        set ring [expr {$i == 0 || $j == 0 || $i == $N - 1 || $j == $N - 1}]
-        box 0 0 0 0
-        if {$j == 0 && [dict exists $ccols $i]} {
-            # compensation capacitor: top plate down on TopMetal2 over the buses, a
-            # Metal5 jog below them to its switches' c lane
-            getcell $ccomp child 0 0 parent [g5 $cx]um [g5 $cy]um
-            identify xcc_$i
+if {[llength $cm_cz]} {
+    set xz [expr {$x + 1.5}]
+    lappend span(z) $xz
+    set x [expr {$x + 6.0}]
+    set yz0 [expr {$chan_top + 1.0}]
+    set yzt [expr {[lindex $trk(z) 0] + $trw / 2.0}]
+    for {set r 0} {$r < $cz_rows} {incr r} {
+        set cy [expr {$yz0 + ($r + 0.5) * $czp}]
+        for {set c 0} {$c < $cz_cols} {incr c} {
+            set cx [expr {$x + ($c + 0.5) * $czp}]
+            box 0 0 0 0
+            getcell $czc child 0 0 parent [g5 $cx]um [g5 $cy]um
+            identify xcz_${r}_$c
             vstack $cx $cy 2.0 2.0 6 7
-            set net [dict get $ccols $i]
-            pr metal7 [expr {$cx - 1.2}] [expr {$yj - 1.2}] [expr {$cx + 1.2}] $cy
-            vstack $cx $yj 2.0 2.0 5 7
-            set xl $capl($net)
-            pr metal5 [expr {min($xl, $cx) - 1.2}] [expr {$yj - 1.2}] [expr {max($xl, $cx) + 1.2}] [expr {$yj + 1.2}]
-            plabel $net metal5 $xl $yj 0
-            continue
         }
-        getcell $cunit child 0 0 parent [g5 $cx]um [g5 $cy]um
+        # z: along the row on TopMetal2
+        pr metal7 [expr {$xz - 1.2}] [expr {$cy - 1.2}] [expr {$cx + 1.2}] [expr {$cy + 1.2}]
+    }
+    # z: Metal5 track end up to TopMetal2 and to each row
+    vstack $xz $yzt 1.0 1.0 5 7
+    pr metal7 [expr {$xz - 1.2}] [expr {$yzt - 1.2}] [expr {$xz + 1.2}] [expr {$cy + 1.2}]
+    # bottom plates: the left half's Metal5 plate down to the vdd track, the right half's
+    # past the vdd track's end down to vss (the units' own plates 0.7 um apart)
+    set xh [expr {$x + $cz_cols / 2 * $czp}]
+    pr metal5 $x $yz0 [expr {$xh - 0.35}] [expr {$yz0 + $cz_rows * $czp}]
+    pr metal5 [expr {$xh + 0.35}] $yz0 [expr {$x + $cz_cols * $czp}] [expr {$yz0 + $cz_rows * $czp}]
+    set cx [expr {$x + 0.5 * $czp}]
+    pr metal5 [expr {$cx - 2.0}] [lindex $trk(vdd) 0] [expr {$cx + 2.0}] [expr {$yz0 + 0.5}]
+    lappend span(vdd) [expr {$cx + 2.0}]
+    set cx [expr {$x + ($cz_cols - 0.5) * $czp}]
+    pr metal5 [expr {$cx - 2.0}] [lindex $trk(vss) 0] [expr {$cx + 2.0}] [expr {$yz0 + 0.5}]
+    lappend span(vss) [expr {$cx + 2.0}]
+    set x [expr {$x + $cz_cols * $czp + $gap}]
+}
+if {$x > $xend} { error "the bottom row runs past the array" }
+
+# --- baseband array ---
+# Place (i, j): column i from the left, row j from the bottom. (b1, b3) units take the
+# places with i + j even, (b2, b4) the odd ones: a checkerboard, each pair symmetric about
+# the centre. Kinds in a pair {a b}: A, B = C_f with its top plate on a, b; a, b = C_g on
+# that node; c = compensation capacitor (cp, cn); d = a dummy of its size. C_g, c and d
+# fill the outer rows, their vss bottom plates on the edge's vss Metal5.
+# Row 0's (b1, b3) places, left to right (the b1 and b3 C_g share the centroid):
+set row0 {a b a b b c a b a a b}
+proc ukind {i j} {
+    global row0 NC NR
+    # a (b2, b4) place takes the kind of its mirror image about the vertical centre line
+    if {($i + $j) % 2} { set i [expr {$NC - 1 - $i}] }
+    if {$j == 0} { return [lindex $row0 [expr {$i / 2}]] }
+    # row 5 is row 0 turned half about the centre: a and b swap, a dummy in c's image
+    if {$j == $NR - 1} { return [dict get {a b b a c d} [lindex $row0 [expr {($NC - 1 - $i) / 2}]]] }
+    # C_f: the top plate's node alternates every second place along the row (rows 3 and 4
+    # are rows 2 and 1 turned); so each b node meets the other pair's two nodes equally
+    # often across the units' sides
+    if {$j < $NR / 2} { set s [expr {($i / 4) % 2}] } else { set s [expr {1 - (($NC - 1 - $i) / 4) % 2}] }
+    return [expr {$s ? "B" : "A"}]
+}
+# strip places 0..4 of each column, c free (the compensation capacitors' route): over two
+# columns each b node lies next to each other one once, and across the free place next to
+# its partner; the odd columns' order is the even ones' mirrored (b1 <-> b2, b3 <-> b4)
+proc slotx {i net} {
+    global cx sp
+    set s [dict get [expr {$i % 2 ? {b3 0 b1 1 b4 2 c 3 b2 4} : {b1 0 c 1 b3 2 b2 3 b4 4}}] $net]
+    return [expr {[lindex $cx $i] + ($s - 2) * $sp}]
+}
+# a bottom-plate pad: Metal5 tab from the plate edge at ye, TopVia1, TopMetal1, TopVia2
+proc bpad {x y ye} {
+    pr metal5 [expr {$x - 0.9}] [expr {min($y - 0.9, $ye)}] [expr {$x + 0.9}] [expr {max($y + 0.9, $ye)}]
+    pr via5 [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.5}]
+    pr metal6 [expr {$x - 0.95}] [expr {$y - 0.95}] [expr {$x + 0.95}] [expr {$y + 0.95}]
+    pr via6 [expr {$x - 0.95}] [expr {$y - 0.95}] [expr {$x + 0.95}] [expr {$y + 0.95}]
+}
+# a TopVia2 landing on a top plate
+proc tpad {x y} { pr via6 [expr {$x - 0.95}] [expr {$y - 0.95}] [expr {$x + 0.95}] [expr {$y + 0.95}] }
+
+set cx {} ; set cy {}
+for {set i 0} {$i < $NC} {incr i} { lappend cx [expr {$XA + $cu_side / 2.0 + $i * $P}] }
+set y [expr {$YA + $cu_side / 2.0}]
+for {set j 0} {$j < $NR} {incr j} {
+    lappend cy $y
+    if {$j < $NR - 1} { set y [expr {$y + $cu_side + [lindex $rgap $j]}] }
+}
+set YT [expr {[lindex $cy end] + $cu_side / 2.0}]
+set h [expr {$cu_side / 2.0}]
+array set count {}
+set plan {}
+for {set j [expr {$NR - 1}]} {$j >= 0} {incr j -1} {
+    set line ""
+    set y [lindex $cy $j]
+    for {set i 0} {$i < $NC} {incr i} {
+        set x [lindex $cx $i]
+        set pair [expr {($i + $j) % 2}]
+        lassign [lindex {{b1 b3} {b2 b4}} $pair] na nb
+        set k [ukind $i $j]
+        switch $k {
+            A { set top $na ; set bot $nb }
+            B { set top $nb ; set bot $na }
+            a { set top $na ; set bot vss }
+            b { set top $nb ; set bot vss }
+            c { set top [lindex {cp cn} $pair] ; set bot vss }
+            d { set top vss ; set bot vss }
+        }
+        incr count($pair,$k)
+        append line [expr {$pair ? [string map {A E B F a e b f c g d h} $k] : $k}]
+        box 0 0 0 0
+        getcell [expr {$k in {c d} ? $ccomp : $cunit}] child 0 0 parent [g5 $x]um [g5 $y]um
         identify xcu_${i}_$j
-        if {$ring} {
-            # dummy: top plate out to a TopVia1 on the vss plate beyond the array
-            vstack $cx $cy 2.0 2.0 6 7
-            if {$j == 0} {
-                set px $cx ; set py [expr {$Y0 - 2.2}]
-            } elseif {$j == $N - 1} {
-                set px $cx ; set py [expr {$Y0 + $XW + 2.2}]
-            } elseif {$i == 0} {
-                set px [expr {$X0 - 2.2}] ; set py $cy
+        # top plate onto its strip (c and d: the free place, drawn below)
+        if {$k ni {c d}} { tpad [slotx $i $top] $y }
+        # C_f's bottom plate: a pad in the wide gap below rows 1 and 3, above rows 2 and 4
+        if {$k in {A B}} {
+            if {$j % 2 == 0} {
+                set yp [expr {$y + $h + [lindex $rgap $j] / 2.0}] ; set ye [expr {$y + $h}]
             } else {
-                set px [expr {$X0 + $XW + 2.2}] ; set py $cy
+                set yp [expr {$y - $h - [lindex $rgap [expr {$j - 1}]] / 2.0}] ; set ye [expr {$y - $h}]
             }
-            pr metal7 [expr {min($px, $cx) - 1.2}] [expr {min($py, $cy) - 1.2}] [expr {max($px, $cx) + 1.2}] [expr {max($py, $cy) + 1.2}]
-            vstack $px $py 1.0 1.0 5 7
-        } else {
-            # strip A takes the even rows' node, strip B the odd rows'
-            set q [par $j]
-            set dx [expr {$q == 0 ? -7.0 : 7.0}]
-            pr via6 [expr {$cx + $dx - 1.5}] [expr {$cy - 1.5}] [expr {$cx + $dx + 1.5}] [expr {$cy + 1.5}]
+            bpad [slotx $i $bot] $yp $ye
         }
     }
+    lappend plan $line
 }
-# strips down to the buses
-for {set i 1} {$i < $N - 1} {incr i} {
-    set cx [expr {$X0 + ($i + 0.5) * $P}]
-    set p [par $i]
-    foreach q {0 1} dx {-7.0 7.0} {
-        set net b[expr {1 + $p + 2 * $q}]
-        lassign $bus($net) y1 y2
-        pr metal7 [expr {$cx + $dx - 2.5}] $y1 [expr {$cx + $dx + 2.5}] [expr {$Y0 + ($N - 1) * $P}]
-        pr via6 [expr {$cx + $dx - 2.0}] [expr {$y1 + 0.5}] [expr {$cx + $dx + 2.0}] [expr {$y2 - 0.5}]
+foreach p {0 1} n {{b1 b3} {b2 b4}} {
+    foreach {k want} {A 22 B 22 a 10 b 10} {
+        if {$count($p,$k) != $want} { error "pair $n: $count($p,$k) units of kind $k" }
     }
 }
-# buses: TopMetal1 over Metal5, strapped along their length
+puts "array plan, top row first (A B a b c d for (b1, b3); E F e f g h for (b2, b4)):"
+foreach line $plan { puts "  $line" }
+
+# vss shields, their ends on the corners' Metal4 drops
+foreach n {s0 s1} {
+    lassign $bus($n) y1 y2
+    set yc [expr {($y1 + $y2) / 2.0}]
+    pr metal6 [expr {$XA - 4.1}] $y1 [expr {$XR + 4.1}] $y2
+    foreach xj [list [expr {$XA - 1.9 - $dw / 2.0}] [expr {$XR + 1.9 + $dw / 2.0}]] { vstack $xj $yc 0.8 0.8 4 6 }
+}
+# b strips on TopMetal2, from their bus to the top row's centre
 foreach k {1 2 3 4} {
     lassign $bus(b$k) y1 y2
-    pr metal5 $X0 $y1 [expr {$X0 + $XW}] $y2
-    pr metal6 $X0 $y1 [expr {$X0 + $XW}] $y2
-    pr via5 [expr {$X0 + 0.5}] [expr {$y1 + 0.5}] [expr {$X0 + $XW - 0.5}] [expr {$y2 - 0.5}]
+    set yb [expr {($y1 + $y2) / 2.0}]
+    for {set i 0} {$i < $NC} {incr i} {
+        set xs [slotx $i b$k]
+        pr metal7 [expr {$xs - $sw / 2}] [expr {$yb - 1.25}] [expr {$xs + $sw / 2}] [expr {[lindex $cy end] + 1.25}]
+        tpad $xs $yb
+    }
+    pr metal6 $XA $y1 $XR $y2
     # inner nets keep their schematic names for probes
-    plabel b$k metal6 [expr {$X0 + 1.0}] [expr {($y1 + $y2) / 2.0}] 0
+    plabel b$k metal6 [expr {$XA + 1.0}] $yb 0
 }
-# the array's Metal5 plate (all bottom plates) and its two drops to the vss track
-pr metal5 [expr {$X0 - 4.0}] [expr {$Y0 - 4.0}] [expr {$X0 + $XW + 4.0}] [expr {$Y0 + $XW + 4.0}]
-foreach xr [list [expr {$X0 - 3.0}] [expr {$X0 + $XW + 3.0}]] {
-    pr metal4 [expr {$xr - 0.5}] [lindex $trk(vss) 0] [expr {$xr + 0.5}] [expr {$Y0 - 2.0}]
-    pr via4 [expr {$xr - 0.45}] [expr {$Y0 - 3.5}] [expr {$xr + 0.45}] [expr {$Y0 - 2.5}]
-    pr via4 [expr {$xr - 0.45}] [expr {[lindex $trk(vss) 0] + 0.05}] [expr {$xr + 0.45}] [expr {[lindex $trk(vss) 1] - 0.05}]
-    lappend span(vss) [expr {$xr - 0.5}] [expr {$xr + 0.5}]
+
+# dummy strips: the vertical ones beside the rows, the horizontal ones across the corners
+set dl [expr {$XR - $XA + 2 * (1.9 + $dw)}]
+set dv [mkdev cap_cmim [list w $dw l [expr {$YT - $YA}] lmax 1000 wmax 1000]]
+set dh [mkdev cap_cmim [list w $dl l $dw lmax 1000 wmax 1000]]
+set xdl [expr {$XA - 1.9 - $dw / 2.0}] ; set xdr [expr {$XR + 1.9 + $dw / 2.0}]
+set ydb [expr {$YA - 1.9 - $dw / 2.0}] ; set ydt [expr {$YT + 1.9 + $dw / 2.0}]
+foreach {c name xx yy} [list $dv xdv0 $xdl [expr {($YA + $YT) / 2.0}] $dv xdv1 $xdr [expr {($YA + $YT) / 2.0}] \
+        $dh xdh0 $xc $ydb $dh xdh1 $xc $ydt] {
+    box 0 0 0 0
+    getcell $c child 0 0 parent [g5 $xx]um [g5 $yy]um
+    identify $name
 }
+# vss Metal5: the outer rows and the strips in one ring, under the pads at the lower corners
+set m5l [expr {$XA - 2.5 - $dw}] ; set m5r [expr {$XR + 2.5 + $dw}]
+pr metal5 $m5l $YB $m5r [expr {$YA + $cu_side + 0.6}]
+pr metal5 $m5l [expr {$YT - $cu_side - 0.6}] $m5r [expr {$YT + 2.5 + $dw}]
+pr metal5 $m5l $YB [expr {$XA - 1.3}] $YT
+pr metal5 [expr {$XR + 1.3}] $YB $m5r $YT
+# dummies' top plates: a TopMetal2 jumper at each corner joins both strips' plates; the
+# lower ones end on a vss pad below the strip, where a Metal4 drop runs to the vss track
+foreach xj [list $xdl $xdr] {
+    set yp [expr {$YB - 1.9}]
+    pr metal5 [expr {$xj - 1.85}] [expr {$yp - 2.3}] [expr {$xj + 1.85}] $YB
+    bpad $xj $yp $yp
+    tpad $xj $ydb
+    tpad $xj [expr {$YA + 1.5}]
+    pr metal7 [expr {$xj - $sw / 2}] [expr {$yp - 0.95}] [expr {$xj + $sw / 2}] [expr {$YA + 2.45}]
+    tpad $xj $ydt
+    tpad $xj [expr {$YT - 1.5}]
+    pr metal7 [expr {$xj - $sw / 2}] [expr {$YT - 2.45}] [expr {$xj + $sw / 2}] [expr {$ydt + 0.95}]
+    pr metal4 [expr {$xj - 0.5}] [lindex $trk(vss) 0] [expr {$xj + 0.5}] [expr {$yp - 1.6}]
+    pr via4 [expr {$xj - 0.45}] [expr {$yp - 2.2}] [expr {$xj + 0.45}] [expr {$yp - 1.7}]
+    pr via4 [expr {$xj - 0.45}] [expr {[lindex $trk(vss) 0] + 0.05}] [expr {$xj + 0.45}] [expr {[lindex $trk(vss) 1] - 0.05}]
+    lappend span(vss) [expr {$xj - 0.5}] [expr {$xj + 0.5}]
+}
+# compensation capacitors: the top plate down on TopMetal2 past the buses, a Metal5 jog
+# to its switches' c lane; the dummies of their size up to the upper strip
+foreach i [list [expr {$NC / 2 - 1}] [expr {$NC / 2}]] net {cp cn} {
+    set xx [slotx $i c]
+    set y0 [lindex $cy 0]
+    tpad $xx $y0
+    pr metal7 [expr {$xx - $sw / 2}] [expr {$yj - 1.5}] [expr {$xx + $sw / 2}] [expr {$y0 + 0.95}]
+    vstack $xx $yj 2.0 2.0 5 7
+    set xl $capl($net)
+    pr metal5 [expr {min($xl, $xx) - 1.2}] [expr {$yj - 1.2}] [expr {max($xl, $xx) + 1.2}] [expr {$yj + 1.2}]
+    plabel $net metal5 $xl $yj 0
+    set y5 [lindex $cy end]
+    tpad $xx $y5
+    pr metal7 [expr {$xx - $sw / 2}] [expr {$y5 - 0.95}] [expr {$xx + $sw / 2}] [expr {$ydt + 0.95}]
+    tpad $xx $ydt
+}
+
+# MIM area of the core
+set a_units [expr {128 * $cu_side ** 2}]
+set a_cc [expr {4 * $cc_side ** 2}]
+set a_strips [expr {2 * $dw * ($dl + $YT - $YA)}]
+set a_cz [expr {[llength $cm_cz] ? $cz_n * $cz_side ** 2 : 0.0}]
+puts [format "MIM: units %.0f, compensation and their dummies %.0f, dummy strips %.0f, array %.0f um2" \
+    $a_units $a_cc $a_strips [expr {$a_units + $a_cc + $a_strips}]]
+puts [format "MIM: cmfb zero capacitor %.0f um2; core total %.0f um2" $a_cz [expr {$a_units + $a_cc + $a_strips + $a_cz}]]
 
 # channel tracks over the span of their taps
 foreach t $tracks {
