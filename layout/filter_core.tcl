@@ -405,6 +405,9 @@ set cmfb_row {
     cmfb_bias xcmb {vdd vdd vss vss}
     cmfb_load xcml {vctl vctl z z vdd vdd vss vss}
 }
+# columns right of the switch bank, z on its track (a MOS zero capacitor); cm_cz draws a
+# MIM one there
+set cmfb_right {}
 
 # capacitors: the unit of bb_pair, the compensation capacitor, the cmfb's zero capacitor
 set cunit [mkdev cap_cmim [list w $cu_side l $cu_side lmax 100 wmax 100]]
@@ -420,6 +423,7 @@ if {[llength $cm_cz]} {
 } else {
     set czh 0.0 ; set czw 0.0
 }
+foreach {col inst map} $cmfb_right { set czw [expr {$czw + [lindex $colinfo($col) 1] + $gap}] }
 
 # --- top cell ---
 cellname create filter_core
@@ -637,6 +641,11 @@ if {[llength $cm_cz]} {
     pr metal5 [expr {$cx - 2.0}] [lindex $trk(vss) 0] [expr {$cx + 2.0}] [expr {$yz0 + 0.5}]
     lappend span(vss) [expr {$cx + 2.0}]
     set x [expr {$x + $cz_cols * $czp + $gap}]
+}
+foreach {col inst map} $cmfb_right {
+    set l [putcol $col $inst $x $ytc]
+    hook $col $l $x $map
+    set x [expr {$x + [lindex $colinfo($col) 1] + $gap}]
 }
 if {$x > $xend} { error "the bottom row runs past the array" }
 
