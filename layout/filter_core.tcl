@@ -22,7 +22,7 @@ set gm_rd {1.0 6.5}
 # ng 4, rhigh 1 x 7.35 between them; pair 32/1; folding: pmos 24/1 ng 6 with rppd 1 x 14,
 # nmos sinks and their diode 24/4, nmos cascodes 20/1; pmos mirror 8/1 with cascodes
 # 16/0.5 and rhigh 1 x 4; rppd 1 x 22.5 and cap_cmim units {side count rows} in the zero
-# (its columns and their order: "cmfb" below; cm_cz {} when the zero capacitor is a column)
+# (its columns: "cmfb" below; cm_cz {} when the zero capacitor is MOS, in cmfb_right)
 set cm_rs {0.5 73.5} ; set cm_bias {16.0 1.0 4} ; set cm_rb {1.0 11.0}
 set cm_tail {16.0 1.0 4} ; set cm_rd {1.0 7.35} ; set cm_pair {32.0 1.0 1}
 set cm_bx {24.0 1.0 6} ; set cm_rbc {1.0 14.0} ; set cm_sink {24.0 4.0 1}
