@@ -28,12 +28,11 @@ xb2 p2 a2 vdd 0 sg13g2_buf_4
 xb3 p3 a3 vdd 0 sg13g2_buf_4
 xb4 p4 a4 vdd 0 sg13g2_buf_4
 
-* vtail: bias_dac's diode MD fed with I_tail(28) = I_u (28 + 17). I_u = I_B/4 (MN2 holds
-* 4 units); I_B is bias_dac's figure for R_B of 10 units: 6.1 uA with 11 units, times
-* (11/10)^2 (constant G_m: I_B goes as 1/R_B^2), 7.38 uA. I_u = 1.845 uA, I_tail = 83 uA
-.param code=28 i_u=1.845u
+* vtail: bias_dac's diode MD fed with I_tail(28) = I_u (28 + 11). I_u = I_B/4 (MN2 holds
+* 4 units); I_B is bias_dac's figure at tt, 6.7 uA, so I_u = 1.67 uA and I_tail = 65 uA
+.param code=28 i_u=1.67u
 XMD vtail vtail vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4 m=1
-Itail vtail 0 {i_u*(code + 17)}
+Itail vtail 0 {i_u*(code + 11)}
 * wire estimates: the DAC's strap and the line to the core, 150 fF each
 Cwt vtail 0 300f
 

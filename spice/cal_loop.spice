@@ -18,7 +18,7 @@ xi1    ck1n ck1 vdd vss sg13g2_inv_1
 xnc    cclk ck1n stn vdd vss sg13g2_nor2_1
 
 * --- test legs: vdd - 28.7k - hi - 10k - lo - 8.45k - vss (rppd, w = 1 um) ---
-* Loaded by the two 2.32 kohm SC resistors toward vcm, hi and lo sit near vcm +- 50 mV.
+* Loaded by the two 2.55 kohm SC resistors toward vcm, hi and lo sit near vcm +- 50 mV.
 xrt vdd hi vss rppd w=1u l=110u m=1 b=0
 xrm hi  lo vss rppd w=1u l=38.2u m=1 b=0
 xrb lo  vss vss rppd w=1u l=32.2u m=1 b=0

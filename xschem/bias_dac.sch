@@ -4,9 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {bias_dac: 6-bit current DAC with an offset, I_tail = I_u (code + 17), I_u = I_B/4 from a
-constant-G_m reference (about 1.5 uA at tt, 27 C): at a fixed code a slice's G_m holds over temperature.
-iref (10 uA) only starts the reference. Range 17 to 80 units a tail device.
+T {bias_dac: 6-bit current DAC with an offset, I_tail = I_u (code + 11), I_u = I_B/4 from a
+constant-G_m reference (about 1.67 uA at tt, 27 C): at a fixed code a slice's G_m holds over temperature.
+iref (10 uA) only starts the reference. Range 11 to 74 units a tail device.
 The DAC current flows out of MD, a copy of one slice tail: vtail mirrors it 1:1 into
 every tail of the 16 main slices and the replica.
 vcm = 0.30 V at 1.2 V from an rppd divider (vdd/4), 30 uA, decoupled by 2 pF.} -900 -1100 0 0 0.3 0.3 {}
@@ -34,13 +34,13 @@ C {lab_pin.sym} -380 -470 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} -380 -500 0 0 {name=l8 lab=vss}
 T {MN2: the reference's diode, 4 repeated units (1/6 um, as every DAC unit):
 I_u = I_B/4; L = 6 um for matching and output resistance} -360 -580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -500 0 0 {name=MK l=6u w=17u ng=17 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -500 0 0 {name=MK l=6u w=11u ng=11 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 -500 0 0 {name=l9 lab=vbn}
 C {lab_pin.sym} 20 -530 0 0 {name=l10 lab=vtail}
 C {lab_pin.sym} 20 -470 0 0 {name=l11 lab=vss}
 C {lab_pin.sym} 20 -500 0 0 {name=l12 lab=vss}
-T {offset k = 17 units, always on: sets the bottom of the range; 17 rather than 14 centres the
-corners' codes (9 at fast_cold, 53 at slow_cold) so that a 3-sigma comparator offset stays inside 1..62} 40 -560 0 0 0.2 0.2 {}
+T {offset k = 11 units, always on: sets the bottom of the range; with C_ref of 10 units it centres the
+corners' codes (about 9 at fast_cold, 42 at slow_cold) so that a 3-sigma comparator offset stays inside 1..62} 40 -560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 -300 0 0 {name=MU0 l=6u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 -300 0 0 {name=l13 lab=vbn}
 C {lab_pin.sym} 320 -330 0 0 {name=l14 lab=n0}
@@ -124,7 +124,7 @@ C {lab_pin.sym} -300 -180 0 0 {name=l67 lab=vtail}
 C {lab_pin.sym} -300 -120 0 0 {name=l68 lab=vss}
 T {constant-G_m reference (beta multiplier, K = 9): gm(MP1) = c/R_B. MP1 is one finger of a slice
 input and R_B is 10 units of the slice's XRD (17.4 kohm), so at a fixed code a slice's G_m follows 1/R_B.
-I_B about 7.4 uA at tt, 27 C (6.1 uA measured with 11 units, times (11/10)^2). MP1 runs at under half the slices' density (1.2 against about 3 uA/um) and
+I_B 6.7 uA at tt, 27 C (bias_dac alone at code 28). MP1 runs at under half the slices' density (1.2 against about 3 uA/um) and
 K = 9 rather than 4: both tilt I_B up with temperature and take back most of rppd's own 1.5 % rise.} -3400 -1060 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -3100 -800 0 0 {name=MP1 l=0.35u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -3120 -800 0 0 {name=l101 lab=vbp}

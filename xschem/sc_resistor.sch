@@ -4,10 +4,10 @@ K {}
 V {}
 S {}
 E {}
-T {sc_resistor: C_ref = 11 units of the bb_pair unit (cap_cmim 25.5 x 25.5 um, 0.98 pF) = 10.8 pF,
-charged to a in ck1 and dumped to b in ck2 (non-overlapping): R = 1/(f_ref C_ref) = 2.32 kohm at 40 MHz.
-The ratio C_ref/C_BB of one unit type sets the calibrated shift: 11 units against 100, since the drawn
-b nodes carry about 5 pF of wiring and the N-path sits a few % below G_m/(2 pi C_BB) (doc/failures.md 24).} -900 -1100 0 0 0.3 0.3 {}
+T {sc_resistor: C_ref = 10 units of the bb_pair unit (cap_cmim 25.5 x 25.5 um, 0.98 pF) = 9.8 pF,
+charged to a in ck1 and dumped to b in ck2 (non-overlapping): R = 1/(f_ref C_ref) = 2.55 kohm at 40 MHz.
+The ratio C_ref/C_BB of one unit type sets the calibrated shift: 10 units against the pairs' 2 x 44 + 10
+(about 99 pF a node drawn with the node's wiring); the N-path sits a few % below G_m/(2 pi C_BB)} -900 -1100 0 0 0.3 0.3 {}
 C {iopin.sym} -1100 -800 0 0 {name=p1 lab=a}
 C {iopin.sym} -1100 -760 0 0 {name=p2 lab=b}
 C {ipin.sym} -1100 -720 0 0 {name=p3 lab=ck1}
@@ -24,10 +24,10 @@ C {lab_pin.sym} 380 -500 0 0 {name=l5 lab=ck2}
 C {lab_pin.sym} 420 -530 0 0 {name=l6 lab=x}
 C {lab_pin.sym} 420 -470 0 0 {name=l7 lab=b}
 C {lab_pin.sym} 420 -500 0 0 {name=l8 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 200 -300 0 0 {name=CR[10:0] model=cap_cmim w=25.5u l=25.5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 -300 0 0 {name=CR[9:0] model=cap_cmim w=25.5u l=25.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 200 -330 0 0 {name=l9 lab=x}
 C {lab_pin.sym} 200 -270 0 0 {name=l10 lab=vss}
-T {11 repeated units; top plate (c0) on the switched node} 230 -340 0 0 0.2 0.2 {}
+T {10 repeated units; top plate (c0) on the switched node} 230 -340 0 0 0.2 0.2 {}
 C {capa.sym} 500 -300 0 0 {name=CW value=20f}
 C {lab_pin.sym} 500 -330 0 0 {name=l11 lab=x}
 C {lab_pin.sym} 500 -270 0 0 {name=l12 lab=vss}

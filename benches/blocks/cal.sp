@@ -62,8 +62,9 @@ Rrst rsts rst_n 1k
 Iref 0 iref 10u
 Rir iref 0 1meg
 
-* reltol 1e-4: at 1e-3 the comparator's regeneration stopped a fast_cold run (timestep too small)
-.options method=gear reltol=1e-4 klu
+* reltol 1e-4: at 1e-3 the comparator's regeneration stopped a fast_cold run (timestep too small);
+* rshunt: without it the operating point failed at slow_cold (singular at a mux switch)
+.options method=gear reltol=1e-4 klu rshunt=1e12
 .save v(clkref) v(rst_n) v(done) v(strobe) v(chop) v(cmp) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5)
 + v(xcal.rop) v(xcal.ron) v(vcm) v(vtail) i(vopa) i(vona) i(vopb) i(vonb) i(vra)
 + i(vopc) i(vonc) i(vopd) i(vond)

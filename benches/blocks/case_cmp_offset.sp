@@ -37,7 +37,7 @@ Iro 0 iro 10u
 Rro iro 0 1meg
 
 * reltol 1e-4 as in the cal bench
-.options method=gear reltol=1e-4 klu
+.options method=gear reltol=1e-4 klu rshunt=1e12
 .save v(clkref) v(xoff.done) v(xoff.strobe) v(xoff.chop)
 + v(xoff.cmp) v(xoff.d0) v(xoff.d1) v(xoff.d2) v(xoff.d3) v(xoff.d4) v(xoff.d5)
 .csparam vddc={vdd}

@@ -22,7 +22,7 @@ Vk1 k1 0 {vdd}
 Vra ra 0 pwl(0 0.25 1.1u 0.25 1.2u 0.35)
 xscr ra 0 k1 0 0 sc_resistor
 
-.options method=gear reltol=1e-3 klu
+.options method=gear reltol=1e-3 klu rshunt=1e12
 .save v(xcal.hi) v(xcal.lo) v(xcal.ck1) v(xcal.ck2) v(xcal.tp) v(xcal.tn) v(xcal.fp) v(xcal.fn)
 + v(xcal.rop) v(xcal.ron) v(xcal.hp) v(xcal.hn) i(vra)
 * the replica's CM loop takes about 0.6 us to recover from the clock's start
