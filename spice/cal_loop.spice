@@ -17,19 +17,19 @@ xis    stn  strobe vdd vss sg13g2_inv_1
 xi1    ck1n ck1 vdd vss sg13g2_inv_1
 xnc    cclk ck1n stn vdd vss sg13g2_nor2_1
 
-* --- test legs: vdd - 28.7k - hi - 10k - lo - 8.45k - vss (rppd, w = 1 um) ---
-* Loaded by the two 2.55 kohm SC resistors toward vcm, hi and lo sit near vcm +- 50 mV.
+* --- test legs: vdd - 28.7k - hi - 6k - lo - 8.45k - vss (rppd, w = 1 um) ---
+* Loaded by the two 2.55 kohm SC resistors toward vcm, hi and lo sit near vcm +- 30 mV.
+* 6 kohm rather than 10: the replica's compression at the test voltage grows at fast_cold,
+* and at +-50 mV it put that corner's calibration one code high (+4.8 %, doc/failures.md)
 xrt vdd hi vss rppd w=1u l=110u m=1 b=0
-xrm hi  lo vss rppd w=1u l=38.2u m=1 b=0
+xrm hi  lo vss rppd w=1u l=22.9u m=1 b=0
 xrb lo  vss vss rppd w=1u l=32.2u m=1 b=0
-* About 44 pF on each leg: a C_ref packet (0.5 pC) moves it by about 8 mV and the divider
-* relaxes it almost linearly, so C_ref takes hi - lo 1.5 to 3.6 % below the mean that the
-* replica sees (slow_cold the most); the replica's own compression at the test voltage (0.4
-* to 2.7 %) lies the other way. The reservoirs are PMOS capacitors (gate on the leg,
-* channel at vdd, inverted at 0.2 to 0.35 V): 380/5 um in 76 fingers, about 22 pF each;
-* 5 um fingers keep the channel's series resistance near 20 ohm a leg. Their size sets
-* that sag: 400 um put fast_cold's calibration one code higher (+4.1 %), 350 um
-* slow_cold's one lower (-3.2 %), doc/failures.md
+* About 44 pF on each leg: each C_ref packet moves it and the divider relaxes it almost
+* linearly, so C_ref takes hi - lo 1.5 to 3.6 % below the mean that the replica sees
+* (slow_cold the most); the replica's own compression at the test voltage lies the other
+* way. The reservoirs are PMOS capacitors (gate on the leg, channel at vdd, inverted at 0.25
+* to 0.35 V): 380/5 um in 76 fingers, about 22 pF each; 5 um fingers keep the channel's
+* series resistance near 20 ohm a leg. Their size sets that sag (doc/failures.md).
 xchi1 vdd hi vdd vdd sg13_lv_pmos w=380u l=5u ng=76 m=1
 xchi2 vdd hi vdd vdd sg13_lv_pmos w=380u l=5u ng=76 m=1
 xclo1 vdd lo vdd vdd sg13_lv_pmos w=380u l=5u ng=76 m=1
