@@ -18,7 +18,7 @@ xi1    ck1n ck1 vdd vss sg13g2_inv_1
 xnc    cclk ck1n stn vdd vss sg13g2_nor2_1
 
 * --- test legs: vdd - 28.7k - hi - 6k - lo - 8.45k - vss (rppd, w = 1 um) ---
-* Loaded by the two 2.55 kohm SC resistors toward vcm, hi and lo sit near vcm +- 30 mV.
+* Loaded by the two 2.43 kohm SC resistors toward vcm, hi and lo sit near vcm +- 30 mV.
 * 6 kohm rather than 10: the replica's compression at the test voltage grows at fast_cold,
 * and at +-50 mV it put that corner's calibration one code high (+4.8 %, doc/failures.md)
 xrt vdd hi vss rppd w=1u l=110u m=1 b=0

@@ -6,7 +6,7 @@ Usage: python3 tools/derive_views.py OUT_FOLDER
   core_nz   filter_core with b1..b4 as ports
   cal_brk   cal_loop with the replica cmfb's output (vco) split from vctlr, the comparator's
             output kept inside, and each sc_resistor as its mean conductance f_ref C_ref
-            (rppd, 2.55 kohm): an AC analysis has no clock
+            (rppd, 2.43 kohm): an AC analysis has no clock
 Each view replaces whole lines; a line that is not found once fails the run.
 """
 
@@ -31,8 +31,8 @@ VIEWS = {
         (".subckt cal_loop vtail vcm clkref strobe chop cmp vdd vss",
          ".subckt cal_brk vtail vcm clkref strobe chop vco vctlr vdd vss"),
         ("xcmr rop ron rop ron vcm vctlr vdd vss cmfb", "xcmr rop ron rop ron vcm vco vdd vss cmfb"),
-        ("xscp fn rop ck1 ck2 vss sc_resistor", "xscp fn rop vss rppd w=1u l=9.56u m=1 b=0"),
-        ("xscn fp ron ck1 ck2 vss sc_resistor", "xscn fp ron vss rppd w=1u l=9.56u m=1 b=0"),
+        ("xscp fn rop ck1 ck2 vss sc_resistor", "xscp fn rop vss rppd w=1u l=9.11u m=1 b=0"),
+        ("xscn fp ron ck1 ck2 vss sc_resistor", "xscn fp ron vss rppd w=1u l=9.11u m=1 b=0"),
         (".ends cal_loop", ".ends cal_brk"),
     ]),
 }
