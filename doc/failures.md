@@ -439,3 +439,84 @@ ngspice runs at the typical corner unless stated.
 - Fix: the same node set in benches/open_loop.sp: open_loop at slow_cold, code 61, ran
   (4.61 MHz, lines 1.06 mV from vcm; signoff sim run), and the model bench at slow_cold gives
   model_match 0.228, model_range 0.158 MHz.
+
+## 34. The new array's first drawing coupled b1 to b2 more than to b4
+- Seen: first drawing of the floating pairs (strips b1 b2 _ b3 b4 in every column, top plates
+  alternating at every place, buses b4..b1 from the bottom; `make layout` extraction):
+  b1-b2 557 fF, b1-b4 309, b2-b3 417, b3-b4 500; the I/Q term C12 + C34 - C14 - C23 331 fF.
+- Cause: the strips put b1 beside b2 and b3 beside b4 in every column, the units met only
+  (b1, b4) and (b2, b3) vertically, and the gm lanes inp inn outp outn put b2 beside b1 and
+  b3, with outn beside vtail (66 fF on b3 and b4 only).
+- Fix: a strip order that meets each node once over two columns, top plates alternating at
+  every second place, each bus between its partner and a vss shield, gm lanes vdd inp outp
+  outn inn vss: 426 / 419 / 472 / 455 fF, I/Q term -11 fF.
+
+## 35. TopMetal2 jumpers under the minimum width
+- Seen: DRC TM2.a at the array's four corners: the jumpers that tie the dummy strips' top
+  plates to vss were 1.9 um wide (the TopVia2 landing), against a 2.0 um minimum.
+- Fix: jumpers at the strips' 2.5 um.
+
+## 36. The core bench alone: line DC, phase overlap, operating point
+- Seen (schematic core with bb_pair, tt, 0.9 GHz, code 28's tail current): with
+  sg13g2_buf_2 on p1..p4 and nothing holding the lines' DC, insertion loss 4.92 dB and
+  offset 8.74 MHz, where open_loop at code 32 on the same core gives 3.57 dB and 5.90 MHz.
+- Cause 1: with all phases low only the switches' leakage set the RF lines, 0.228 V against
+  b nodes at 0.300 V, and the 1 nF couplings recharged in the tone window; at slow_cold
+  there was no operating point. Fix: 1 Mohm from each line to vdd/4 in line_pre's place:
+  4.69 dB, 6.08 MHz.
+- Cause 2: buf_2's 25.5 % pulses widened to 26.6 % at the switch gates (at 0.9 V) through
+  drivers skewed for phase_gen's NORs (phase_gen: 25.1 to 25.6 %); the overlap cost 1.0 dB.
+  Fix: sg13g2_buf_4, whose windows lie within phase_gen's I-Q spread at every corner: 3.70 dB,
+  5.99 MHz.
+- Then, on the extracted core at slow_cold: the operating point came only from the
+  transient fallback (singular at the compensation node cp), lines 39.8 mV off vcm. Fix:
+  rshunt 1e12 as in open_loop: 2.96 dB, 0.94 mV. Every corner now converges by dynamic gmin
+  stepping, with no transient fallback.
+
+## 37. MOS test-leg reservoirs moved fast_cold's calibration by one code
+- Seen (cal bench, schematic): the two 25 pF MIM reservoirs a leg as PMOS capacitors of
+  400/5 um put fast_cold's code at 9 (+4.09 %, limit 3) where MIM gave 8 (+2.32 %). Sizes
+  tried, fast_cold / slow_cold code (error): 300 um 8 / 53 (+2.32 / -3.16 %); 330 and 350 um
+  the same; 380 um 8 / 54 (+2.32 / -2.71 %); 390 um 9 / 54; 400 um 9 / 54 (+4.09 / -2.71 %);
+  560 um 9 / 55; 800 um 9 / 57 (searches 55 and 59); 800 um with the test legs 0.7 as far
+  apart 9 / 55; the divider's resistors halved 10 / 55 (+5.64 / -2.11 %).
+- Cause: the loop's errors spread with the corner: C_ref takes its leg 1.5 % (fast_cold) to
+  3.6 % (slow_cold) below the mean that the replica sees, the replica's compression at the
+  test voltage adds 0.4 % (slow_hot) to 2.7 % (fast_cold), and the search lands about one
+  code above the held loop's balance (fast_cold: held difference -0.72 mV at code 8, +1.18 mV
+  at 9); a MOS reservoir tracks the process, not the MIM corner of C_ref, and with 1.5 to
+  1.9 % a code at fast_cold one code is the margin.
+- Fix: the test legs 6 kohm apart in place of 10 (about +-30 mV), which cuts the replica's
+  compression where it is largest, with 380/5 um reservoirs: with C_ref 10 units and the DAC
+  offset 11, tt -1.21, slow_cold -1.26, slow_hot -0.82, fast_cold +2.72 % (the legs 8 kohm
+  apart: fast_cold still 10, +4.84 %); with C_ref 10.5 units (entry 39) -0.56, -1.64,
+  -1.53, +2.00 %; the forced 3-sigma comparator offset keeps both searches inside 10..55.
+
+## 38. The calibration decks' operating point at slow_cold
+- Seen: cal at slow_cold with the MOS reservoirs: no operating point (singular at a chop
+  mux switch and at a DAC resistor's inner node, then source stepping failed).
+- Fix: rshunt 1e12 (1 pA per volt at every node), as the filter's decks have, in the cal,
+  cal_offset and the model's balance decks: slow_cold calibrates (code 45, -1.26 % then).
+
+## 39. C_ref and the DAC offset for the floating pairs
+- Seen: the floating pairs with the drawn wiring show about 99 pF a node to the differential
+  signal, against 105 pF for the old core; with C_ref of 11 units the schematic core at tt
+  gave 5.62 MHz (open_loop at the calibrated code). With 10 units whole on the drawn core at
+  tt gave 4.74 MHz (0.9 GHz), and the codes fell to 10 (fast_cold) .. 45 (slow_cold) with the
+  DAC offset of 17.
+- Fix: C_ref 10.5 units (ten and a half unit, 10.3 pF; the half unit's perimeter adds about
+  1 % of 0.49 pF) and the DAC offset 11 units: codes 11 (fast_cold), 26 (tt), 52 to 53 (slow)
+  in the cal bench.
+
+## 40. The model's balance record lay in the replica's start-up
+- Seen: the model's balance deck read the test legs and C_ref over 0.1 to 0.3 us; the
+  replica's outputs sit at their operating point's CM (288 mV at slow_cold) until the clock
+  starts, then drop to 228 mV and recover to vcm only by about 0.9 us. The model's plain
+  search (G at the mean test voltage against f_ref C_ref) found 61, 26, 8, 57 where the
+  transistors found 54, 26, 9, 53 (slow_cold, tt, fast_cold, slow_hot, previous C_ref).
+- Cause: besides the record's place, C_ref takes hi - lo 1.5 to 3.6 % below the mean that the
+  replica sees (entry 37); the hold's lag (held copy 1.7 to 2.0 mV below the output where
+  ck2 opens) matches C_ref's own lag by design and cancels in the balance.
+- Fix: the balance deck holds the DAC at a code, runs 1.25 us and reads over 0.9 to 1.1 us;
+  the model's search takes the replica's G at its mean input against f_ref C_ref times
+  v_sc / v_rep, read at code 32 and again at the code that it finds.
