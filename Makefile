@@ -12,7 +12,7 @@ JOBS     ?= $(shell nproc)
 
 # xschem/xschemrc sources the kit's xschemrc and adds xschem/ for the project's symbols.
 # Leaf blocks (xschem) and the port order that the architecture fixes for each.
-LEAVES := switch_bank bb_pair line_pre phase_gen phase_driver gm_slice cmfb shift_cell bias_dac sc_resistor strongarm
+LEAVES := switch_bank bb_pair line_pre phase_gen phase_driver gm_slice cmfb cmfb_core shift_cell bias_dac sc_resistor strongarm
 PORTS_switch_bank  := rfp rfn g1 g2 g3 g4 b1 b2 b3 b4 vss
 PORTS_bb_pair      := a b vss
 PORTS_line_pre     := rfp rfn done vdd vss
@@ -20,6 +20,7 @@ PORTS_phase_gen    := clk2x en p1 p2 p3 p4 vdd vss
 PORTS_phase_driver := in out vdd vss
 PORTS_gm_slice     := inp inn outp outn vtail vctl vdd vss
 PORTS_cmfb         := s1 s2 s3 s4 vcm vctl vdd vss
+PORTS_cmfb_core    := s1 s2 s3 s4 vcm vctl vdd vss
 PORTS_shift_cell   := inp inn outp outn vtail vctl vdd vss
 PORTS_bias_dac     := iref d0 d1 d2 d3 d4 d5 vtail vcm vdd vss
 PORTS_sc_resistor  := a b ck1 ck2 vss

@@ -62,6 +62,19 @@ xf_p1 rfp_p1 rfn_p1 p1_p1 p2_p1 p3_p1 p4_p1 vt_p1 vc_p1 a_p1 b_p1 vdd 0 core_brk
 vz_p1 b_p1 a_p1 dc 0 ac 1
 iz_p1 0 b_p1 dc 0 ac 0
 
+* case run, printed apart from the worst (meas.cmfb): all four phases high through 50 ohm, so
+* every b node sits on both loaded lines and the common mode sees their 2 nF, as while the
+* phases run
+xb_run vt_run vc_run vdd 0 bias32
+xl_run rfp_run rfn_run 0 rfload
+Rq1_run phi p1_run 50
+Rq2_run phi p2_run 50
+Rq3_run phi p3_run 50
+Rq4_run phi p4_run 50
+xf_run rfp_run rfn_run p1_run p2_run p3_run p4_run vt_run vc_run a_run b_run vdd 0 core_brk
+vz_run b_run a_run dc 0 ac 1
+iz_run 0 b_run dc 0 ac 0
+
 * case replica: clkref, strobe and chop low through 50 ohm (strongarm in reset). An AC
 * analysis has no clock, so cal_brk puts each sc_resistor's mean conductance f_ref C_ref
 * (a 2.32 kohm rppd) in its place; with a static clock the replica outputs would rail.
@@ -81,25 +94,41 @@ iz_rep 0 b_rep dc 0 ac 0
 .options method=gear reltol=1e-3 rshunt=1e12
 .control
 set num_threads=1
+* each loop's common-mode error at its operating point, the mean of the sensed nodes less
+* vcm: with --samples, the loops' input-referred mismatch
+op
+let cm_off_mv = 1000*((v(xf_off.b1) + v(xf_off.b2) + v(xf_off.b3) + v(xf_off.b4))/4 - v(vc_off))
+let cm_p1on_mv = 1000*((v(xf_p1.b1) + v(xf_p1.b2) + v(xf_p1.b3) + v(xf_p1.b4))/4 - v(vc_p1))
+let cm_run_mv = 1000*((v(xf_run.b1) + v(xf_run.b2) + v(xf_run.b3) + v(xf_run.b4))/4 - v(vc_run))
+let cm_replica_mv = 1000*((v(xr_rep.rop) + v(xr_rep.ron))/2 - v(vc_rep))
+print cm_off_mv
+print cm_p1on_mv
+print cm_run_mv
+print cm_replica_mv
 * run 1: voltage injection, Tv = -v(a)/v(b)
 ac dec 20 10 10g
 let tv_off = -v(a_off)/v(b_off)
 let tv_p1 = -v(a_p1)/v(b_p1)
+let tv_run = -v(a_run)/v(b_run)
 let tv_rep = -v(a_rep)/v(b_rep)
 alter @vz_off[acmag] = 0
 alter @vz_p1[acmag] = 0
+alter @vz_run[acmag] = 0
 alter @vz_rep[acmag] = 0
 alter @iz_off[acmag] = 1
 alter @iz_p1[acmag] = 1
+alter @iz_run[acmag] = 1
 alter @iz_rep[acmag] = 1
 * run 2: current injection, Ti = i_driver/i_load = i(vz)/(1 - i(vz))
 ac dec 20 10 10g
 let ti_off = i(vz_off)/(1 - i(vz_off))
 let ti_p1 = i(vz_p1)/(1 - i(vz_p1))
+let ti_run = i(vz_run)/(1 - i(vz_run))
 let ti_rep = i(vz_rep)/(1 - i(vz_rep))
 * L = (Tv Ti - 1)/(Tv + Ti + 2)
 let l_off = (ac1.tv_off*ti_off - 1)/(ac1.tv_off + ti_off + 2)
 let l_p1 = (ac1.tv_p1*ti_p1 - 1)/(ac1.tv_p1 + ti_p1 + 2)
+let l_run = (ac1.tv_run*ti_run - 1)/(ac1.tv_run + ti_run + 2)
 let l_rep = (ac1.tv_rep*ti_rep - 1)/(ac1.tv_rep + ti_rep + 2)
 set wr_vecnames
 set wr_singlescale
@@ -110,6 +139,9 @@ wrdata cmfb_off.txt lr li
 let lr = real(l_p1)
 let li = imag(l_p1)
 wrdata cmfb_p1on.txt lr li
+let lr = real(l_run)
+let li = imag(l_run)
+wrdata aside_run.txt lr li
 let lr = real(l_rep)
 let li = imag(l_rep)
 wrdata cmfb_replica.txt lr li

@@ -1,7 +1,8 @@
 """cmfb bench: phase margin of every CMFB loop case from its AC loop gain.
 
-Reads cmfb_<case>.txt (frequency lr li: L = lr + j li, closed loop = 1/(1 + L)).
-Prints phase_margin_deg (the worst case) and pm_<case>_deg for each case.
+Reads cmfb_<case>.txt (frequency lr li: L = lr + j li, closed loop = 1/(1 + L)) and, printed
+apart from the worst, aside_<case>.txt in the same form. Prints phase_margin_deg (the worst
+cmfb_ case), pm_<case>_deg and fc_<case>_mhz (the unity-gain frequency) for each case.
 """
 
 import sys
@@ -10,19 +11,25 @@ from .loop import phase_margin
 from .wave import MeasError, need, read_table, run
 
 
-def measure(d):
-    files = sorted(d.glob("cmfb_*.txt"))
-    if not files:
-        raise MeasError(f"{d}: no cmfb_<case>.txt file")
-    cases = []
-    for p in files:
+def margins(d, prefix):
+    out = []
+    for p in sorted(d.glob(f"{prefix}_*.txt")):
         tab = read_table(p)
         need(tab, ["frequency", "lr", "li"], p)
-        case = p.stem[len("cmfb_"):]
+        case = p.stem[len(prefix) + 1:]
         pm, fc = phase_margin(tab["frequency"], tab["lr"] + 1j * tab["li"], f"cmfb {case}")
-        print(f"meas: cmfb {case}: unity gain at {fc:.4g} Hz", file=sys.stderr)
-        cases.append((f"pm_{case}_deg", pm))
-    return [("phase_margin_deg", min(pm for _, pm in cases))] + cases, []
+        out.append((case, pm, fc))
+    return out
+
+
+def measure(d):
+    rows = margins(d, "cmfb")
+    if not rows:
+        raise MeasError(f"{d}: no cmfb_<case>.txt file")
+    figures = [("phase_margin_deg", min(pm for _, pm, _ in rows))]
+    for case, pm, fc in rows + margins(d, "aside"):
+        figures += [(f"pm_{case}_deg", pm), (f"fc_{case}_mhz", fc / 1e6)]
+    return figures, []
 
 
 if __name__ == "__main__":

@@ -13,5 +13,5 @@ xp24 b2 b4 vss bb_pair
 * I: (inp b4, inn b2) -> (outp b1, outn b3); Q: (inp b1, inn b3) -> (outp b2, outn b4)
 xsi b4 b2 b1 b3 vtail vctl vdd vss shift_cell
 xsq b1 b3 b2 b4 vtail vctl vdd vss shift_cell
-xcm b1 b2 b3 b4 vcm vctl vdd vss cmfb
+xcm b1 b2 b3 b4 vcm vctl vdd vss cmfb_core
 .ends filter_core

@@ -279,6 +279,17 @@ def test_cmfb_worst_case(tmp_path, pms):
     assert figs["pm_on_deg"] == pytest.approx(pms[1], abs=0.5)
 
 
+def test_cmfb_aside_case_not_in_worst(tmp_path):
+    for name, pm in (("cmfb_off", 60.0), ("aside_run", 40.0)):
+        f, L = two_pole(pm)
+        write_wrdata(tmp_path / f"{name}.txt", {"frequency": f, "lr": L.real, "li": L.imag})
+    rc, figs, err = bench("cmfb", tmp_path)
+    assert rc == 0, err
+    assert figs["phase_margin_deg"] == pytest.approx(60.0, abs=0.5)
+    assert figs["pm_run_deg"] == pytest.approx(40.0, abs=0.5)
+    assert figs["fc_run_mhz"] == pytest.approx(10.0, rel=0.02)
+
+
 def test_cmfb_no_crossing_fails(tmp_path):
     f, L = two_pole(60.0)
     write_wrdata(tmp_path / "cmfb_off.txt", {"frequency": f, "lr": 1e-6 * L.real, "li": 1e-6 * L.imag})

@@ -19,7 +19,7 @@ VIEWS = {
     "core_brk": ("spice/filter_core.spice", [
         (".subckt filter_core rfp rfn p1 p2 p3 p4 vtail vcm vdd vss",
          ".subckt core_brk rfp rfn p1 p2 p3 p4 vtail vcm vco vctl vdd vss"),
-        ("xcm b1 b2 b3 b4 vcm vctl vdd vss cmfb", "xcm b1 b2 b3 b4 vcm vco vdd vss cmfb"),
+        ("xcm b1 b2 b3 b4 vcm vctl vdd vss cmfb_core", "xcm b1 b2 b3 b4 vcm vco vdd vss cmfb_core"),
         (".ends filter_core", ".ends core_brk"),
     ]),
     "core_nz": ("spice/filter_core.spice", [

@@ -145,12 +145,18 @@ C {lab_pin.sym} 700 -330 0 0 {name=l77 lab=vctl}
 C {lab_pin.sym} 700 -270 0 0 {name=l78 lab=z}
 T {PI zero: RZ = 6 kohm with CZ = 30 pF puts it near 0.9 MHz;
 RZ with the load gates (about 1.5 pF) leaves the next pole near 18 MHz} 730 -340 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 700 -160 0 0 {name=CZ[3:0] model=cap_cmim w=50u l=50u m=1 spiceprefix=X}
-T {8 x 3.75 pF: one MIM may not exceed 5,625 um2} 730 -170 0 0 0.2 0.2 {}
-C {lab_pin.sym} 700 -190 0 0 {name=l79 lab=z}
-C {lab_pin.sym} 700 -130 0 0 {name=l80 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1000 -160 0 0 {name=CZ[7:4] model=cap_cmim w=50u l=50u m=1 spiceprefix=X}
-C {lab_pin.sym} 1000 -190 0 0 {name=l81 lab=z}
-C {lab_pin.sym} 1000 -130 0 0 {name=l82 lab=vdd}
-T {half of CZ to vdd: from a supply ramp z rides at vdd/2,
-near its final 0.40 to 0.62 V, so vctl need not slew 30 pF up from 0} 1030 -170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 -160 0 0 {name=CZP[1:0] l=5u w=130u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 680 -160 0 0 {name=l79 lab=z}
+C {lab_pin.sym} 720 -190 0 0 {name=l80 lab=vdd}
+C {lab_pin.sym} 720 -130 0 0 {name=l83 lab=vdd}
+C {lab_pin.sym} 720 -160 0 0 {name=l84 lab=vdd}
+T {CZ, MOS in inversion, 2 + 2 units of 130/5 um (10 fingers), about 11 fF/um2: 30 pF.
+z sits at 0.45 to 0.62 V, so the PMOS half (on vdd) and the NMOS half (on vss)
+each see 0.5 V or more of gate drive} 730 -120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -160 0 0 {name=CZN[1:0] l=5u w=130u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 980 -160 0 0 {name=l81 lab=z}
+C {lab_pin.sym} 1020 -190 0 0 {name=l82 lab=vss}
+C {lab_pin.sym} 1020 -130 0 0 {name=l85 lab=vss}
+C {lab_pin.sym} 1020 -160 0 0 {name=l86 lab=vss}
+T {half of CZ on vdd: from a supply ramp z rides at vdd/2,
+near its final 0.40 to 0.62 V, so vctl need not slew 30 pF up from 0} 1030 -200 0 0 0.2 0.2 {}
