@@ -51,7 +51,7 @@ build/bench/core_brk.spice: spice/filter_core.spice spice/cal_loop.spice tools/d
 
 # The drawn blocks without their estimated wire loads, for the drawn core's LVS
 # (signoff/core.toml): the extraction brings the real ones.
-DRAWN := switch_bank gm_slice
+DRAWN := switch_bank gm_slice cmfb_core
 drawn-views: $(DRAWN:%=build/netlist_drawn/%.spice)
 build/netlist_drawn/%.spice: build/netlist/%.spice
 	@mkdir -p build/netlist_drawn

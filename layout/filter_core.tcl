@@ -18,16 +18,17 @@ set drv_l 0.13
 # gm_slice.sch: tails 20/0.5 ng 4, pair 20/0.35 ng 4, loads 6/1 ng 2, rppd 1 x 6.5
 set gm_tail {20.0 0.5 4} ; set gm_pair {20.0 0.35 4} ; set gm_load {6.0 1.0 2}
 set gm_rd {1.0 6.5}
-# cmfb.sch: sense rhigh 0.5 x 73.5; bias pmos 16/1 ng 4 with rhigh 1 x 11; tails 16/1
-# ng 4, rhigh 1 x 7.35 between them; pair 32/1; folding: pmos 24/1 ng 6 with rppd 1 x 14,
-# nmos sinks and their diode 24/4, nmos cascodes 20/1; pmos mirror 8/1 with cascodes
-# 16/0.5 and rhigh 1 x 4; rppd 1 x 22.5 and cap_cmim units {side count rows} in the zero
-# (its columns: "cmfb" below; cm_cz {} when the zero capacitor is MOS, in cmfb_right)
-set cm_rs {0.5 73.5} ; set cm_bias {16.0 1.0 4} ; set cm_rb {1.0 11.0}
-set cm_tail {16.0 1.0 4} ; set cm_rd {1.0 7.35} ; set cm_pair {32.0 1.0 1}
-set cm_bx {24.0 1.0 6} ; set cm_rbc {1.0 14.0} ; set cm_sink {24.0 4.0 1}
-set cm_casn {20.0 1.0 1} ; set cm_mir {8.0 1.0 1} ; set cm_casp {16.0 0.5 1}
-set cm_rcp {1.0 4.0} ; set cm_rz {1.0 22.5} ; set cm_cz {50.0 8 2}
+# cmfb_core.sch: sense rhigh 0.5 x 36.75; bias pmos 32/2 ng 4 with rhigh 1 x 11; tails
+# 32/2 ng 4, rppd 1 x 8 between them; pair 64/1 ng 4; nmos sinks and their diode 48/8
+# ng 2, the diode fed by pmos 48/2 ng 6 through rppd 1 x 14; nmos cascodes 20/1; pmos
+# mirror 16/2 ng 2 with cascodes 16/0.5 and rhigh 1 x 4; zero rppd 1 x 7.6, lag rppd
+# 2 x 3; MOS capacitors 100/5 ng 5, {pmos nmos} on z and on zb (columns: cmfb_right)
+set cm_rs {0.5 36.75} ; set cm_bias {32.0 2.0 4} ; set cm_rb {1.0 11.0}
+set cm_tail {32.0 2.0 4} ; set cm_rd {1.0 8.0} ; set cm_pair {64.0 1.0 4}
+set cm_bx {48.0 2.0 6} ; set cm_rbc {1.0 14.0} ; set cm_sink {48.0 8.0 2}
+set cm_casn {20.0 1.0 1} ; set cm_mir {16.0 2.0 2} ; set cm_casp {16.0 0.5 1}
+set cm_rcp {1.0 4.0} ; set cm_rz {1.0 7.6} ; set cm_rzb {2.0 3.0}
+set cm_cu {100.0 5.0 5} ; set cm_cz {7 7} ; set cm_czb {5 5}
 # bb_pair.sch: C_f 44 units between a and b (22 with the top plate on each), C_g 10 units
 # from each node to vss; 25.5 x 25.5
 set cu_side 25.5
@@ -362,36 +363,40 @@ swhalf sw_rfp {b1 b2 b3 b4} {b1 b4 b3 b2}
 swhalf sw_rfn {b3 b4 b1 b2} {b3 b2 b1 b4}
 
 # --- cmfb (the core's common-mode loop) ---
-# columns: sense resistors (one a column); pair with its tails; sinks; bias and cascodes;
-# mirror and zero resistor. Each matched pair shares a column, with like neighbours.
+# columns: sense resistors (one a column); pair with its tails and the bias resistor;
+# sinks below their diode's source MBX; bias diode and cascodes; mirror, zero and lag
+# resistors. Each matched pair shares a column, with like neighbours.
 proc res {kind wl terms} { return [list $kind [list w [lindex $wl 0] l [lindex $wl 1]] $terms] }
 mkcol cmfb_rs [list [res rhigh $cm_rs {R1 s R2 sc B vss}]] {s 0.3 sc 0.3 vss 0.4}
 mkcol cmfb_pair [list \
+    [res rhigh $cm_rb {R1 vss R2 nb B vss}] \
     [mos pmos $cm_tail {D t2 G nb S vdd B vdd}] \
     [mos pmos $cm_pair {D f2 G vcm S t2 B t2}] \
-    [res rhigh $cm_rd {R1 t2 R2 t1 B vss}] \
+    [res rppd $cm_rd {R1 t2 R2 t1 B vss}] \
     [mos pmos $cm_pair {D f1 G sc S t1 B t1}] \
     [mos pmos $cm_tail {D t1 G nb S vdd B vdd}]] {sc 0.3 vcm 0.3 t1 0.3 t2 0.3 nb 0.3 f1 0.3 f2 0.3 vdd 0.5 vss 0.5}
 mkcol cmfb_sink [list \
+    [mos pmos $cm_bx {D nbc G nb S vdd B vdd}] \
     [mos nmos $cm_sink {D f2 G nd S vss B vss}] \
     [mos nmos $cm_sink {D nd G nd S vss B vss}] \
-    [mos nmos $cm_sink {D f1 G nd S vss B vss}]] {f1 0.3 f2 0.3 nd 0.3 vss 0.5}
-# the cascodes between two resistors, level with their pair's drains
+    [mos nmos $cm_sink {D f1 G nd S vss B vss}]] {f1 0.3 f2 0.3 nd 0.3 nb 0.3 nbc 0.3 vdd 0.5 vss 0.5}
+# the bias diode level with the tails' and MBX's gates; the cascodes below their gate
+# resistor, near their pair's drains
 mkcol cmfb_bias [list \
+    [mos pmos $cm_bias {D nb G nb S vdd B vdd}] \
     [res rppd $cm_rbc {R1 nd R2 nbc B vss}] \
     [mos nmos $cm_casn {D vctl G nbc S f2 B vss}] \
-    [mos nmos $cm_casn {D a G nbc S f1 B vss}] \
-    [res rhigh $cm_rb {R1 vss R2 nb B vss}] \
-    [mos pmos $cm_bias {D nb G nb S vdd B vdd}] \
-    [mos pmos $cm_bx {D nbc G nb S vdd B vdd}]] {f1 0.3 f2 0.3 nb 0.3 nd 0.3 nbc 0.3 a 0.3 vctl 0.3 vdd 0.5 vss 0.5}
-# mirror about its middle: MP3C MP3 MP4 MP4C between the two resistors
+    [mos nmos $cm_casn {D a G nbc S f1 B vss}]] {f1 0.3 f2 0.3 nb 0.3 nd 0.3 nbc 0.3 a 0.3 vctl 0.3 vdd 0.5 vss 0.5}
+# mirror about its middle: MP3C MP3 MP4 MP4C; vctl's resistors to z and zb last, next to
+# the switch bank that the z and zb tracks pass under
 mkcol cmfb_load [list \
     [res rhigh $cm_rcp {R1 pg R2 a B vss}] \
     [mos pmos $cm_casp {D pg G a S x5 B x5}] \
     [mos pmos $cm_mir {D x5 G pg S vdd B vdd}] \
     [mos pmos $cm_mir {D x6 G pg S vdd B vdd}] \
     [mos pmos $cm_casp {D vctl G a S x6 B x6}] \
-    [res rppd $cm_rz {R1 vctl R2 z B vss}]] {a 0.3 vctl 0.3 pg 0.3 x5 0.3 x6 0.3 z 0.3 vdd 0.5 vss 0.5}
+    [res rppd $cm_rz {R1 vctl R2 z B vss}] \
+    [res rppd $cm_rzb {R1 vctl R2 zb B vss}]] {a 0.3 vctl 0.3 pg 0.3 x5 0.3 x6 0.3 z 0.6 zb 0.6 vdd 0.5 vss 0.5}
 # the columns in their order beside the gm row, each with its lanes' map: to a b bus, a
 # channel track or a port (port:NAME); a lane left out of the map is the block's own net,
 # strapped on Metal5 across the columns that share it
@@ -401,47 +406,58 @@ set cmfb_row {
     cmfb_rs   xrs3 {s b3 vss vss}
     cmfb_rs   xrs4 {s b4 vss vss}
     cmfb_pair xcmp {vcm port:vcm vdd vdd vss vss}
-    cmfb_sink xcms {vss vss}
+    cmfb_sink xcms {vdd vdd vss vss}
     cmfb_bias xcmb {vdd vdd vss vss}
-    cmfb_load xcml {vctl vctl z z vdd vdd vss vss}
+    cmfb_load xcml {vctl vctl z z zb zb vdd vdd vss vss}
 }
-# columns right of the switch bank, z on its track (a MOS zero capacitor); cm_cz draws a
-# MIM one there
+# MOS capacitors in columns of four right of the switch bank, on the z and zb tracks, the
+# lag's (zb) nearest, PMOS above NMOS: left of the centred switch bank there is room for
+# the gm row and the cmfb alone, and z and zb (tens of pF) bear the crossing that vctl
+# would not
+set units {}
+foreach {net n} [list zb $cm_czb z $cm_cz] {
+    lassign $n np nn
+    for {set k 0} {$k < $np} {incr k} { lappend units [mos pmos $cm_cu [list D vdd G $net S vdd B vdd]] }
+    for {set k 0} {$k < $nn} {incr k} { lappend units [mos nmos $cm_cu [list D vss G $net S vss B vss]] }
+}
 set cmfb_right {}
+for {set k 0} {$k * 4 < [llength $units]} {incr k} {
+    set devs [lrange $units [expr {4 * $k}] [expr {4 * $k + 3}]]
+    set lanes {}
+    foreach {n w} {zb 1.0 z 1.0 vdd 0.5 vss 0.5} {
+        if {[string first " $n " " [join [concat {*}[lmap d $devs {lindex $d 2}]]] "] >= 0} { lappend lanes $n $w }
+    }
+    mkcol cmfb_cap$k $devs $lanes
+    lappend cmfb_right cmfb_cap$k xcc$k {z z zb zb vdd vdd vss vss}
+}
 
-# capacitors: the unit of bb_pair, the compensation capacitor, the cmfb's zero capacitor
+# capacitors: the unit of bb_pair, the compensation capacitor
 set cunit [mkdev cap_cmim [list w $cu_side l $cu_side lmax 100 wmax 100]]
 set ccomp [mkdev cap_cmim [list w $cc_side l $cc_side lmax 100 wmax 100]]
-if {[llength $cm_cz]} {
-    lassign $cm_cz cz_side cz_n cz_rows
-    set czc [mkdev cap_cmim [list w $cz_side l $cz_side lmax 200 wmax 200]]
-    # zero capacitor units 1.9 um apart as in the array, on two Metal5 plates
-    set czp [expr {$cz_side + 1.9}]
-    set cz_cols [expr {$cz_n / $cz_rows}]
-    set czh [expr {$cz_rows * $czp}]
-    set czw [expr {6.0 + $cz_cols * $czp + $gap}]
-} else {
-    set czh 0.0 ; set czw 0.0
-}
-foreach {col inst map} $cmfb_right { set czw [expr {$czw + [lindex $colinfo($col) 1] + $gap}] }
+# the width that the columns right of the switch bank take
+set wright 0.0
+foreach {col inst map} $cmfb_right { set wright [expr {$wright + [lindex $colinfo($col) 1] + $gap}] }
 
 # --- top cell ---
 cellname create filter_core
 load filter_core
 
 # channel tracks, bottom up; the four gate tracks spread over six places of the pitch
-# (extra space before a track); z lowest, where the gate lanes do not cross it, its
-# TopMetal stack clear of the edge and of vss
-set tracks {z vss vdd vtail vctl g1 g2 g3 g4}
-set tgap {vss 0.3 g2 0.935 g3 0.935 g4 0.93}
+# (extra space before a track); zb and z lowest, where the gate lanes do not cross them,
+# wide: they pass under the switch bank to the MOS capacitors (2 um: 6 ohm against zb's
+# 0.4 kohm)
+set tracks {zb z vss vdd vtail vctl g1 g2 g3 g4}
+set tgap {g2 0.935 g3 0.935 g4 0.93}
+set twide {zb 2.0 z 2.0}
 set ty 1.1
 foreach t $tracks {
     if {[dict exists $tgap $t]} { set ty [expr {$ty + [dict get $tgap $t]}] }
-    set trk($t) [list $ty [expr {$ty + $trw}]] ; set span($t) {} ; set ty [expr {$ty + $trp}]
+    set w [expr {[dict exists $twide $t] ? [dict get $twide $t] : $trw}]
+    set trk($t) [list $ty [expr {$ty + $w}]] ; set span($t) {} ; set ty [expr {$ty + $w + $trp - $trw}]
 }
 set chan_top $ty
-# columns hang from ytc; the zero capacitors stand in the same band
-set hmax $czh
+# columns hang from ytc
+set hmax 0.0
 foreach c [array names colinfo] { set hmax [expr {max($hmax, [lindex $colinfo($c) 2])}] }
 set ytc [expr {$chan_top + 2.0 + $hmax}]
 # b buses on TopMetal1, bottom up: a vss shield, b1, b3, a vss shield, b2, b4, the array's
@@ -590,7 +606,7 @@ set wsw [lindex $colinfo(sw_rfp) 1]
 set wdr [lindex $colinfo(phase_driver) 1]
 set wblock [expr {2 * $wsw + 4 * $wdr + 5 * $gap}]
 set xend [expr {$X0 + $XW + 4.0}]
-set xs0 [expr {max($x, min($xc - $wblock / 2.0, $xend - $czw - $wblock))}]
+set xs0 [expr {max($x, min($xc - $wblock / 2.0, $xend - $wright - $wblock))}]
 set x $xs0
 # the switches and drivers hang just above the channel: short RF and gate lanes
 set ysw [expr {$chan_top + 2.0 + max([lindex $colinfo(sw_rfp) 2], [lindex $colinfo(phase_driver) 2])}]
@@ -606,42 +622,7 @@ set l [putcol sw_rfn xsw_n $x $ysw 1]
 hook sw_rfn $l $x {rf port:rfn c cn g1 g1 g2 g2 g3 g3 g4 g4 b1 b1 b2 b2 b3 b3 b4 b4 vss vss}
 set x [expr {$x + $wsw + $gap}]
 
-# zero capacitor: z on the top plate through TopMetal2, the bottom plates half on vdd,
-# half on vss
-if {[llength $cm_cz]} {
-    set xz [expr {$x + 1.5}]
-    lappend span(z) $xz
-    set x [expr {$x + 6.0}]
-    set yz0 [expr {$chan_top + 1.0}]
-    set yzt [expr {[lindex $trk(z) 0] + $trw / 2.0}]
-    for {set r 0} {$r < $cz_rows} {incr r} {
-        set cy [expr {$yz0 + ($r + 0.5) * $czp}]
-        for {set c 0} {$c < $cz_cols} {incr c} {
-            set cx [expr {$x + ($c + 0.5) * $czp}]
-            box 0 0 0 0
-            getcell $czc child 0 0 parent [g5 $cx]um [g5 $cy]um
-            identify xcz_${r}_$c
-            vstack $cx $cy 2.0 2.0 6 7
-        }
-        # z: along the row on TopMetal2
-        pr metal7 [expr {$xz - 1.2}] [expr {$cy - 1.2}] [expr {$cx + 1.2}] [expr {$cy + 1.2}]
-    }
-    # z: Metal5 track end up to TopMetal2 and to each row
-    vstack $xz $yzt 1.0 1.0 5 7
-    pr metal7 [expr {$xz - 1.2}] [expr {$yzt - 1.2}] [expr {$xz + 1.2}] [expr {$cy + 1.2}]
-    # bottom plates: the left half's Metal5 plate down to the vdd track, the right half's
-    # past the vdd track's end down to vss (the units' own plates 0.7 um apart)
-    set xh [expr {$x + $cz_cols / 2 * $czp}]
-    pr metal5 $x $yz0 [expr {$xh - 0.35}] [expr {$yz0 + $cz_rows * $czp}]
-    pr metal5 [expr {$xh + 0.35}] $yz0 [expr {$x + $cz_cols * $czp}] [expr {$yz0 + $cz_rows * $czp}]
-    set cx [expr {$x + 0.5 * $czp}]
-    pr metal5 [expr {$cx - 2.0}] [lindex $trk(vdd) 0] [expr {$cx + 2.0}] [expr {$yz0 + 0.5}]
-    lappend span(vdd) [expr {$cx + 2.0}]
-    set cx [expr {$x + ($cz_cols - 0.5) * $czp}]
-    pr metal5 [expr {$cx - 2.0}] [lindex $trk(vss) 0] [expr {$cx + 2.0}] [expr {$yz0 + 0.5}]
-    lappend span(vss) [expr {$cx + 2.0}]
-    set x [expr {$x + $cz_cols * $czp + $gap}]
-}
+# the cmfb's MOS capacitors
 foreach {col inst map} $cmfb_right {
     set l [putcol $col $inst $x $ytc]
     hook $col $l $x $map
@@ -819,10 +800,8 @@ foreach i [list [expr {$NC / 2 - 1}] [expr {$NC / 2}]] net {cp cn} {
 set a_units [expr {128 * $cu_side ** 2}]
 set a_cc [expr {4 * $cc_side ** 2}]
 set a_strips [expr {2 * $dw * ($dl + $YT - $YA)}]
-set a_cz [expr {[llength $cm_cz] ? $cz_n * $cz_side ** 2 : 0.0}]
-puts [format "MIM: units %.0f, compensation and their dummies %.0f, dummy strips %.0f, array %.0f um2" \
+puts [format "MIM: units %.0f, compensation and their dummies %.0f, dummy strips %.0f; core total %.0f um2 (the cmfb has none)" \
     $a_units $a_cc $a_strips [expr {$a_units + $a_cc + $a_strips}]]
-puts [format "MIM: cmfb zero capacitor %.0f um2; core total %.0f um2" $a_cz [expr {$a_units + $a_cc + $a_strips + $a_cz}]]
 
 # channel tracks over the span of their taps
 foreach t $tracks {
@@ -831,7 +810,7 @@ foreach t $tracks {
     set b [expr {[tcl::mathfunc::max {*}$span($t)] + 1.0}]
     lassign $trk($t) y1 y2
     pr metal5 $a $y1 $b $y2
-    if {$t in {vss vdd vtail vctl g1 g2 g3 g4}} {
+    if {$t in {vss vdd vtail vctl g1 g2 g3 g4 z zb}} {
         plabel $t metal5 [expr {$a + 0.5}] [expr {($y1 + $y2) / 2.0}] [expr {$t in {vss vdd vtail}}]
     }
 }
