@@ -19,7 +19,7 @@ xhd d0 d1 d2 d3 d4 d5 strobe chop done vdd 0 held t_en={t_en} code={code}
 .options method=gear reltol=1e-3 klu rshunt=1e12
 * line_pre's foot node: without it the operating point failed at slow_cold, code 61
 * (singular matrix there), as in the startup deck
-.nodeset v(xana.xpre.f)=0
+.nodeset v(xana.xpre.f)=0 v(xana.xpre.vcp)={vdd/4}
 .save v(lp) v(ln) v(tlp) v(tln) v(rfp) v(rfn) v(xana.vcm)
 + v(xana.xcore.b1) v(xana.xcore.b2) v(xana.xcore.b3) v(xana.xcore.b4)
 + v(d0) v(d1) v(d2) v(d3) v(d4) v(d5)

@@ -33,7 +33,7 @@ xc vddc 0 rig
 .options method=gear reltol=1e-3 klu rshunt=1e12
 * line_pre's foot node in the charged rig: without it the operating point failed at
 * slow_cold (singular matrix there) on the extracted core
-.nodeset v(xc.xana.xpre.f)=0
+.nodeset v(xc.xana.xpre.f)=0 v(xc.xana.xpre.vcp)={vdd/4}
 .save v(xe.xana.vtail) v(xe.xana.vcm) v(xe.xana.xcore.vctl) v(xe.xana.xcal.vctlr)
 + v(xe.xana.xcore.b1) v(xe.xana.xcore.b2) v(xe.xana.xcore.b3) v(xe.xana.xcore.b4)
 + v(xe.rfp) v(xe.rfn) v(xe.xana.xdac.vbn) v(xe.xana.xdac.vbp)

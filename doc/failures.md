@@ -520,3 +520,13 @@ ngspice runs at the typical corner unless stated.
 - Fix: the balance deck holds the DAC at a code, runs 1.25 us and reads over 0.9 to 1.1 us;
   the model's search takes the replica's G at its mean input against f_ref C_ref times
   v_sc / v_rep, read at code 32 and again at the code that it finds.
+
+## 41. whole's operating point at fast_cold with the core's new cmfb
+- Seen: whole at fast_cold, 0.9 GHz, extracted core with cmfb_core: no operating point (KLU
+  finds the matrix singular at line_pre's divider node vcp from the zero start; gmin and
+  source stepping fail, then the transient fallback stops).
+- Tried: 100 gmin and source steps: the same; Sparse 1.3 in place of KLU: converges by source
+  stepping; node sets of 0 V on the foot node f and vdd/4 on vcp (their values while done is
+  low): converges by dynamic gmin stepping at fast_cold, by source stepping at slow_cold.
+- Fix: the node sets in whole and blocker, and vcp's beside f's in open_loop and startup.
+  Still open: line_pre itself should start well-posed without them (pending).
