@@ -9,8 +9,8 @@ Four rhigh resistors average s1..s4 into sc; a degenerated PMOS pair compares sc
 and folds into NMOS cascodes; a cascoded PMOS mirror closes the output, vctl, the gate of the
 gm slices' NMOS loads (sc up -> vctl up -> loads sink more -> sc down).
 The b nodes' common mode sees 4 (C_g + C_par), about 55 pF, with the switches off, and the
-lines' 2 nF besides while the phases run: RZ CZ gives the PI zero, RZB CZB a lag, so that the
-loop crosses below 10 MHz in the first case and near 0.7 MHz in the second.} -700 -1100 0 0 0.3 0.3 {}
+lines' 2 nF besides while the phases run. RZ CZ gives the PI zero, RZB CZB a lag that holds
+the crossover below 10 MHz in the first case.} -700 -1100 0 0 0.3 0.3 {}
 C {ipin.sym} -900 -500 0 0 {name=p1 lab=s1}
 C {ipin.sym} -900 -460 0 0 {name=p2 lab=s2}
 C {ipin.sym} -900 -420 0 0 {name=p3 lab=s3}
@@ -55,12 +55,12 @@ C {lab_pin.sym} 520 -730 0 0 {name=l20 lab=vdd}
 C {lab_pin.sym} 520 -670 0 0 {name=l21 lab=t2}
 C {lab_pin.sym} 520 -700 0 0 {name=l22 lab=vdd}
 T {split tails mirror MB 1:1; 32/2 um: 256 um2 each, so their mismatch
-is 0.3 mV at the input} 260 -760 0 0 0.2 0.2 {}
+is about 0.35 mV at the input} 260 -760 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 350 -630 0 0 {name=RD w=1u l=8u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 350 -660 0 0 {name=l23 lab=t1}
 C {lab_pin.sym} 350 -600 0 0 {name=l24 lab=t2}
-T {degeneration 2.1 kohm: G_m = 0.33 mS at tt (pair gm 0.5 mS), 0.28 to 0.41
-over the corners, against 0.7 mS bare at fast_cold} 380 -660 0 0 0.2 0.2 {}
+T {degeneration 2.1 kohm: G_m about 0.3 mS at tt (pair gm 0.5 mS), 0.26 to 0.36 over
+the corners against 0.39 to 0.70 bare: less spread, smaller RZ CZ} 380 -660 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -520 0 0 {name=M1 l=1u w=64u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 -520 0 0 {name=l25 lab=sc}
 C {lab_pin.sym} 220 -550 0 0 {name=l26 lab=t1}
@@ -101,7 +101,7 @@ C {lab_pin.sym} 520 -190 0 0 {name=l48 lab=f2}
 C {lab_pin.sym} 520 -130 0 0 {name=l49 lab=vss}
 C {lab_pin.sym} 520 -160 0 0 {name=l50 lab=vss}
 T {sinks 54 uA (the pair's 36 and 18 for the cascode branch); 48/8 um: the
-W/L of 24/4 at 4 times the area, mismatch 0.38 mV at the input} 260 -210 0 0 0.2 0.2 {}
+W/L of 24/4 at 4 times the area, mismatch about 0.4 mV at the input} 260 -210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 -280 0 0 {name=MC1 l=1u w=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 -280 0 0 {name=l51 lab=nbc}
 C {lab_pin.sym} 220 -310 0 0 {name=l52 lab=a}
@@ -123,8 +123,8 @@ C {lab_pin.sym} 480 -880 0 0 {name=l63 lab=pg}
 C {lab_pin.sym} 520 -910 0 0 {name=l64 lab=vdd}
 C {lab_pin.sym} 520 -850 0 0 {name=l65 lab=x6}
 C {lab_pin.sym} 520 -880 0 0 {name=l66 lab=vdd}
-T {mirror 16/2 um: mismatch 0.2 mV at the input; its pole (about 60 MHz)
-stays 6 times above the crossover} 260 -930 0 0 0.2 0.2 {}
+T {mirror 16/2 um: mismatch about 0.2 mV at the input; its pole stays
+several times above the crossover} 260 -930 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -800 0 0 {name=MP3C l=0.5u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 -800 0 0 {name=l67 lab=a}
 C {lab_pin.sym} 220 -830 0 0 {name=l68 lab=x5}
@@ -143,8 +143,9 @@ T {5.4 kohm: I RCP (about 0.1 V) keeps MP3, MP4 saturated} 100 -780 0 0 0.2 0.2 
 C {sg13g2_pr/rppd.sym} 700 -300 0 0 {name=RZ w=1u l=7.6u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 -330 0 0 {name=l77 lab=vctl}
 C {lab_pin.sym} 700 -270 0 0 {name=l78 lab=z}
-T {RZ 3.0 kohm (11.5 squares of 1 um rppd): mid-band gain G_m RZ near 0.9, for the
-running filter, whose b nodes carry the lines' 2 nF of common mode (crossover 0.5 to 0.9 MHz)} 730 -350 0 0 0.2 0.2 {}
+T {RZ 2.0 kohm (7.6 squares of 1 um rppd): mid-band gain G_m RZ near 0.6 and, with CZ,
+the PI zero near 1 MHz, so that the loop settles within the start-up row; while the phases
+run, the lines' 2 nF sit on the b nodes too and the loop crosses at 0.5 to 0.9 MHz} 730 -350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 -160 0 0 {name=CZP[6:0] l=5u w=100u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 680 -160 0 0 {name=l79 lab=z}
 C {lab_pin.sym} 720 -190 0 0 {name=l80 lab=vdd}
@@ -156,15 +157,15 @@ C {lab_pin.sym} 1020 -190 0 0 {name=l84 lab=vss}
 C {lab_pin.sym} 1020 -130 0 0 {name=l85 lab=vss}
 C {lab_pin.sym} 1020 -160 0 0 {name=l86 lab=vss}
 T {CZ, MOS in inversion: z sits at 0.45 to 0.66 V, so the PMOS half (on vdd) and the
-NMOS half (on vss) each see 0.5 V or more of gate drive, about 11.5 fF/um2; 15 + 15 units
-of 100/5 um (5 fingers), 170 pF: PI zero 1/(2 pi RZ CZ) near 0.3 MHz. Half on each rail,
-so a supply ramp carries z to about vdd/2, near its final value} 730 -110 0 0 0.2 0.2 {}
+NMOS half (on vss) each see 0.5 V or more of gate drive, about 11.5 fF/um2: 7 + 7 units
+of 100/5 um (5 fingers), 80 pF. Half on each rail, so a supply ramp carries z to about
+vdd/2, near its final value} 730 -110 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1300 -300 0 0 {name=RZB w=2u l=3u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1300 -330 0 0 {name=l87 lab=vctl}
 C {lab_pin.sym} 1300 -270 0 0 {name=l88 lab=zb}
-T {lag branch: RZB 0.42 kohm (1.5 squares of 2 um rppd) in parallel with RZ above
-2 MHz (CZB shorted) cuts the gain to 0.11 at tt: crossover 5.8 MHz (tt) to 9.0 MHz
-(fast_cold) with the switches off} 1330 -350 0 0 0.2 0.2 {}
+T {lag branch: RZB 0.42 kohm (1.5 squares of 2 um rppd) comes in parallel with RZ above
+about 1 MHz (CZB shorted) and cuts the gain to about 0.1: crossover 5.8 MHz (tt) to
+8.9 MHz (fast_cold) with the switches off} 1330 -350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -160 0 0 {name=CZBP[4:0] l=5u w=100u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1280 -160 0 0 {name=l89 lab=zb}
 C {lab_pin.sym} 1320 -190 0 0 {name=l90 lab=vdd}
@@ -175,7 +176,7 @@ C {lab_pin.sym} 1580 -160 0 0 {name=l93 lab=zb}
 C {lab_pin.sym} 1620 -190 0 0 {name=l94 lab=vss}
 C {lab_pin.sym} 1620 -130 0 0 {name=l95 lab=vss}
 C {lab_pin.sym} 1620 -160 0 0 {name=l96 lab=vss}
-T {CZB, 6 + 6 units as CZ, 69 pF: the lag between 0.7 and 5.5 MHz} 1330 -110 0 0 0.2 0.2 {}
+T {CZB, 5 + 5 units as CZ, 57 pF: the lag between 1.1 and 6.5 MHz} 1330 -110 0 0 0.2 0.2 {}
 C {capa.sym} -200 -300 0 0 {name=CWS m=1 value=20f footprint=1206 device="wire estimate"}
 C {lab_pin.sym} -200 -330 0 0 {name=l97 lab=sc}
 C {lab_pin.sym} -200 -270 0 0 {name=l98 lab=vss}
