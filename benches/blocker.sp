@@ -23,10 +23,11 @@ Ben en 0 V = -v(ep)
 
 * rshunt: 1 pA per volt at every node; without it the operating point failed at slow_cold
 * (nodes between two off devices of the phase generator see only leakage at -40 C)
-.options method=gear reltol=1e-3 klu rshunt=1e12
-* line_pre's foot and divider nodes: KLU finds the matrix singular at them from the zero
-* start at the cold corners (doc/failures.md 31, 33, 41); they sit at 0 and vdd/4 while done is low
-.nodeset v(xdut.xana.xpre.f)=0 v(xdut.xana.xpre.vcp)={vdd/4}
+* Sparse 1.3, not KLU: KLU's operating point failed at the cold corners (doc/failures.md 41)
+.options method=gear reltol=1e-3 rshunt=1e12
+* line_pre's foot node: without it the operating point failed at the cold corners (singular
+* matrix there, doc/failures.md 31, 33, 41); it sits at 0 V while done is low
+.nodeset v(xdut.xana.xpre.f)=0
 .save v(done) v(lp) v(ln) v(rfp) v(rfn) v(xdut.xana.vcm)
 + v(xdut.d0) v(xdut.d1) v(xdut.d2) v(xdut.d3) v(xdut.d4) v(xdut.d5)
 .csparam f0c={f0}

@@ -16,10 +16,11 @@ xhd d0 d1 d2 d3 d4 d5 strobe chop done vdd 0 held t_en={t_en} code={code}
 
 * rshunt: 1 pA per volt at every node; without it the operating point failed at slow_cold
 * (nodes between two off devices of the phase generator see only leakage at -40 C)
-.options method=gear reltol=1e-3 klu rshunt=1e12
+* Sparse 1.3, not KLU: KLU's operating point failed at the slow and fast corners (doc/failures.md 41)
+.options method=gear reltol=1e-3 rshunt=1e12
 * line_pre's foot node: without it the operating point failed at slow_cold, code 61
 * (singular matrix there), as in the startup deck
-.nodeset v(xana.xpre.f)=0 v(xana.xpre.vcp)={vdd/4}
+.nodeset v(xana.xpre.f)=0
 .save v(lp) v(ln) v(tlp) v(tln) v(rfp) v(rfn) v(xana.vcm)
 + v(xana.xcore.b1) v(xana.xcore.b2) v(xana.xcore.b3) v(xana.xcore.b4)
 + v(d0) v(d1) v(d2) v(d3) v(d4) v(d5)

@@ -30,10 +30,11 @@ xc vddc 0 rig
 
 * rshunt: 1 pA per volt at every node; without it the operating point failed at slow_cold
 * (nodes between two off devices of the phase generator see only leakage at -40 C)
-.options method=gear reltol=1e-3 klu rshunt=1e12
+* Sparse 1.3, not KLU: KLU's operating point failed at the slow and fast corners (doc/failures.md 41)
+.options method=gear reltol=1e-3 rshunt=1e12
 * line_pre's foot node in the charged rig: without it the operating point failed at
 * slow_cold (singular matrix there) on the extracted core
-.nodeset v(xc.xana.xpre.f)=0 v(xc.xana.xpre.vcp)={vdd/4}
+.nodeset v(xc.xana.xpre.f)=0
 .save v(xe.xana.vtail) v(xe.xana.vcm) v(xe.xana.xcore.vctl) v(xe.xana.xcal.vctlr)
 + v(xe.xana.xcore.b1) v(xe.xana.xcore.b2) v(xe.xana.xcore.b3) v(xe.xana.xcore.b4)
 + v(xe.rfp) v(xe.rfn) v(xe.xana.xdac.vbn) v(xe.xana.xdac.vbp)

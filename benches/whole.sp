@@ -19,13 +19,14 @@ Rrst rsts rst_n 1k
 
 xtn ep en tones
 
-* KLU: about 1.2x faster than Sparse 1.3 with the phases on
+* Sparse 1.3, not KLU: with KLU the operating point failed at the cold corners and in
+* mismatch draws (doc/failures.md 41); KLU ran about 1.2x faster with the phases on
 * rshunt: 1 pA per volt at every node; without it the operating point failed at slow_cold
 * (nodes between two off devices of the phase generator see only leakage at -40 C)
-.options method=gear reltol=1e-3 klu rshunt=1e12
-* line_pre's foot and divider nodes: KLU finds the matrix singular at them from the zero
-* start at the cold corners (doc/failures.md 31, 33, 41); they sit at 0 and vdd/4 while done is low
-.nodeset v(xdut.xana.xpre.f)=0 v(xdut.xana.xpre.vcp)={vdd/4}
+.options method=gear reltol=1e-3 rshunt=1e12
+* line_pre's foot node: without it the operating point failed at the cold corners (singular
+* matrix there, doc/failures.md 31, 33, 41); it sits at 0 V while done is low
+.nodeset v(xdut.xana.xpre.f)=0
 .save v(done) v(lp) v(ln) v(tlp) v(tln) i(vdd) v(rfp) v(rfn) v(xdut.xana.vcm)
 + v(xdut.d0) v(xdut.d1) v(xdut.d2) v(xdut.d3) v(xdut.d4) v(xdut.d5) v(xdut.sclk) v(xdut.strobe)
 + v(vdd) v(xdut.xana.vdd_ph) v(xdut.xana.vdd_cal) v(xdut.vdd_lg)

@@ -521,12 +521,27 @@ ngspice runs at the typical corner unless stated.
   the model's search takes the replica's G at its mean input against f_ref C_ref times
   v_sc / v_rep, read at code 32 and again at the code that it finds.
 
-## 41. whole's operating point at fast_cold with the core's new cmfb
-- Seen: whole at fast_cold, 0.9 GHz, extracted core with cmfb_core: no operating point (KLU
-  finds the matrix singular at line_pre's divider node vcp from the zero start; gmin and
-  source stepping fail, then the transient fallback stops).
-- Tried: 100 gmin and source steps: the same; Sparse 1.3 in place of KLU: converges by source
-  stepping; node sets of 0 V on the foot node f and vdd/4 on vcp (their values while done is
-  low): converges by dynamic gmin stepping at fast_cold, by source stepping at slow_cold.
-- Fix: the node sets in whole and blocker, and vcp's beside f's in open_loop and startup.
-  Still open: line_pre itself should start well-posed without them (pending).
+## 41. The filter decks' operating points with the core's new cmfb
+- Seen: on the extracted core with cmfb_core (CI run on a clean clone at commit 88d0d9c):
+  whole at fast_cold, open_loop at slow_cold, slow_hot and fast_cold, startup at slow_cold
+  and two of four whole mismatch draws (tt, 0.3 GHz) had no operating point: KLU finds the
+  matrix singular (at line_pre's nodes f and vcp, the cmfb's sense node, a chop switch)
+  from the zero start; gmin and source stepping fail, then the transient fallback stops.
+- Tried: 100 gmin and source steps (the same); node sets on line_pre's f (0 V) and vcp
+  (vdd/4): whole's fast_cold converged, open_loop's three corners still failed.
+- Fix: Sparse 1.3 in place of KLU in whole, open_loop, blocker and startup, with the node
+  set on f kept: every corner and the four draws converge (dynamic gmin or source
+  stepping, checked on each deck with a 0.2 ns record). The decks run about 1.2 times
+  longer. Still open: line_pre should start well-posed without a node set (pending).
+
+## 42. The lines leave vcm after done in two mismatch draws
+- Seen: whole at tt, 0.3 GHz, extracted core with cmfb_core, draws 2 and 4: lines 33.6 and
+  25.7 mV above vcm over the tone window (nominal 2.1 mV). Recorded with the b nodes and
+  vctl (draw 2): before done the pairs' CMs sit at 297 and 318 mV (vcm 300); from done the
+  b nodes rise to 326 to 335 mV while vctl climbs from 474 to 510 mV and has not settled at
+  1.84 us. open_loop's draws (code held, phases from 5 ns) keep the lines within 1 mV.
+- Cause (partly found): once the switches run the core's CM loop sees the lines' 2 nF as
+  well, and the cmfb bench's running case crosses near 0.7 MHz with 37 to 44 deg, so a
+  common-mode step at done settles over microseconds; what sets the step's size in these
+  draws is not found yet.
+- Not fixed: rf_dc_mismatch stands in signoff/pending.
