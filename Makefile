@@ -110,9 +110,13 @@ tools-check:
 # What CI runs: the build, the measurement tests, the logic benches, then the sign-off of
 # every configuration in signoff/ (the limits files are included by them, not run).
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-# Each step's wall time goes to build/test/times.txt; a failing test or SIGNOFF FAIL fails.
-# The configurations run at once, each on every core: the short one fills the cores that the
-# long one leaves idle while its last runs finish.
+# Each step's wall time goes to build/test/times.txt, each planted fault's too (from its run
+# folder's first and last file); a failing test or SIGNOFF FAIL fails.
+# The configurations run at once: the short one fills the cores that the long one leaves idle
+# while its last runs finish. Each is given half as many runs again as there are cores: signoff
+# shares -j among the faults (8 cores and three faults gave each fault two, so the model
+# fault's four corners ran two at a time, 38 min at the end of the run).
+SIGNOFF_JOBS ?= $(shell echo $$(( $(JOBS) * 3 / 2 )))
 test: all
 	@mkdir -p build/test; : >build/test/times.txt
 	@t=$$(date +%s); rc=0; $(PYTHON) -m pytest -q tests || rc=$$?; \
@@ -120,11 +124,16 @@ test: all
 	@t=$$(date +%s); rc=0; sh tests/logic/run.sh || rc=$$?; \
 	  echo "logic benches: $$(( $$(date +%s) - t )) s" >>build/test/times.txt; exit $$rc
 	@for cfg in $(CONFIGS); do n=$$(basename $$cfg .toml); \
-	  ( t=$$(date +%s); signoff run $$cfg -j $(JOBS) >build/test/signoff_$$n.txt 2>&1; \
+	  ( t=$$(date +%s); signoff run $$cfg -j $(SIGNOFF_JOBS) >build/test/signoff_$$n.txt 2>&1; \
 	    echo $$? >build/test/signoff_$$n.rc; \
 	    echo "signoff run $$cfg: $$(( $$(date +%s) - t )) s" >build/test/time_$$n.txt ) & done; wait
 	@status=0; for cfg in $(CONFIGS); do n=$$(basename $$cfg .toml); \
 	  cat build/test/signoff_$$n.txt; cat build/test/time_$$n.txt >>build/test/times.txt; \
+	  for f in build/signoff/$$n/faults/*/; do [ -d "$$f" ] || continue; \
+	    case $$(basename $$f) in clean-*) continue ;; esac; \
+	    first=$$(find $$f -type f -printf '%Ts\n' | sort -n | head -n 1); \
+	    last=$$(find $$f -type f -printf '%Ts\n' | sort -n | tail -n 1); \
+	    echo "  fault $$n/$$(basename $$f): $$(( last - first )) s" >>build/test/times.txt; done; \
 	  last=$$(tail -n 1 build/test/signoff_$$n.txt); \
 	  case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; \
 	    *) echo "signoff $$cfg: $$last (exit $$(cat build/test/signoff_$$n.rc))"; status=1 ;; esac; done; exit $$status

@@ -40,9 +40,11 @@ let vrfn = v(rfn)
 let vcm = v(xana.vcm)
 let b13 = v(xana.xcore.b1) - v(xana.xcore.b3)
 let b24 = v(xana.xcore.b2) - v(xana.xcore.b4)
+let cm13 = (v(xana.xcore.b1) + v(xana.xcore.b3)) / 2
+let cm24 = (v(xana.xcore.b2) + v(xana.xcore.b4)) / 2
 set wr_vecnames
 set wr_singlescale
-wrdata open_loop.txt vout vthru vrfp vrfn vcm b13 b24 v(d0) v(d1) v(d2) v(d3) v(d4) v(d5)
+wrdata open_loop.txt vout vthru vrfp vrfn vcm b13 b24 cm13 cm24 v(d0) v(d1) v(d2) v(d3) v(d4) v(d5)
 echo "f0 $&f0c" > open_loop.par
 echo "vdd $&vddc" >> open_loop.par
 echo "t_stop $&t_stopc" >> open_loop.par

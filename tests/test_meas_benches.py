@@ -8,6 +8,7 @@ import numpy as np
 import pytest
 
 from meas.tones import GRID
+from meas.wave import read_table
 from meas.whole import BITS
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -200,7 +201,16 @@ def window_dir(d, cols, name, bits=True):
     return d
 
 
-def open_loop_dir(d, cols):
+def square(t, f, lo, hi):
+    """lo for the first half of each period of f, hi for the second."""
+    return np.where((t * f) % 1.0 < 0.5, lo, hi)
+
+
+def open_loop_dir(d, cols, cm13_mv=5.0, cm24_mv=3.0):
+    # each pair's common mode: a step held for half of each half f0 period
+    t = cols["time"]
+    cols = dict(cols, cm13=square(t, 2 * F0, 0.3, 0.3 + cm13_mv * 1e-3),
+                cm24=square(t, 2 * F0, 0.3 + cm24_mv * 1e-3, 0.3))
     return window_dir(d, cols, "open_loop")
 
 
@@ -208,16 +218,45 @@ def test_open_loop(tmp_path, base):
     rc, figs, err = bench("open_loop", open_loop_dir(tmp_path, base))
     assert rc == 0, err
     assert set(figs) == {"b_split_mv", "offset_mhz", "insertion_loss_db", "atten_60mhz_db",
-                         "code", "rf_dc_mv"}
+                         "code", "rf_dc_mv", "b_cm_step_mv"}
     assert figs["offset_mhz"] == pytest.approx(5.0, abs=0.05) and figs["code"] == 28
     # the larger split by magnitude: 12 mV of b24, not the 4 mV of b13
     assert figs["b_split_mv"] == pytest.approx(12.0, abs=0.01)
+    assert figs["b_cm_step_mv"] == pytest.approx(5.0, abs=0.1)
+
+
+@pytest.mark.parametrize("cm13_mv, cm24_mv", [(2.0, 7.0), (7.0, 2.0)])
+def test_open_loop_cm_step_larger_pair(tmp_path, base, cm13_mv, cm24_mv):
+    # the larger of the two pairs' steps, in either order
+    rc, figs, err = bench("open_loop", open_loop_dir(tmp_path, base, cm13_mv, cm24_mv))
+    assert rc == 0, err
+    assert figs["b_cm_step_mv"] == pytest.approx(7.0, abs=0.1)
+
+
+def test_open_loop_cm_step_ignores_tones(tmp_path, base):
+    # a 20 mV tone at f0 - 5 MHz on the common mode, no step: under 0.5 mV
+    d = open_loop_dir(tmp_path, base, 0.0, 0.0)
+    cols = read_table(d / "open_loop.txt")
+    cols["cm13"] = 0.3 + 0.02 * np.sin(2 * np.pi * (F0 - 5e6) * cols["time"])
+    write_wrdata(d / "open_loop.txt", cols)
+    rc, figs, err = bench("open_loop", d)
+    assert rc == 0, err
+    assert figs["b_cm_step_mv"] < 0.5
+
+
+def test_open_loop_without_cm_columns_fails(tmp_path, base):
+    d = open_loop_dir(tmp_path, base)
+    cols = read_table(d / "open_loop.txt")
+    del cols["cm24"]
+    write_wrdata(d / "open_loop.txt", cols)
+    rc, figs, err = bench("open_loop", d)
+    assert rc == 2 and "cm24" in err
 
 
 def test_open_loop_latched_prints_split_and_fails(tmp_path):
     # no peak among the tones (as from a latched loop): the split alone, then a failure
     rc, figs, err = bench("open_loop", open_loop_dir(tmp_path, whole_cols(fp=F0 + 30e6)))
-    assert rc == 1 and set(figs) == {"b_split_mv"} and "no peak" in err
+    assert rc == 1 and set(figs) == {"b_split_mv", "b_cm_step_mv"} and "no peak" in err
     assert figs["b_split_mv"] == pytest.approx(12.0, abs=0.01)
 
 
