@@ -28,7 +28,7 @@ PORTS_strongarm    := inp inn clk outp outn vdd vss
 
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all netlists logic views layout drawn-views layout-png datasheet-plots sim tools-check test clean phase-path cal mismatch compression crossings cases whole-empty
+.PHONY: all netlists logic views layout mim-area drawn-views layout-png datasheet-plots sim tools-check test clean phase-path cal mismatch compression crossings cases whole-empty
 all: netlists logic views layout
 
 netlists: $(NETLISTS)
@@ -163,6 +163,10 @@ compression: all
 	@rc=0; signoff sim signoff/filter.toml blocker --corner tt --at f0=9e8 --at v_b=0.25,0.5,0.71,1.0 \
 	  -j $(JOBS) --out build/compression >build/compression.txt 2>&1 || rc=$$?; cat build/compression.txt; \
 	  $(PYTHON) tools/datasheet_plots.py --compression build/compression doc || rc=1; exit $$rc
+
+# The IP's MIM area counted from its netlists (the datasheet's figure).
+mim-area: netlists
+	$(PYTHON) tools/mim_area.py npath_analog
 
 # The phase path alone at the four corners, 0.3 and 0.9 GHz (also part of the sign-off).
 phase-path: all

@@ -4,6 +4,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -262,13 +263,26 @@ def main():
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     read = lambda name: (ROOT / "benches" / name).read_text()
 
-    # blocks
-    ngspice(work, "phase_path", deck("phase_path", read("blocks/phase_path.sp"), header, netlist,
-                                     ".param f0=9e8"))
-    ph = dict(ph_meas.measure(work)[0])
-    # the two calibrations: the model's search and the transistors' from reset
-    a, b, code, sl, bal = model_search(work, header, netlist)
-    code_tr = transistor_calibration(work, header, netlist)
+    # the transistors' side, beside the model's: their calibration from reset, then the
+    # multitone at their code (the bench's longest run, so it starts first)
+    def transistors():
+        code_tr = transistor_calibration(work, header, netlist)
+        return code_tr, transistor_offset(work, header, netlist, code_tr)
+
+    with ThreadPoolExecutor(1) as pool:
+        side = pool.submit(transistors)
+        # blocks
+        ngspice(work, "phase_path", deck("phase_path", read("blocks/phase_path.sp"), header,
+                                         netlist, ".param f0=9e8"))
+        ph = dict(ph_meas.measure(work)[0])
+        # the model's own calibration
+        a, b, code, sl, bal = model_search(work, header, netlist)
+        model_side(work, header, netlist, ph, a, b, code, sl, bal, side)
+
+
+def model_side(work, header, netlist, ph, a, b, code, sl, bal, side):
+    """The core's capacitances and gate windows at the model's code, the model's figures,
+    and the comparison with the transistors' side once it has run."""
     # the core as drawn, at the model's code: the lines', b nodes' and compensation
     # nodes' capacitance, and the gates' windows from its own drivers and gate wiring
     M = core_caps(work, header, netlist, code)
@@ -279,7 +293,6 @@ def main():
     at_c = lambda c, f0: Filter(f0=f0, g_m=SLICES * sl[c, 1], g_o=SLICES * sl[c, 3], **common)
     at = {f0: figures(at_c(code, f0))["offset_mhz"] for f0 in SWEEP}
     model_09 = at[SWEEP[-1]]
-    model_tr = figures(at_c(code_tr, 9e8))
     # for the datasheet: offset against f0, and H(f) about 0.3, 0.6 and 0.9 GHz
     (work / "model_sweep.txt").write_text(
         "f0 offset_mhz\n" + "".join(f"{f0:.6g} {v:.6g}\n" for f0, v in at.items()))
@@ -290,7 +303,8 @@ def main():
     (work / "model_hf.txt").write_text("\n".join(rows) + "\n")
     # the transistors at their own code, against the model calibrated by itself; the two
     # parts: the codes' difference (in the model) and the offsets at the transistors' code
-    tr = transistor_offset(work, header, netlist, code_tr)
+    code_tr, tr = side.result()
+    model_tr = figures(at_c(code_tr, 9e8))
     figs = [("offset_error_mhz", abs(model_09 - tr["offset_mhz"])),
             ("offset_dev_mhz", max(abs(v - TARGET_MHZ) for v in at.values())),
             ("offset_code_part_mhz", model_09 - model_tr["offset_mhz"]),

@@ -545,3 +545,15 @@ ngspice runs at the typical corner unless stated.
   common-mode step at done settles over microseconds; what sets the step's size in these
   draws is not found yet.
 - Not fixed: rf_dc_mismatch stands in signoff/pending.
+
+## 43. The cmfb fault's build stopped in CI
+- Seen: CI run on a clean clone at commit c8a0f8c: the planted fault
+  cmfb_zero_resistor_short could not be judged, because its build (`make netlists` on the
+  patched copy) stopped: xschem exits with 10 and an empty log on cmfb.sch when the label
+  on RZ's lower pin is renamed (vctl, vss, vcm or a new name alike); renaming the label of
+  the zero capacitor's gate, or RZ's upper pin, netlists cleanly. Why xschem refuses that
+  one pin was not found.
+- Fix: the patch names RZ's upper pin z in place of vctl: RZ is shorted and the zero
+  capacitor sits on z, away from vctl, as before. The patched copy's cmfb bench (signoff
+  sim, schematic) gives cmfb_pm -41.8 deg at tt (caught) and 59.0 deg at slow_hot, where
+  the replica's loop stays stable without its zero.
