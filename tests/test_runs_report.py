@@ -66,3 +66,12 @@ def test_mismatch_from_run_folders_keeps_failed_samples_apart(tmp_path):
     # 4.8 and 5.4 count; 5.6 failed its check; sample 4 has no post.log
     assert "Samples with a figure: 2; offset mean 5.100 MHz" in md and "worst 5.400" in md
     assert "16.7 mV" in md and "simulation failed" in md
+
+
+@pytest.mark.parametrize("dc", [(2.0, 33.8, 7.0), (33.8, 7.0, 2.0)])
+def test_mismatch_line_dc_worst_and_count_in_either_order(tmp_path, dc):
+    lines = [f"whole tt f0=900000000.0 sample {i}: offset_mhz=5.0{i}, rf_dc_mv={x}"
+             for i, x in enumerate(dc)]
+    rc, md = report(tmp_path, "mismatch", "\n".join(lines) + "\n")
+    assert rc == 0
+    assert "worst 33.8 mV; 1 of 3 samples over the 10 mV limit" in md

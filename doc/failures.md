@@ -557,3 +557,23 @@ ngspice runs at the typical corner unless stated.
   capacitor sits on z, away from vctl, as before. The patched copy's cmfb bench (signoff
   sim, schematic) gives cmfb_pm -41.8 deg at tt (caught) and 59.0 deg at slow_hot, where
   the replica's loop stays stable without its zero.
+
+## 44. CI took 113 minutes
+- Seen: `.ci/run` on a clean clone at commit c8a0f8c: 6757 s, of which signoff/filter.toml
+  6700 s (its faults 2304 s, after everything else) and signoff/core.toml 430 s. One run
+  each here (`signoff sim`, six at once on eight cores, extracted core, Sparse): whole
+  907 s (tt) and 921 s (slow_cold) at 0.9 GHz, blocker 1141 s, open_loop 717 s, model
+  1020 s (tt) and 1039 s (slow_cold), of which its transistor multitone took 733 s.
+- Cause: signoff gives each planted fault -j divided by the number of faults: two cores
+  each with three faults on eight, so the model fault's four corners ran two at a time
+  after the sign-off's own runs. A run costs about 15.5 ms of CPU a time point on the
+  extracted core (about 114 points an f0 period after done, 5 Newton iterations a point).
+- Tried on open_loop at tt (0.15 us and whole runs): KLU 258 s against Sparse 264 s;
+  max step 200 ps against 50 ps: the same; vntol 1e-5 with abstol 1e-10: 4 % fewer
+  iterations, the same figures; trapezoidal integration: 27 % fewer iterations and 29 %
+  fewer points, offset 5.179 against 5.154 MHz, insertion loss 3.19 against 3.16 dB,
+  attenuation 8.81 against 8.82 dB (not taken yet: untried at the other corners and in the
+  draws, where gear was chosen for the switches' edges).
+- Fix: `make test` starts 1.5 signoff runs a core (so each fault gets four with three
+  faults); the model bench runs the transistors' calibration and multitone beside its
+  own block runs, so the multitone starts about 2 min in rather than 5.
