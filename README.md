@@ -8,12 +8,13 @@ capacitors, so the passband sits G_m/(2 pi C_BB) below f0. At start-up a calibra
 against a switched-capacitor resistor clocked by a fixed 40 MHz reference sets
 G_m = 8 f_ref C_ref, so the shift is
 
-    df = 8 f_ref C_ref / (2 pi C_BB) = 8 * 40 MHz * 10.8 pF / (2 pi * 97.9 pF) = 5.6 MHz
+    df = 8 f_ref C_ref / (2 pi C_BB) = 8 * 40 MHz * 10.3 pF / (2 pi * 99 pF) = 5.3 MHz
 
-before the drawn b nodes' wiring (about 5 pF a node) and the N-path's own pull toward f0
-(a few %; the model in `model/` gives it), which bring it to about 5.0 MHz: a ratio of two
-cap_cmim arrays of one unit and one fixed frequency at every corner, so no bias is retuned
-by hand. The DAC's unit current follows a constant-G_m reference inside bias_dac, so the
+where C_BB is what each baseband node shows to the differential signal: opposite nodes
+(b1 and b3, b2 and b4) carry opposite voltages, so a floating capacitor C_f between them
+counts twice, C_BB = 2 C_f + C_g + wiring. The N-path's own pull toward f0 (a few %; the
+model in `model/` gives it) brings the shift to about 5.0 MHz: a ratio of cap_cmim arrays
+of one unit and one fixed frequency at every corner, so no bias is retuned by hand. The DAC's unit current follows a constant-G_m reference inside bias_dac, so the
 calibrated G_m holds over temperature.
 
 ## Block diagram
@@ -21,17 +22,18 @@ calibrated G_m holds over temperature.
     rfp/rfn (50 ohm source via 1 nF) ──┬── LNA gate (20 pF, 5 kohm, 0.3 pF per side)
                                        ├── line_pre: lines to a vdd/4 copy while done is low
         filter_core ── switch_bank: rfp->b_k on g_k, rfn->b_k+2 on g_k, compensation c+/c-
-          │              b1..b4: bb_cap 100 pF each, DC = vcm
+          │              bb_pair (b1, b3), bb_pair (b2, b4): C_f 43 pF between, C_g 9.8 pF a node
           │              shift_cell I: (b4, b2) -> (b1, b3); shift_cell Q: (b1, b3) -> (b2, b4)
-          │              cmfb: senses b1..b4, drives both cells' loads
+          │              cmfb_core: senses b1..b4, drives both cells' loads
           └─ 4 x phase_driver <─ p1..p4 <─ phase_gen (en = done) <─ clk2x
         clkref (40 MHz) ─> cal_loop: replica gm_slice + own cmfb + 2 sc_resistor + hold + strongarm
                                │ cmp
         rst_n ─> sar_cal (SystemVerilog, Icarus in d_cosim) ─> d[5:0] ─> bias_dac ─> vtail
         iref 10 uA (start) ─> bias_dac: constant-G_m reference ─> vtail (17 slices), vcm = 0.30 V             └─> done
 
-Leaves are xschem schematics in `xschem/` (switch_bank, bb_cap, line_pre, phase_gen,
-phase_driver, gm_slice, cmfb, shift_cell, bias_dac, sc_resistor, strongarm); the levels
+Leaves are xschem schematics in `xschem/` (switch_bank, bb_pair, line_pre, phase_gen,
+phase_driver, gm_slice, cmfb (the replica's), cmfb_core (the core's), shift_cell, bias_dac,
+sc_resistor, strongarm); the levels
 above are hand-written SPICE in `spice/` (filter_core, cal_loop, sar_io, npath_analog,
 npath_filter); the SAR logic is `rtl/sar_cal.sv`. Benches are plain ngspice decks in
 `benches/` around one shared fixture (`benches/fixture.sp`); the measurement code they
@@ -115,6 +117,7 @@ Longer runs, outside CI, each printing its result:
 | `make mismatch` | 16 fixed-seed draws of whole at 0.9 GHz, tt; writes doc/mismatch.md |
 | `make crossings` | open_loop, startup, cmfb, cal, cal_offset and phase_path at the crossings (phase_path also at sf and fs); writes doc/crossings.md |
 | `make layout` | the drawn core into build/layout |
+| `make mim-area` | the IP's MIM area counted from its netlists, by block, and its largest device |
 
 ## Speed (one run, one corner, one thread)
 
