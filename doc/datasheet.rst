@@ -18,8 +18,8 @@ Block diagram
 ::
 
     rfp/rfn ─┬─ line_pre (precharge to vcm while done is low)
-             └─ filter_core (drawn): switch_bank + 4 phase_driver, 4 x bb_cap,
-                  shift_cell I and Q (8 gm_slice each), cmfb
+             └─ filter_core (drawn): switch_bank + 4 phase_driver, 2 x bb_pair
+                  (b1, b3) and (b2, b4), shift_cell I and Q (8 gm_slice each), cmfb_core
     clk2x ─> phase_gen (starts at done) ─> p1..p4 ─> drivers ─> switch gates
     clkref ─> cal_loop: replica slice, 2 SC resistors (C_ref), hold, StrongARM ─> cmp
     rst_n ─> sar_cal (two chopped searches) ─> d[5:0] ─> bias_dac ─> vtail; done
@@ -55,6 +55,38 @@ Pins
    * - vdd, vss
      - supply
      - 1.14 to 1.26 V
+
+Baseband capacitors and area
+----------------------------
+
+Each baseband pair is a floating capacitor C_f (44 units of cap_cmim, half with their top
+plate on each node) between opposite nodes, which carry opposite signals, with C_g (10
+units) from each node to vss: the differential signal sees C_BB = 2 C_f + C_g + wiring,
+about 100 pF a node, while the core's common-mode loop (cmfb_core) sees only C_g and the
+wiring. Every capacitor that no ratio depends on (the test legs' reservoirs, both cmfbs'
+zero capacitors, the DAC's decoupling) is MOS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - value
+     - source
+   * - MIM area of the IP
+     - 109,284 um2 (budget 120,000)
+     - counted from the netlists (``make mim-area``): core 83,924, cal_loop 25,360
+   * - MIM area of the drawn core
+     - 88,523 um2
+     - the drawn array with its dummy units
+   * - largest MIM device
+     - 650 um2 (25.5 x 25.5 um; the kit's limit 5,625)
+     - netlists
+   * - drawn core
+     - 610.9 x 333.4 um (0.204 mm2)
+     - layout/filter_core.tcl; DRC clean including MIM.gR and MIM.g, LVS matched
+
+The kit's rule on the total MIM area per chip (MIM.gR) is checked on the drawn core; the
+IP's total is counted from the netlists until a drawn top cell holds every block.
 
 Operating conditions
 --------------------

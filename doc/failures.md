@@ -544,6 +544,20 @@ ngspice runs at the typical corner unless stated.
   well, and the cmfb bench's running case crosses near 0.7 MHz with 37 to 44 deg, so a
   common-mode step at done settles over microseconds; what sets the step's size in these
   draws is not found yet.
+- `make mismatch` (16 draws of whole at 0.9 GHz, tt, run of 24 December 2026): the offset
+  holds (mean 5.037 MHz, sigma 0.131, worst 5.300), but 10 of the 16 draws put the lines
+  more than 10 mV above vcm over the window (worst 54.5 mV, draw 8). In draws 8 and 13 the
+  lines' common mode sits within 4 mV of vcm until done, rises 28 to 29 mV in the next
+  70 ns and 50 to 60 mV by 1.7 us, then falls slowly; the differential DC stays under
+  0.3 mV; in draw 10 it moves by under 7 mV. A rise of 60 mV on the lines' 2 nF in 0.27 us
+  is about 0.4 mA of common-mode current once the phases run.
+- Not checked yet (a lead for the next attempt): before done each pair floats on its own
+  cell's currents, so a small current mismatch between the I and Q cells splits the two
+  pairs' common modes (297 and 318 mV in the 0.3 GHz draw above) while the cmfb holds only
+  their mean; at done the lines tie the pairs together and, if a cell's output left its
+  saturated range while split, the mean's current changes at once and the slow loop must
+  take it up. A record of both pairs, vctl and the cells' output devices across done would
+  test this.
 - Not fixed: rf_dc_mismatch stands in signoff/pending.
 
 ## 43. The cmfb fault's build stopped in CI
