@@ -114,7 +114,7 @@ which cancels the comparator's and the replica's offsets. done rises at the 58th
 clkref edge after the release, 1.431 us, at every corner; the phases start on the next
 clk2x edges. While done is low, line_pre holds both RF lines at vcm so that the
 couplings are charged when the filter starts. The calibrated G_m equals 8 f_ref C_ref;
-the bias reference keeps it within 1.3 % from -40 to 85 C at a held code.
+the bias reference keeps it within 1.4 % from -40 to 85 C at a held code.
 
 Application notes
 -----------------
@@ -129,11 +129,11 @@ Application notes
 Electrical characteristics
 --------------------------
 
-Figures from the sign-off run of 23 December 2026 (``.ci/run`` on a clean clone at commit
-5d64740; ``signoff run signoff/filter.toml`` and ``signoff/core.toml``). Source:
-*extracted* is the drawn core's extraction inside the schematic rig; *schematic* the
-blocks' schematics; *model* the Python model with its parameters from block runs of the
-same corner and from the drawn core.
+Figures from the sign-off run of 24 December 2026 (``.ci/run`` on a clean clone at commit
+e044bb9; ``signoff run signoff/filter.toml`` and ``signoff/core.toml``), and from ``make
+mismatch`` where marked. Source: *extracted* is the drawn core's extraction inside the
+schematic rig; *schematic* the blocks' schematics; *model* the Python model with its
+parameters from block runs of the same corner and from the drawn core.
 
 .. list-table::
    :header-rows: 1
@@ -145,38 +145,53 @@ same corner and from the drawn core.
      - source, bench
    * - passband offset below f0 after calibration, 0.9 GHz
      - 4.25 to 5.75 MHz
-     - 5.12
-     - 4.54 (slow_cold); 5.62 (fast_cold)
+     - 4.96
+     - 4.39 (slow_cold); 5.52 (fast_cold)
      - extracted, whole
    * - passband offset, 0.3 GHz
      - 4.25 to 5.75 MHz
-     - 5.11
-     - 4.91 (slow_cold); 5.37 (fast_cold)
+     - 5.02
+     - 4.81 (slow_cold); 5.26 (fast_cold)
      - extracted, whole
+   * - offset over mismatch, 16 draws at 0.9 GHz
+     - 4.25 to 5.75 MHz
+     - mean 5.037, sigma 0.131
+     - worst 5.300
+     - extracted, whole (make mismatch)
    * - offset before calibration (code 32), 0.9 GHz
      - reported
-     - 5.29
-     - 3.73 (slow_cold) to 6.99 (fast_cold)
+     - 5.15
+     - 3.56 (slow_cold) to 6.85 (fast_cold)
      - extracted, open_loop
    * - insertion loss, 0.9 GHz
      - at most 5 dB
-     - 3.16
-     - 3.31 (fast_cold)
+     - 3.13
+     - 3.30 (fast_cold)
      - extracted, whole
+   * - insertion loss of the core alone, 0.9 GHz
+     - at most 5 dB
+     - 3.29
+     - 3.36 (fast_cold)
+     - extracted, core
    * - attenuation at f0 - 60 MHz, 0.9 GHz
      - at least 8 dB
-     - 9.01
-     - 8.09 (slow_hot)
+     - 8.87
+     - 8.14 (slow_hot)
      - extracted, whole
    * - compression by a -5 dBm blocker at f0 + 80 MHz
      - at most 1 dB
-     - 0.002
-     - -0.057 (slow_cold)
+     - 0.014
+     - -0.031 (slow_hot)
      - extracted, blocker
-   * - CMFB phase margin
+   * - RF lines' DC from vcm, after calibration
+     - at most 10 mV
+     - 2.1
+     - 6.9 (slow_hot); mismatch draws up to 54.5 (not met)
+     - extracted, whole
+   * - CM loops' phase margin (core and replica)
      - at least 50 deg
-     - 63.1
-     - 56.1 (fast_cold)
+     - 67.1
+     - 56.1 (slow_cold)
      - schematic, cmfb
    * - calibration time (done after reset release)
      - at most 2 us
@@ -185,23 +200,38 @@ same corner and from the drawn core.
      - extracted, whole
    * - supply power, 0.9 GHz
      - at most 11 mW
-     - 9.15
-     - 9.55 (slow_hot)
+     - 8.75
+     - budgeted at tt
      - extracted, whole
    * - start-up of every bias and loop
      - at most 1 us
      - 0.64
-     - 0.85 (slow_cold)
+     - 0.78 (slow_hot)
      - extracted, startup
-   * - model against transistors, 0.9 GHz
+   * - calibration error (G_m against 8 f_ref C_ref)
+     - +-3 %
+     - -0.56
+     - -1.64 (slow_cold); +2.00 (fast_cold)
+     - schematic, cal
+   * - G_m at a held code, 85 C against -40 C
+     - +-3 %
+     - -0.65
+     - -1.35 (fast_cold)
+     - schematic, cal_temp
+   * - noise figure at the passband peak (estimate)
+     - at most 6 dB (stretch)
+     - 5.23
+     - 5.75 (slow_hot)
+     - schematic, noise (.noise)
+   * - model against transistors, calibrated, 0.9 GHz
      - at most 0.3 MHz
-     - 0.116
-     - 0.228 (slow_cold, a later run with the fix of doc/failures.md 33)
+     - 0.073
+     - 0.184 (slow_cold)
      - model and extracted, model
    * - model's worst distance from 5.0 MHz, 0.3 to 0.9 GHz
      - at most 0.75 MHz
-     - 0.146
-     - 0.570 (fast_cold); slow_cold 0.158 in the later run
+     - 0.143
+     - 0.468 (slow_cold)
      - model, model
    * - routed SAR logic: violations, setup and hold slack
      - 0, at least 0, at least 0 ns
@@ -212,8 +242,8 @@ same corner and from the drawn core.
 Main curves
 -----------
 
-The plots are written by ``tools/datasheet_plots.py`` from a sign-off run
-(``build/signoff/filter``): the response after calibration at tt (the model's curves at
+The plots are written by ``tools/datasheet_plots.py`` from the sign-off run named above
+(``build/signoff/filter`` of the CI run at commit e044bb9): the response after calibration at tt (the model's curves at
 0.3, 0.6 and 0.9 GHz with the transistors' tones at 0.3 and 0.9 GHz), the offset against
 f0 at each corner (model, with the transistor points on the extracted core) and the
 power split at tt, 0.9 GHz.
@@ -223,9 +253,10 @@ power split at tt, 0.9 GHz.
 .. image:: datasheet_power.png
 
 Compression of the passband tone against the blocker's level at f0 + 80 MHz (``make
-compression``, tt, 0.9 GHz, extracted core, run of 23 December 2026 at commit 5d64740):
-0.01 dB at -5 dBm, -0.11 at +1, -0.13 at +4 dBm; at +7 dBm the RF lines sit 21.4 mV from
-vcm, so that point fails its own check (marked).
+compression``, tt, 0.9 GHz, extracted core, run of 23 December 2026 at commit 5d64740, on
+the core before the floating pairs; not rerun on the present core): 0.01 dB at -5 dBm,
+-0.11 at +1, -0.13 at +4 dBm; at +7 dBm the RF lines sat 21.4 mV from vcm, so that point
+failed its own check (marked).
 
 .. image:: datasheet_compression.png
 .. image:: layout.png
@@ -235,14 +266,17 @@ Not met
 
 Each of these stands in ``signoff/pending`` with its figures.
 
-- Mismatch: two of the four draws of whole at tt, 0.3 GHz, leave the RF lines 12.0 and
-  11.5 mV from vcm (limit 10), so they give no figure; the other two give 5.13 and
-  5.09 MHz. The 16-draw sweep (``make mismatch``) has not been run with the present cmfb.
-- The phase path with the drawn gate wiring and the 168 um switches: edges 64.4 ps at
-  slow_hot (budget 60), 7.01 mW at tt (budget 6.5; the filter's 11 mW holds), 0.80 pF a
-  line (budget 0.7).
-- The core's insertion-loss row counts as schematic because the rig's bias, calibration,
-  precharge and phase-generator blocks are not drawn; the core's MIM area exceeds the
-  kit's recommended total per chip (MIM.gR).
-- Not run yet: the crossings and the model's mismatch draws (stretch row); the replica
-  keeps running after done.
+- Mismatch: the offset holds in every draw, but the RF lines' DC leaves vcm after done:
+  two of the four sign-off draws (tt, 0.3 GHz) at 33.6 and 25.7 mV and 10 of 16 draws of
+  ``make mismatch`` over the 10 mV budget (worst 54.5 mV); the cause is not found yet.
+- The phase path with the drawn gate wiring and the 168 um switches (out of reach after
+  three attempts): edges 64.3 ps at slow_hot (budget 60), 7.00 mW at tt (budget 6.5; the
+  filter's 11 mW holds), 0.80 pF a line (budget 0.7).
+- Crossings: start-up takes 1.097 us at fast and cold with slow passives, and the
+  calibration error is +3.63 % at fast and hot at 1.14 V with fast passives.
+- The model's own search lands 1 to 3 codes below the transistors' calibration; it leaves
+  out the noise estimate, the C_BB mismatch image and the comparator's offset, and runs no
+  mismatch draws.
+- The kit's per-chip MIM rule is checked on the drawn core only; the IP's total is counted
+  from its netlists. The replica keeps running after done.
+- CI takes longer than its 60 min aim (figure in ``signoff/pending`` under speed).

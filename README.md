@@ -45,40 +45,53 @@ The datasheet is `doc/datasheet.rst`.
 
 ## Results
 
-Figures from one run of `.ci/run` on a clean clone, 23 December 2026 (`signoff run` on
-signoff/filter.toml and signoff/core.toml, commit 5d64740). The filter rows run on the
-drawn core's extraction inside the schematic rig (marked extracted); the blocks outside
-the core are schematics. Rows marked listed stand in signoff/pending. The datasheet
+Figures from one run of `.ci/run` on a clean clone with an empty HOME, 24 December 2026,
+commit e044bb9 (`signoff run` on signoff/filter.toml and signoff/core.toml). The filter
+rows run on the drawn core's extraction inside the schematic rig (marked extracted); the
+blocks outside the core are schematics; the model rows are the Python model with its
+parameters from block runs of the same corner. signoff/core.toml ends SIGNOFF PASS;
+signoff/filter.toml's open items stand in signoff/pending (marked listed). The datasheet
 (`doc/datasheet.rst`) has the full table.
 
 | row | limit | tt | slow_cold | slow_hot | fast_cold | source, bench |
 |---|---|---|---|---|---|---|
-| function / offset, 0.9 GHz | 4.25..5.75 MHz | 5.12 | 4.54 | 4.72 | 5.62 | extracted, whole |
-| offset, 0.3 GHz | 4.25..5.75 MHz | 5.11 | 4.91 | 5.01 | 5.37 | extracted, whole |
-| offset_mismatch, 0.3 GHz, 4 draws | 4.25..5.75 MHz | 5.13, 5.09; two draws no figure, lines 12.0 and 11.5 mV from vcm (listed) | - | - | - | extracted, whole |
-| insertion_loss | <= 5 dB | 3.16 | 2.77 | 3.18 | 3.31 | extracted, whole |
-| insertion_loss_extracted (core) | <= 5 dB | 3.19 | 2.73 | 2.96 | 3.37 | extracted core in the schematic rig, core (counted as schematic: listed) |
-| attenuation | >= 8 dB | 9.01 | 8.50 | 8.09 | 8.76 | extracted, whole |
-| blocker | <= 1 dB | 0.002 | -0.057 | -0.028 | -0.005 | extracted, blocker |
-| cmfb_pm | >= 50 deg | 63.1 | 65.1 | 75.2 | 56.1 | schematic, cmfb |
-| cal_time | <= 2 us | 1.431 | 1.431 | 1.431 | 1.431 | whole (58th clkref edge) |
-| power, 0.9 GHz | <= 11 mW | 9.15 | 8.13 | 9.55 | 9.14 | extracted, whole |
-| startup | <= 1 us | 0.64 | 0.85 | 0.78 | 0.54 | extracted, startup |
-| cal_search_offset a / b | 1..62 | 22 / 27 | 47 / 59 | 47 / 55 | 8 / 9 | schematic, cal_offset |
-| flow_violations / setup / hold | 0 / >= 0 / >= 0 ns | 0 / 17.19 / 0.097 | - | - | - | routed logic, flow (slow and fast libraries, 5 % derate) |
-| cal_error (own, +-3 %) | | +0.36 | -2.11 | -0.61 | +2.32 | schematic, cal |
-| cgm_start (own, <= 1000 ns) | | 724 | 568 | 852 | 596 | schematic, cgm_ref (no overshoot) |
-| phase edge / power / line C (own) | 60 ps / 6.5 mW / 0.7 pF | 49.5 / 7.01 / 0.797 | 58.0 / - / 0.799 | 64.4 / - / 0.801 | 38.3 / - / 0.795 | schematic with the drawn wire loads, phase_path (listed) |
+| function / offset, 0.9 GHz | 4.25..5.75 MHz | 4.96 | 4.39 | 4.56 | 5.52 | extracted, whole |
+| offset, 0.3 GHz | 4.25..5.75 MHz | 5.02 | 4.81 | 4.82 | 5.26 | extracted, whole |
+| offset_mismatch, 0.3 GHz, 4 draws | 4.25..5.75 MHz | 5.03, 5.22, 4.96, 5.00 | - | - | - | extracted, whole |
+| insertion_loss | <= 5 dB | 3.13 | 2.74 | 3.19 | 3.30 | extracted, whole |
+| insertion_loss_extracted (core alone) | <= 5 dB | 3.29 | 2.94 | 3.02 | 3.36 | extracted, core (signoff/core.toml) |
+| attenuation | >= 8 dB | 8.87 | 8.41 | 8.14 | 8.58 | extracted, whole |
+| blocker | <= 1 dB | 0.014 | 0.024 | -0.031 | 0.006 | extracted, blocker |
+| cmfb_pm | >= 50 deg | 67.1 | 56.1 | 88.9 | 59.8 | schematic, cmfb (core's and replica's loops) |
+| cal_time | <= 2 us | 1.431 | 1.431 | 1.431 | 1.431 | extracted, whole (58th clkref edge) |
+| power, 0.9 GHz | <= 11 mW | 8.75 | - | - | - | extracted, whole |
+| startup | <= 1 us | 0.64 | 0.78 | 0.78 | 0.67 | extracted, startup |
+| model_match (calibrated against calibrated) | <= 0.3 MHz | 0.073 | 0.184 | 0.045 | 0.041 | model and extracted, model |
+| model_range | <= 0.75 MHz | 0.143 | 0.468 | 0.459 | 0.333 | model, model |
+| rf_dc (own, whole, 0.3 / 0.9 GHz) | <= 10 mV | 2.1 / 2.1 | 1.7 / 0.6 | 6.9 / 6.8 | 4.5 / 4.6 | extracted, whole |
+| rf_dc_open_loop / rf_dc_blocker (own) | <= 10 mV | 0.5 / 4.3 | 0.6 / 5.0 | 0.7 / 3.6 | 0.4 / 5.4 | extracted, open_loop / blocker |
+| rf_dc_mismatch (own), 4 draws at tt | <= 10 mV | 7.3, 33.6, 19.4, 25.7 (listed) | - | - | - | extracted, whole |
+| cal_error (own) | +-3 % | -0.56 | -1.64 | -1.53 | +2.00 | schematic, cal |
+| cal_search_offset a / b (own) | 1..62 | 24 / 27 | 46 / 55 | 45 / 55 | 10 / 12 | schematic, cal_offset |
+| cal_gm_drift (own) | +-3 % | -0.65 | +0.15 | +0.15 | -1.35 | schematic, cal_temp |
+| cgm_start (own) | <= 1000 ns | 684 | 537 | 805 | 563 | schematic, cgm_ref (overshoot under 0.001 %) |
+| phase edge / power / line C (own) | 60 ps / 6.5 mW / 0.7 pF | 49.5 / 7.00 / 0.797 | 57.9 / - / 0.799 | 64.3 / - / 0.801 | 38.3 / - / 0.795 | schematic with the drawn wire loads, phase_path (out of reach, listed) |
+| noise_figure (stretch estimate) | <= 6 dB | 5.23 | 4.61 | 5.75 | 4.75 | schematic core, noise (.noise, not a periodic noise analysis) |
+| flow violations / setup / hold | 0 / >= 0 / >= 0 ns | 0 / 17.19 / 0.097 | - | - | - | routed logic, flow (slow and fast libraries, 5 % derate) |
 
-Calibrated codes 26 (tt), 54 (slow_cold), 54 (slow_hot), 9 (fast_cold). Before
-calibration (open_loop, code 32, extracted, stretch row): 5.29, 3.73, 3.86, 6.99 MHz.
-The model rows (model bench): model_match 0.116 (tt), 0.113 (slow_hot), 0.116 MHz
-(fast_cold); model_range 0.146, 0.159, 0.570 MHz; at slow_cold the model bench's transistor multitone (open_loop at the
-model's code 61) failed its operating point in that run; with the node set of
-doc/failures.md 33 a signoff sim run of the model bench gives 0.228 / 0.158 MHz there; the noise
-and G_m-drift figures are in the datasheet. The drawn core is 611.8 x 767.4 um
-(0.470 mm2): LVS matches, capacitance is extracted, DRC passes every rule but the kit's
-recommended total MIM area per chip (listed).
+Codes: whole 26, 50, 50, 12; the calibration block 26, 53, 52, 11; blocker 26, 53, 49, 12
+(tt, slow_cold, slow_hot, fast_cold). Before calibration (open_loop, code 32, stretch
+row): 5.15, 3.56, 3.71, 6.85 MHz. The model's own search lands at 25, 50, 49, 10; its
+attenuation at f0 - 60 MHz is 9.12, 8.72, 8.72, 8.72 dB against the transistors' 8.88,
+8.39, 8.07, 8.58 dB at their code. The pairs' common-mode step at a phase's end
+(open_loop, V2): 6.85, 6.17, 6.06, 8.30 mV. The drawn core is 610.9 x 333.4 um
+(0.204 mm2), DRC clean with MIM.gR and MIM.g, LVS matched (339 devices), 8.9 pF of wiring
+extracted; the IP holds 109,284 um2 of MIM by its netlists (`make mim-area`).
+
+Outside CI (records in doc/): `make mismatch` (16 draws of whole at 0.9 GHz, tt):
+offset mean 5.037 MHz, sigma 0.131 MHz, worst 5.300 MHz; the lines' DC over 10 mV in 10
+of 16 draws, worst 54.5 mV (listed). `make crossings`: startup 1.097 us at ff_cold_pwcs
+and the calibration error +3.63 % at ff_hot_lv miss (listed); the rest holds.
 
 ## Set-up and commands
 
@@ -121,35 +134,39 @@ Longer runs, outside CI, each printing its result:
 
 ## Speed (one run, one corner, one thread)
 
-The last CI run (commit 5d64740) took 4990 s (83 min) on 8 cores: signoff/filter.toml 4216 s,
-signoff/core.toml 740 s (the run before, 4045 s); the target once the extracted core runs is 45 min (listed under speed). The calibrating benches hold clk2x until 50 ns before
-done (done at 1.43 us); the window is 1/3 us on a 3 MHz tone grid from 60 ns after the
-phases start, which keeps the fit within 0.05 MHz of a longer settling at tt
-(doc/failures.md 14).
+The CI run of 24 December 2026 (commit e044bb9, a clean clone, 8 cores) took 4877 s
+(81 min) against the 60 min aim (listed under speed): signoff/filter.toml 4831 s, of which
+its spec 3747 s and its faults 1084 s (cmfb_zero_resistor_short 325 s, cref_units_short
+1083 s, logic_chop_not_inverted 1 s, run side by side), and signoff/core.toml 547 s beside
+it (its layout fault 28 s). `make test` starts 1.5 signoff runs a core: signoff shares -j
+among the faults, and with one run a core the model fault's four corners ran two at a time
+(38 min in the run before, doc/failures.md 44). The model bench runs the transistors'
+calibration and multitone beside its own block runs.
 
-Each bench's time at tt in the run of 4045 s (one ngspice thread a run, eight runs at a time on
-eight cores; filter rows on the extracted core), from its run folder's first and last files:
+The calibrating benches hold clk2x until 50 ns before done (done at 1.431 us); the window
+is 1/3 us on a 3 MHz tone grid from 60 ns after the phases start (doc/failures.md 14).
+Single runs here (`signoff sim`, six at once on eight cores, the extracted core):
 
-| bench | target | time, CI run | periods after done |
+| bench | target | time | points an f0 period after done |
 |---|---|---|---|
-| whole, 0.9 GHz | 6 min | 9.8 min | 360 |
-| blocker | 5 min | 13.0 min | 470 |
-| open_loop / core | 4 min | 7.5 min / 7.7 min | 360 |
-| model (block runs and one multitone) | 5 min | 11.0 min | 360 |
-| startup | 2 min | 3.7 min | - |
-| cal / phase_path / flow | 2 min | 1.5 / 0.8 / 2.5 min | - |
-| cmfb / cgm_ref / noise | 2 min | 15 / 7 / 2 s | - |
+| whole, 0.9 GHz, tt / slow_cold | 6 min | 15.1 / 15.4 min | 114 |
+| blocker, tt | 5 min | 19.0 min | - |
+| open_loop, tt | 4 min | 12.0 min | 118 |
+| model, tt / slow_cold (its multitone alone 12.2 min) | 5 min | 17.0 / 17.3 min | - |
 
-On the schematic core a point cost about 9.5 ms of CPU once the phases ran (113 points an
-f0 period). The targets of whole, blocker, open_loop, model and startup are missed
-(signoff/pending, speed). The sign-off starts one run a core (`JOBS`, default
-`nproc`); each ngspice run is single-threaded.
+A time point costs about 15.5 ms of CPU on the extracted core (9.5 ms on the schematic
+core before) at about 5 Newton iterations a point; the targets of whole, blocker,
+open_loop and model are missed (signoff/pending, speed). The sign-off starts 1.5 runs a
+core (`SIGNOFF_JOBS`, from `JOBS`, default `nproc`); each ngspice run is single-threaded.
 
 ## Documents
 - `doc/datasheet.rst`: the user guide with the electrical characteristics and the main
   curves (`tools/datasheet_plots.py` writes the plots from a sign-off run).
 - `doc/design_review.rst`: every review finding (R1 to R10, S1 to S4, C1 to C10, P1 to
-  P5, D1, D2), its failing case, fix, test or run, and status.
+  P5, D1 to D6, E1 to E8, V1 to V5), its failing case, fix, test or run, and status.
+- `doc/mismatch.md`, `doc/crossings.md`: the records of `make mismatch` and `make
+  crossings` (generated by `tools/runs_report.py`).
+- `doc/attempts/`: the records of the attempts behind the rows that stand out of reach.
 - `doc/failures.md`: design failures met on the way, with cause and fix.
 - `doc/layout.png`: the drawn core (written by `layout/plot_layout.py`).
 - `signoff/pending`: every unmet row and every part not built or not run yet.

@@ -591,3 +591,11 @@ ngspice runs at the typical corner unless stated.
 - Fix: `make test` starts 1.5 signoff runs a core (so each fault gets four with three
   faults); the model bench runs the transistors' calibration and multitone beside its
   own block runs, so the multitone starts about 2 min in rather than 5.
+
+## 45. The out-of-reach rows named no records
+- Seen: CI run at commit e044bb9: phase_edge, phase_power and phase_line_cap stood as
+  errors rather than as unmet rows out of reach, since their out_of_reach lists held
+  sentences where signoff reads the files of three different attempts' records.
+- Fix: the attempts of doc/failures.md 22, 29 and 32 are written as records in
+  doc/attempts/ and the rows name them; a run of those rows alone (signoff run --only spec
+  on the phase_path rows) now reports each as unmet and recorded as out of reach.
