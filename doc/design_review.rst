@@ -327,7 +327,7 @@ marked listed or open stand in ``signoff/pending``.
      - medium
      - fault cref_units_short: C_ref drawn as 8 units (the replica's vector range typed for its own), a slip in the balance block that the model reads
      - the fault entry in signoff/filter.toml (fails model_range)
-     - met: cref_units_short is caught by model_range (CI run of 24 December 2026, commit e044bb9)
+     - met: cref_units_short is caught by model_range, 0.83 to 1.38 MHz at the four corners against 0.75 (CI run of 24 December 2026, commit e044bb9); the circuit fault cmfb_zero_resistor_short by cmfb_pm (-43.6 deg, three of four corners) in the same run
    * - V1
      - the CM loop lost its integrating capacitor
      - 4 (C_g + C_par) about 53 pF in place of 400 pF: crossover 21 to 52 MHz

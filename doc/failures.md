@@ -570,7 +570,8 @@ ngspice runs at the typical corner unless stated.
 - Fix: the patch names RZ's upper pin z in place of vctl: RZ is shorted and the zero
   capacitor sits on z, away from vctl, as before. The patched copy's cmfb bench (signoff
   sim, schematic) gives cmfb_pm -41.8 deg at tt (caught) and 59.0 deg at slow_hot, where
-  the replica's loop stays stable without its zero.
+  the replica's loop stays stable without its zero. In the CI run at commit e044bb9 the
+  fault was caught at three corners (worst -43.6 deg at fast_cold).
 
 ## 44. CI took 113 minutes
 - Seen: `.ci/run` on a clean clone at commit c8a0f8c: 6757 s, of which signoff/filter.toml
