@@ -551,7 +551,7 @@ ngspice runs at the typical corner unless stated.
   70 ns and 50 to 60 mV by 1.7 us, then falls slowly; the differential DC stays under
   0.3 mV; in draw 10 it moves by under 7 mV. A rise of 60 mV on the lines' 2 nF in 0.27 us
   is about 0.4 mA of common-mode current once the phases run.
-- Not checked yet (a lead for the next attempt): before done each pair floats on its own
+- Not checked yet (a cause to test next): before done each pair floats on its own
   cell's currents, so a small current mismatch between the I and Q cells splits the two
   pairs' common modes (297 and 318 mV in the 0.3 GHz draw above) while the cmfb holds only
   their mean; at done the lines tie the pairs together and, if a cell's output left its
