@@ -551,13 +551,22 @@ ngspice runs at the typical corner unless stated.
   70 ns and 50 to 60 mV by 1.7 us, then falls slowly; the differential DC stays under
   0.3 mV; in draw 10 it moves by under 7 mV. A rise of 60 mV on the lines' 2 nF in 0.27 us
   is about 0.4 mA of common-mode current once the phases run.
-- Not checked yet (a cause to test next): before done each pair floats on its own
-  cell's currents, so a small current mismatch between the I and Q cells splits the two
-  pairs' common modes (297 and 318 mV in the 0.3 GHz draw above) while the cmfb holds only
-  their mean; at done the lines tie the pairs together and, if a cell's output left its
-  saturated range while split, the mean's current changes at once and the slow loop must
-  take it up. A record of both pairs, vctl and the cells' output devices across done would
-  test this.
+- Cause, from a record of both pairs, vctl, vtail and the DAC code (draws 8 and 10 of
+  `make mismatch` rerun with those saved, tt, 0.9 GHz): the two chopped searches split
+  widely in draw 8 (43 and 15; draw 10: 27 and 25), so the DAC drives the second search's
+  code until the kept mean (29) is applied just after done, 20 ns after the phases start.
+  vtail steps from 681 to 631 mV there (draw 10: 649 to 648 mV), the cells' current rises
+  at once, and the core's CM loop, which now sees the lines' 2 nF, takes it up slowly: the
+  pairs and the lines rise together to +60 mV by 1.7 us while vctl climbs from 459 to
+  512 mV. During the searches the pairs' common mode also swings by up to 85 mV as the
+  code steps, but the lines are held by the precharge then.
+- The split itself is far wider than the forced 3-sigma comparator offset gives (2 to 9
+  codes, cal_offset): the calibration loop's own mismatch (replica slice, test legs,
+  hold) is larger than the comparator's. The chopping cancels it in the kept code (offset
+  sigma 0.131 MHz), so only the step at done shows it.
+- To try next: the logic applies the kept code a few clkref periods before done, so the
+  step settles while the switches are off and the loop is fast (the benches' clk2x start
+  and tone windows move with done); a replica less sensitive to mismatch.
 - Not fixed: rf_dc_mismatch stands in signoff/pending.
 
 ## 43. The cmfb fault's build stopped in CI
