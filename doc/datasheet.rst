@@ -268,7 +268,9 @@ Each of these stands in ``signoff/pending`` with its figures.
 
 - Mismatch: the offset holds in every draw, but the RF lines' DC leaves vcm after done:
   two of the four sign-off draws (tt, 0.3 GHz) at 33.6 and 25.7 mV and 10 of 16 draws of
-  ``make mismatch`` over the 10 mV budget (worst 54.5 mV): the kept code is applied at done, as the phases start, and in draws whose two searches split widely it steps the cells' current while the lines slow the common-mode loop.
+  ``make mismatch`` over the 10 mV budget (worst 54.5 mV): the kept code is applied at
+  done, as the phases start, and in draws whose two searches split widely it steps the
+  cells' current while the lines slow the common-mode loop.
 - The phase path with the drawn gate wiring and the 168 um switches (out of reach after
   three attempts): edges 64.3 ps at slow_hot (budget 60), 7.00 mW at tt (budget 6.5; the
   filter's 11 mW holds), 0.80 pF a line (budget 0.7).

@@ -564,9 +564,13 @@ ngspice runs at the typical corner unless stated.
   codes, cal_offset): the calibration loop's own mismatch (replica slice, test legs,
   hold) is larger than the comparator's. The chopping cancels it in the kept code (offset
   sigma 0.131 MHz), so only the step at done shows it.
-- To try next: the logic applies the kept code a few clkref periods before done, so the
-  step settles while the switches are off and the loop is fast (the benches' clk2x start
-  and tone windows move with done); a replica less sensitive to mismatch.
+- Tried outside main (one `signoff sim` run, tt, 0.9 GHz, nominal and draws 1 to 8): the
+  logic applies the kept code four clkref periods before done (done at the 62nd edge,
+  1.531 us; the benches' clk2x start and windows moved with it): lines 0.4 mV from vcm
+  nominal, 0.8 to 26.3 mV in the draws, one of eight over 10 mV (draw 8, was 54.5; five of
+  these eight were over before); offsets 4.93 to 5.14 MHz. Not merged: the other draws,
+  the corners and a full CI are not run on it. A replica less sensitive to mismatch
+  would narrow the split itself.
 - Not fixed: rf_dc_mismatch stands in signoff/pending.
 
 ## 43. The cmfb fault's build stopped in CI
