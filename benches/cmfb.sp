@@ -5,21 +5,32 @@
 .include $ROOT/build/bench/core_brk.spice
 .include $ROOT/build/bench/cal_brk.spice
 
-* --- bias: bias_dac at code 32 from iref 10 uA with 1 Mohm beside it ---
-.subckt bias32 vtail vcm vdd vss
+* --- bias: bias_dac at the calibrated code (meas.cmfb_bench sets it) from iref 10 uA
+* with 1 Mohm beside it; the bits through 1 kohm ---
+.param code=32
+.param b0={floor(code/1) - 2*floor(code/2)} b1={floor(code/2) - 2*floor(code/4)}
+.param b2={floor(code/4) - 2*floor(code/8)} b3={floor(code/8) - 2*floor(code/16)}
+.param b4={floor(code/16) - 2*floor(code/32)} b5={floor(code/32) - 2*floor(code/64)}
+.subckt bias vtail vcm vdd vss
 Iref vss iref 10u
 Rir iref vss 1meg
-Rd0 d0 vss 1k
-Rd1 d1 vss 1k
-Rd2 d2 vss 1k
-Rd3 d3 vss 1k
-Rd4 d4 vss 1k
-Rd5 d5 vdd 1k
+Vs0 s0 vss {vdd*b0}
+Vs1 s1 vss {vdd*b1}
+Vs2 s2 vss {vdd*b2}
+Vs3 s3 vss {vdd*b3}
+Vs4 s4 vss {vdd*b4}
+Vs5 s5 vss {vdd*b5}
+Rd0 s0 d0 1k
+Rd1 s1 d1 1k
+Rd2 s2 d2 1k
+Rd3 s3 d3 1k
+Rd4 s4 d4 1k
+Rd5 s5 d5 1k
 xdac iref d0 d1 d2 d3 d4 d5 vtail vcm vdd vss bias_dac
 * the vtail and vcm lines of npath_filter
 cwt vtail vss 150f
 cwv vcm vss 150f
-.ends bias32
+.ends bias
 
 * --- the RF fixture of one core: 50 ohm through 1 nF per side, LNA load per side ---
 .subckt rfload rfp rfn vss
@@ -41,7 +52,7 @@ Vhi phi 0 {vdd}
 * Middlebrook's double injection at each break: vz (0 V, so the loop stays closed at DC)
 * from b to a, iz into b. Each case has its own bias so that no injection reaches another.
 * case off: all phases low through 50 ohm
-xb_off vt_off vc_off vdd 0 bias32
+xb_off vt_off vc_off vdd 0 bias
 xl_off rfp_off rfn_off 0 rfload
 Rq1_off 0 p1_off 50
 Rq2_off 0 p2_off 50
@@ -52,7 +63,7 @@ vz_off b_off a_off dc 0 ac 1
 iz_off 0 b_off dc 0 ac 0
 
 * case p1on: p1 high through 50 ohm, the others low: b1, b3 on the loaded RF lines
-xb_p1 vt_p1 vc_p1 vdd 0 bias32
+xb_p1 vt_p1 vc_p1 vdd 0 bias
 xl_p1 rfp_p1 rfn_p1 0 rfload
 Rq1_p1 phi p1_p1 50
 Rq2_p1 0 p2_p1 50
@@ -62,10 +73,10 @@ xf_p1 rfp_p1 rfn_p1 p1_p1 p2_p1 p3_p1 p4_p1 vt_p1 vc_p1 a_p1 b_p1 vdd 0 core_brk
 vz_p1 b_p1 a_p1 dc 0 ac 1
 iz_p1 0 b_p1 dc 0 ac 0
 
-* case run, printed apart from the worst (meas.cmfb): all four phases high through 50 ohm, so
-* every b node sits on both loaded lines and the common mode sees their 2 nF, as while the
-* phases run
-xb_run vt_run vc_run vdd 0 bias32
+* case run: all four phases high through 50 ohm, so every b node sits on both loaded lines
+* and the common mode sees their 2 nF; while the phases run, the loop (far below f0) sees
+* this average
+xb_run vt_run vc_run vdd 0 bias
 xl_run rfp_run rfn_run 0 rfload
 Rq1_run phi p1_run 50
 Rq2_run phi p2_run 50
@@ -79,7 +90,7 @@ iz_run 0 b_run dc 0 ac 0
 * analysis has no clock, so cal_brk puts each sc_resistor's mean conductance f_ref C_ref
 * (a 2.32 kohm rppd) in its place; with a static clock the replica outputs would rail.
 * It holds for loop frequencies well below f_ref = 40 MHz.
-xb_rep vt_rep vc_rep vdd 0 bias32
+xb_rep vt_rep vc_rep vdd 0 bias
 Rck_rep 0 ck_rep 50
 Rst_rep 0 st_rep 50
 Rch_rep 0 ch_rep 50
@@ -141,7 +152,7 @@ let li = imag(l_p1)
 wrdata cmfb_p1on.txt lr li
 let lr = real(l_run)
 let li = imag(l_run)
-wrdata aside_run.txt lr li
+wrdata cmfb_run.txt lr li
 let lr = real(l_rep)
 let li = imag(l_rep)
 wrdata cmfb_replica.txt lr li

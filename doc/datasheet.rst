@@ -188,10 +188,10 @@ parameters from block runs of the same corner and from the drawn core.
      - 2.1
      - 6.9 (slow_hot); mismatch draws up to 54.5 (not met)
      - extracted, whole
-   * - CM loops' phase margin (core and replica)
+   * - CM loops' phase margin (core and replica), phases running
      - at least 50 deg
-     - 67.1
-     - 56.1 (slow_cold)
+     - 38.4 (not met)
+     - 36.7 (fast_cold, not met)
      - schematic, cmfb
    * - calibration time (done after reset release)
      - at most 2 us

@@ -1,8 +1,8 @@
 """cmfb bench: phase margin of every CMFB loop case from its AC loop gain.
 
-Reads cmfb_<case>.txt (frequency lr li: L = lr + j li, closed loop = 1/(1 + L)) and, printed
-apart from the worst, aside_<case>.txt in the same form. Prints phase_margin_deg (the worst
-cmfb_ case), pm_<case>_deg and fc_<case>_mhz (the unity-gain frequency) for each case.
+Reads cmfb_<case>.txt (frequency lr li: L = lr + j li, closed loop = 1/(1 + L)). Prints
+phase_margin_deg (the worst case), pm_<case>_deg and fc_<case>_mhz (the unity-gain
+frequency) for each case.
 """
 
 import sys
@@ -11,23 +11,18 @@ from .loop import phase_margin
 from .wave import MeasError, need, read_table, run
 
 
-def margins(d, prefix):
-    out = []
-    for p in sorted(d.glob(f"{prefix}_*.txt")):
+def measure(d):
+    rows = []
+    for p in sorted(d.glob("cmfb_*.txt")):
         tab = read_table(p)
         need(tab, ["frequency", "lr", "li"], p)
-        case = p.stem[len(prefix) + 1:]
+        case = p.stem[len("cmfb_"):]
         pm, fc = phase_margin(tab["frequency"], tab["lr"] + 1j * tab["li"], f"cmfb {case}")
-        out.append((case, pm, fc))
-    return out
-
-
-def measure(d):
-    rows = margins(d, "cmfb")
+        rows.append((case, pm, fc))
     if not rows:
         raise MeasError(f"{d}: no cmfb_<case>.txt file")
     figures = [("phase_margin_deg", min(pm for _, pm, _ in rows))]
-    for case, pm, fc in rows + margins(d, "aside"):
+    for case, pm, fc in rows:
         figures += [(f"pm_{case}_deg", pm), (f"fc_{case}_mhz", fc / 1e6)]
     return figures, []
 

@@ -2,23 +2,21 @@
 
 import os
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from meas import cal as cal_meas
 from meas import open_loop as ol_meas
 from meas import phase as ph_meas
+from meas.command import ROOT, BenchError, at_code, deck, ngspice, transistor_calibration
 from meas.power import window_mean
 from meas.wave import MeasError, crossings, read_table
 
 from .calibration import calibrate
 from .npath import B, CN, CP, RFN, RFP, Filter, figures, transfer
 
-ROOT = Path(__file__).resolve().parents[1]
 F_REF = 40e6
 SLICES = 8                       # a shift cell
 TARGET_MHZ = 5.0
@@ -26,28 +24,6 @@ SWEEP = np.arange(3e8, 9e8 + 1, 5e7)
 LOOP_WINDOW = (0.9e-6, 1.1e-6)   # balance.sp's settled record
 CORE = ("rfp", "rfn", "b1", "b2", "b3", "b4", "cp", "cn")      # core_caps.sp's rows
 NODES = (RFP, RFN) + B + (CP, CN)                               # the same in the model
-
-
-class BenchError(Exception):
-    pass
-
-
-def deck(name, body, header, netlist, extra=""):
-    """A deck from a body in benches/: its title, then the corner and the cells."""
-    lines = body.splitlines()
-    text = "\n".join([lines[0], f".include {header}", f".include {netlist}", extra] + lines[1:])
-    return text.replace("$ROOT", str(ROOT)) + "\n"
-
-
-def ngspice(work, name, text):
-    path = work / f"{name}.sp"
-    path.write_text(text)
-    r = subprocess.run(["ngspice", "-b", path.name], cwd=work, capture_output=True, text=True)
-    (work / f"{name}.log").write_text(r.stdout + r.stderr)
-    bad = [ln for ln in (r.stdout + r.stderr).splitlines()
-           if re.search(r"^\s*error|simulation interrupted|timestep too small|aborted", ln, re.I)]
-    if r.returncode != 0 or bad:
-        raise BenchError(f"{name}: ngspice failed ({bad[:2] or r.returncode}); see {work / name}.log")
 
 
 def numbers(path, keys):
@@ -99,16 +75,6 @@ def slice_table(path):
     if not np.all(rows[:, 1] > 0) or not np.all(np.diff(rows[4:, 1]) > 0):
         raise BenchError(f"{path}: G_m not positive and rising with the code")
     return rows
-
-
-def at_code(body, code):
-    """A deck with a held DAC (open_loop.sp, model/balance.sp) at code."""
-    if not 0 <= code < 64:
-        raise BenchError(f"code {code} outside 0..63")
-    body, n = re.subn(r"^(\.param .*\bcode=)32\b", rf"\g<1>{code}", body, flags=re.M)
-    if n != 1:
-        raise BenchError("deck: no code parameter")
-    return body
 
 
 def loop_balance(tab, t0, t1):
@@ -167,18 +133,6 @@ def model_search(work, header, netlist):
     sl = slices(work, header, netlist, bal["v_rep"], first)
     a, b, code = calibrate(lambda c: sl[c, 2], F_REF * bal["c_ref"] * bal["v_sc"] / bal["v_rep"])
     return a, b, code, sl, bal
-
-
-def transistor_calibration(work, header, netlist):
-    """The calibration block deck from reset: the transistors' code."""
-    d = work / "cal"
-    d.mkdir(exist_ok=True)
-    ngspice(d, "cal", deck("cal", (ROOT / "benches/blocks/cal.sp").read_text(), header, netlist))
-    figs, failures = cal_meas.measure(d)
-    figs = dict(figs)
-    if failures or "code" not in figs:
-        raise BenchError(f"cal: {'; '.join(failures) or 'no code'}")
-    return int(round(figs["code"]))
 
 
 def core_run(work, header, netlist, name, code, extra=""):

@@ -318,14 +318,16 @@ def test_cmfb_worst_case(tmp_path, pms):
     assert figs["pm_on_deg"] == pytest.approx(pms[1], abs=0.5)
 
 
-def test_cmfb_aside_case_not_in_worst(tmp_path):
-    for name, pm in (("cmfb_off", 60.0), ("aside_run", 40.0)):
+@pytest.mark.parametrize("pms", [(60.0, 40.0), (40.0, 60.0)])
+def test_cmfb_running_case_counts(tmp_path, pms):
+    # the running case (all phases on) counts in the worst like any other
+    for name, pm in zip(("cmfb_off", "cmfb_run"), pms):
         f, L = two_pole(pm)
         write_wrdata(tmp_path / f"{name}.txt", {"frequency": f, "lr": L.real, "li": L.imag})
     rc, figs, err = bench("cmfb", tmp_path)
     assert rc == 0, err
-    assert figs["phase_margin_deg"] == pytest.approx(60.0, abs=0.5)
-    assert figs["pm_run_deg"] == pytest.approx(40.0, abs=0.5)
+    assert figs["phase_margin_deg"] == pytest.approx(40.0, abs=0.5)
+    assert figs["pm_run_deg"] == pytest.approx(pms[1], abs=0.5)
     assert figs["fc_run_mhz"] == pytest.approx(10.0, rel=0.02)
 
 

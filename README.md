@@ -62,7 +62,7 @@ signoff/filter.toml's open items stand in signoff/pending (marked listed). The d
 | insertion_loss_extracted (core alone) | <= 5 dB | 3.29 | 2.94 | 3.02 | 3.36 | extracted, core (signoff/core.toml) |
 | attenuation | >= 8 dB | 8.87 | 8.41 | 8.14 | 8.58 | extracted, whole |
 | blocker | <= 1 dB | 0.014 | 0.024 | -0.031 | 0.006 | extracted, blocker |
-| cmfb_pm | >= 50 deg | 67.1 | 56.1 | 88.9 | 59.8 | schematic, cmfb (core's and replica's loops) |
+| cmfb_pm, phases running | >= 50 deg | 38.4 (listed) | 42.4 (listed) | 57.4 | 36.7 (listed) | schematic, cmfb (core's and replica's loops, calibrated code; runs of 25 December 2026) |
 | cal_time | <= 2 us | 1.431 | 1.431 | 1.431 | 1.431 | extracted, whole (58th clkref edge) |
 | power, 0.9 GHz | <= 11 mW | 8.75 | - | - | - | extracted, whole |
 | startup | <= 1 us | 0.64 | 0.78 | 0.78 | 0.67 | extracted, startup |

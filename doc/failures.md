@@ -613,3 +613,18 @@ ngspice runs at the typical corner unless stated.
 - Fix: the attempts of doc/failures.md 22, 29 and 32 are written as records in
   doc/attempts/ and the rows name them; a run of those rows alone (signoff run --only spec
   on the phase_path rows) now reports each as unmet and recorded as out of reach.
+
+## 46. The core's CM loop rang while the phases ran
+- Seen: the cmfb bench, run at the calibration block's code of each corner (26, 53, 52,
+  11), with all four phases on (every b node on both loaded lines): 38.4 deg at tt, 42.4
+  at slow_cold, 57.4 at slow_hot and 36.7 at fast_cold, crossing at 0.54 to 0.72 MHz. The
+  bench had printed this case apart from its worst, and its worst took only the switches-off
+  and p1-on cases (53.8 to 109 deg), which the filter is never in while it filters.
+- Cause: while the phases run, every b node is on a line a quarter period at a time, so at
+  the loop's frequencies the b nodes' common mode carries the lines' 2 nF (the 1 nF
+  couplings behind 25 ohm) beside their own 55 pF. cmfb_core's zero (near 1 MHz) and lag
+  (1.1 to 6.5 MHz) were sized for the 55 pF alone; with the 2 nF the crossover falls onto
+  the zero.
+- Bench: the running case now counts in phase_margin_deg (row cmfb_pm) and has its own
+  row, cmfb_pm_running; the bench (meas/cmfb_bench.py) runs the calibration block from
+  reset first and holds the DAC at the code it reaches.
