@@ -63,7 +63,7 @@ Each baseband pair is a floating capacitor C_f (44 units of cap_cmim, half with 
 plate on each node) between opposite nodes, which carry opposite signals, with C_g (10
 units) from each node to vss: the differential signal sees C_BB = 2 C_f + C_g + wiring,
 about 100 pF a node, while the core's common-mode loop (cmfb_core) sees only C_g and the
-wiring. Every capacitor that no ratio depends on (the test legs' reservoirs, both cmfbs'
+wiring; the common-mode loop's sense bypass (four 0.25 pF MIM, one a node) adds to C_BB too. Every capacitor that no ratio depends on (the test legs' reservoirs, both cmfbs'
 zero capacitors, the DAC's decoupling) is MOS.
 
 .. list-table::
@@ -73,16 +73,16 @@ zero capacitors, the DAC's decoupling) is MOS.
      - value
      - source
    * - MIM area of the IP
-     - 109,284 um2 (budget 120,000)
-     - counted from the netlists (``make mim-area``): core 83,924, cal_loop 25,360
+     - 109,949 um2 (budget 120,000)
+     - counted from the netlists (``make mim-area``): core 84,590, cal_loop 25,360
    * - MIM area of the drawn core
-     - 88,523 um2
+     - 89,189 um2
      - the drawn array with its dummy units
    * - largest MIM device
      - 650 um2 (25.5 x 25.5 um; the kit's limit 5,625)
      - netlists
    * - drawn core
-     - 610.9 x 333.4 um (0.204 mm2)
+     - 610.9 x 330.8 um (0.202 mm2)
      - layout/filter_core.tcl; DRC clean including MIM.gR and MIM.g, LVS matched
 
 The kit's rule on the total MIM area per chip (MIM.gR) is checked on the drawn core; the
@@ -188,10 +188,15 @@ parameters from block runs of the same corner and from the drawn core.
      - 2.1
      - 6.9 (slow_hot); mismatch draws up to 54.5 (not met)
      - extracted, whole
-   * - CM loops' phase margin (core and replica), phases running
+   * - CM loops' phase margin (core: switches off, p1 on, phases running; replica)
      - at least 50 deg
-     - 38.4 (not met)
-     - 36.7 (fast_cold, not met)
+     - 63.0
+     - 61.5 (fast_cold, switches off)
+     - schematic, cmfb
+   * - core's CM loop while the phases run (lines' 2 nF on the b nodes)
+     - at least 50 deg
+     - 63.0 at 0.90 MHz
+     - 64.6 at 1.03 MHz (fast_cold)
      - schematic, cmfb
    * - calibration time (done after reset release)
      - at most 2 us

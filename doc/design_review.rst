@@ -332,9 +332,9 @@ marked listed or open stand in ``signoff/pending``.
      - the CM loop lost its integrating capacitor
      - 4 (C_g + C_par) about 53 pF in place of 400 pF: crossover 21 to 52 MHz
      - high
-     - cmfb_core: lower mid-band gain (RZ 2 kohm), MOS zero capacitor, an RZB-CZB lag; the replica keeps cmfb with MOS zero capacitors
-     - ``cmfb_pm`` (switches off and one phase on); ``startup``
-     - met: cmfb_pm 56.1 to 88.9 deg with the switches off and one phase on, core and replica (cmfb, CI run of 24 December 2026, commit e044bb9); with the lines' 2 nF as the running case the crossover falls to 0.55 to 0.88 MHz with 37 to 44 deg (printed, not a row; the lines' DC in mismatch draws, E4)
+     - cmfb_core: PI zero near 0.9 MHz (RZ 1.2 kohm, 150 pF MOS), undegenerated pair, a 0.25 pF MIM across each sense resistor; the replica keeps cmfb with MOS zero capacitors
+     - ``cmfb_pm`` (switches off, p1 on, all phases on, at the calibrated code) and ``cmfb_pm_running``; ``startup``
+     - met: 61.5 to 72.9 deg, the running case 63.0 to 72.9 deg at 0.69 to 1.03 MHz, which the loop once missed at 37 to 42 deg (cmfb, schematic, runs of 25 December 2026; doc/failures.md 46); switches-off crossover above the 10 MHz budget (listed)
    * - V2
      - the switches' overlap charge moves the lines' DC
      - a step of C_ov V_on / (C_g + C_par) while a node is off the lines

@@ -18,17 +18,17 @@ set drv_l 0.13
 # gm_slice.sch: tails 20/0.5 ng 4, pair 20/0.35 ng 4, loads 6/1 ng 2, rppd 1 x 6.5
 set gm_tail {20.0 0.5 4} ; set gm_pair {20.0 0.35 4} ; set gm_load {6.0 1.0 2}
 set gm_rd {1.0 6.5}
-# cmfb_core.sch: sense rhigh 0.5 x 36.75; bias pmos 32/2 ng 4 with rhigh 1 x 11; tails
-# 32/2 ng 4, rppd 1 x 8 between them; pair 64/1 ng 4; nmos sinks and their diode 48/8
-# ng 2, the diode fed by pmos 48/2 ng 6 through rppd 1 x 14; nmos cascodes 20/1; pmos
-# mirror 16/2 ng 2 with cascodes 16/0.5 and rhigh 1 x 4; zero rppd 1 x 7.6, lag rppd
-# 2 x 3; MOS capacitors 100/5 ng 5, {pmos nmos} on z and on zb (columns: cmfb_right)
-set cm_rs {0.5 36.75} ; set cm_bias {32.0 2.0 4} ; set cm_rb {1.0 11.0}
-set cm_tail {32.0 2.0 4} ; set cm_rd {1.0 8.0} ; set cm_pair {64.0 1.0 4}
+# cmfb_core.sch: sense rhigh 0.5 x 36.75, each bypassed by a MIM 12.9 x 12.9 (CS); bias
+# pmos 32/2 ng 4 with rhigh 1 x 11; tails 32/2 ng 4 into one node t; pair 64/1 ng 4; nmos
+# sinks and their diode 48/8 ng 2, the diode fed by pmos 48/2 ng 6 through rppd 1 x 14;
+# nmos cascodes 20/1; pmos mirror 16/2 ng 2 with cascodes 16/0.5 and rhigh 1 x 4; zero
+# rppd 1 x 4.5; MOS capacitors 100/5 ng 5, {pmos nmos} on z (columns: cmfb_right)
+set cm_rs {0.5 36.75} ; set cm_cs 12.9 ; set cm_bias {32.0 2.0 4} ; set cm_rb {1.0 11.0}
+set cm_tail {32.0 2.0 4} ; set cm_pair {64.0 1.0 4}
 set cm_bx {48.0 2.0 6} ; set cm_rbc {1.0 14.0} ; set cm_sink {48.0 8.0 2}
 set cm_casn {20.0 1.0 1} ; set cm_mir {16.0 2.0 2} ; set cm_casp {16.0 0.5 1}
-set cm_rcp {1.0 4.0} ; set cm_rz {1.0 7.6} ; set cm_rzb {2.0 3.0}
-set cm_cu {100.0 5.0 5} ; set cm_cz {7 7} ; set cm_czb {5 5}
+set cm_rcp {1.0 4.0} ; set cm_rz {1.0 4.5}
+set cm_cu {100.0 5.0 5} ; set cm_cz {13 13}
 # bb_pair.sch: C_f 44 units between a and b (22 with the top plate on each), C_g 10 units
 # from each node to vss; 25.5 x 25.5
 set cu_side 25.5
@@ -364,17 +364,16 @@ swhalf sw_rfn {b3 b4 b1 b2} {b3 b2 b1 b4}
 
 # --- cmfb (the core's common-mode loop) ---
 # columns: sense resistors (one a column); pair with its tails and the bias resistor;
-# sinks below their diode's source MBX; bias diode and cascodes; mirror, zero and lag
+# sinks below their diode's source MBX; bias diode and cascodes; mirror and zero
 # resistors. Each matched pair shares a column, with like neighbours.
 proc res {kind wl terms} { return [list $kind [list w [lindex $wl 0] l [lindex $wl 1]] $terms] }
 mkcol cmfb_rs [list [res rhigh $cm_rs {R1 s R2 sc B vss}]] {s 0.3 sc 0.3 vss 0.4}
 mkcol cmfb_pair [list \
     [res rhigh $cm_rb {R1 vss R2 nb B vss}] \
-    [mos pmos $cm_tail {D t2 G nb S vdd B vdd}] \
-    [mos pmos $cm_pair {D f2 G vcm S t2 B t2}] \
-    [res rppd $cm_rd {R1 t2 R2 t1 B vss}] \
-    [mos pmos $cm_pair {D f1 G sc S t1 B t1}] \
-    [mos pmos $cm_tail {D t1 G nb S vdd B vdd}]] {sc 0.3 vcm 0.3 t1 0.3 t2 0.3 nb 0.3 f1 0.3 f2 0.3 vdd 0.5 vss 0.5}
+    [mos pmos $cm_tail {D t G nb S vdd B vdd}] \
+    [mos pmos $cm_pair {D f2 G vcm S t B t}] \
+    [mos pmos $cm_pair {D f1 G sc S t B t}] \
+    [mos pmos $cm_tail {D t G nb S vdd B vdd}]] {sc 0.3 vcm 0.3 t 0.3 nb 0.3 f1 0.3 f2 0.3 vdd 0.5 vss 0.5}
 mkcol cmfb_sink [list \
     [mos pmos $cm_bx {D nbc G nb S vdd B vdd}] \
     [mos nmos $cm_sink {D f2 G nd S vss B vss}] \
@@ -387,16 +386,15 @@ mkcol cmfb_bias [list \
     [res rppd $cm_rbc {R1 nd R2 nbc B vss}] \
     [mos nmos $cm_casn {D vctl G nbc S f2 B vss}] \
     [mos nmos $cm_casn {D a G nbc S f1 B vss}]] {f1 0.3 f2 0.3 nb 0.3 nd 0.3 nbc 0.3 a 0.3 vctl 0.3 vdd 0.5 vss 0.5}
-# mirror about its middle: MP3C MP3 MP4 MP4C; vctl's resistors to z and zb last, next to
-# the switch bank that the z and zb tracks pass under
+# mirror about its middle: MP3C MP3 MP4 MP4C; vctl's resistor to z last, next to the
+# switch bank that the z track passes under
 mkcol cmfb_load [list \
     [res rhigh $cm_rcp {R1 pg R2 a B vss}] \
     [mos pmos $cm_casp {D pg G a S x5 B x5}] \
     [mos pmos $cm_mir {D x5 G pg S vdd B vdd}] \
     [mos pmos $cm_mir {D x6 G pg S vdd B vdd}] \
     [mos pmos $cm_casp {D vctl G a S x6 B x6}] \
-    [res rppd $cm_rz {R1 vctl R2 z B vss}] \
-    [res rppd $cm_rzb {R1 vctl R2 zb B vss}]] {a 0.3 vctl 0.3 pg 0.3 x5 0.3 x6 0.3 z 0.6 zb 0.6 vdd 0.5 vss 0.5}
+    [res rppd $cm_rz {R1 vctl R2 z B vss}]] {a 0.3 vctl 0.3 pg 0.3 x5 0.3 x6 0.3 z 0.6 vdd 0.5 vss 0.5}
 # the columns in their order beside the gm row, each with its lanes' map: to a b bus, a
 # channel track or a port (port:NAME); a lane left out of the map is the block's own net,
 # strapped on Metal5 across the columns that share it
@@ -408,32 +406,30 @@ set cmfb_row {
     cmfb_pair xcmp {vcm port:vcm vdd vdd vss vss}
     cmfb_sink xcms {vdd vdd vss vss}
     cmfb_bias xcmb {vdd vdd vss vss}
-    cmfb_load xcml {vctl vctl z z zb zb vdd vdd vss vss}
+    cmfb_load xcml {vctl vctl z z vdd vdd vss vss}
 }
-# MOS capacitors in columns of four right of the switch bank, on the z and zb tracks, the
-# lag's (zb) nearest, PMOS above NMOS: left of the centred switch bank there is room for
-# the gm row and the cmfb alone, and z and zb (tens of pF) bear the crossing that vctl
-# would not
+# MOS capacitors in columns of four right of the switch bank, on the z track, PMOS above
+# NMOS: left of the centred switch bank there is room for the gm row and the cmfb alone,
+# and z (150 pF) bears the crossing that vctl would not
 set units {}
-foreach {net n} [list zb $cm_czb z $cm_cz] {
-    lassign $n np nn
-    for {set k 0} {$k < $np} {incr k} { lappend units [mos pmos $cm_cu [list D vdd G $net S vdd B vdd]] }
-    for {set k 0} {$k < $nn} {incr k} { lappend units [mos nmos $cm_cu [list D vss G $net S vss B vss]] }
-}
+lassign $cm_cz np nn
+for {set k 0} {$k < $np} {incr k} { lappend units [mos pmos $cm_cu {D vdd G z S vdd B vdd}] }
+for {set k 0} {$k < $nn} {incr k} { lappend units [mos nmos $cm_cu {D vss G z S vss B vss}] }
 set cmfb_right {}
 for {set k 0} {$k * 4 < [llength $units]} {incr k} {
     set devs [lrange $units [expr {4 * $k}] [expr {4 * $k + 3}]]
     set lanes {}
-    foreach {n w} {zb 1.0 z 1.0 vdd 0.5 vss 0.5} {
+    foreach {n w} {z 1.0 vdd 0.5 vss 0.5} {
         if {[string first " $n " " [join [concat {*}[lmap d $devs {lindex $d 2}]]] "] >= 0} { lappend lanes $n $w }
     }
     mkcol cmfb_cap$k $devs $lanes
-    lappend cmfb_right cmfb_cap$k xcc$k {z z zb zb vdd vdd vss vss}
+    lappend cmfb_right cmfb_cap$k xcc$k {z z vdd vdd vss vss}
 }
 
-# capacitors: the unit of bb_pair, the compensation capacitor
+# capacitors: the unit of bb_pair, the compensation capacitor, the cmfb's sense bypass
 set cunit [mkdev cap_cmim [list w $cu_side l $cu_side lmax 100 wmax 100]]
 set ccomp [mkdev cap_cmim [list w $cc_side l $cc_side lmax 100 wmax 100]]
+set csense [mkdev cap_cmim [list w $cm_cs l $cm_cs lmax 100 wmax 100]]
 # the width that the columns right of the switch bank take
 set wright 0.0
 foreach {col inst map} $cmfb_right { set wright [expr {$wright + [lindex $colinfo($col) 1] + $gap}] }
@@ -443,12 +439,11 @@ cellname create filter_core
 load filter_core
 
 # channel tracks, bottom up; the four gate tracks spread over six places of the pitch
-# (extra space before a track); zb and z lowest, where the gate lanes do not cross them,
-# wide: they pass under the switch bank to the MOS capacitors (2 um: 6 ohm against zb's
-# 0.4 kohm)
-set tracks {zb z vss vdd vtail vctl g1 g2 g3 g4}
+# (extra space before a track); z lowest, where the gate lanes do not cross it, wide: it
+# passes under the switch bank to the MOS capacitors (2 um: 6 ohm against RZ's 1.2 kohm)
+set tracks {z vss vdd vtail vctl g1 g2 g3 g4}
 set tgap {g2 0.935 g3 0.935 g4 0.93}
-set twide {zb 2.0 z 2.0}
+set twide {z 2.0}
 set ty 1.1
 foreach t $tracks {
     if {[dict exists $tgap $t]} { set ty [expr {$ty + [dict get $tgap $t]}] }
@@ -565,11 +560,13 @@ foreach {col inst map} $cmfb_row {
     }
 }
 foreach n $cmorder { if {[llength $cmcols($n)] > 1} { lappend cmnets $n ; set cml($n) {} } }
+set rs_sc {}
 foreach {col inst map} $cmfb_row {
     set l [putcol $col $inst $x $ytc]
     hook $col $l $x $map
     foreach {n ab} $l { if {$n in $cmnets} { lappend cml($n) $ab } }
     set x [expr {$x + [lindex $colinfo($col) 1] + $gap}]
+    if {$col eq "cmfb_rs"} { lappend rs_sc [dict get $l sc] ; set rs_end $x }
 }
 # a strap where its lanes need the least stretching
 set straps {}
@@ -796,12 +793,50 @@ foreach i [list [expr {$NC / 2 - 1}] [expr {$NC / 2}]] net {cp cn} {
     tpad $xx $ydt
 }
 
+# the cmfb's sense bypass CS1..CS4: a row just below the buses, over the gm row's end and
+# the sense resistors. Each hangs from one array strip of its node, run down past the
+# lower buses onto the middle of its top plate (so each pair of b nodes meets once more,
+# as a strip over a bus); the bottom plates one Metal5 plate, on the resistors' sc lanes
+set cs_hang {b3 4 b4 4 b1 5 b2 5}   ;# node, array column
+set cs_p [expr {$cm_cs + 1.9}]
+set csx {} ; set off {} ; set k 0
+foreach {net i} $cs_hang {
+    lappend csx [slotx $i $net] ; lappend off [expr {[lindex $csx end] - $k * $cs_p}] ; incr k
+}
+# the row centred on its strips
+set xcs0 [expr {([tcl::mathfunc::min {*}$off] + [tcl::mathfunc::max {*}$off]) / 2.0}]
+set ycs [expr {$ytc + 1.0 - $cm_cs / 2.0}]
+set k 0
+foreach {net i} $cs_hang xx $csx {
+    set xm [expr {$xcs0 + $k * $cs_p}]
+    # a TopVia2 landing 0.5 inside the top plate's TopMetal1 (0.2 inside the MIM)
+    if {abs($xx - $xm) > $cm_cs / 2.0 - 1.65} { error "CS on $net: its strip misses the top plate" }
+    box 0 0 0 0
+    getcell $csense child 0 0 parent [g5 $xm]um [g5 $ycs]um
+    identify xcs[string index $net 1]
+    tpad $xx $ycs
+    lassign $bus($net) y1 y2
+    pr metal7 [expr {$xx - $sw / 2}] [expr {$ycs - 1.25}] [expr {$xx + $sw / 2}] [expr {($y1 + $y2) / 2.0}]
+    incr k
+}
+set yp1 [expr {$ycs - $cm_cs / 2.0 - 0.6}] ; set yp2 [expr {$ycs + $cm_cs / 2.0 + 0.6}]
+set xp1 [expr {$xcs0 - $cm_cs / 2.0 - 0.6}]
+set xp2 [expr {max($xcs0 + 3 * $cs_p + $cm_cs / 2.0 + 0.6, $rs_end - $gap + 0.3)}]
+pr metal5 $xp1 $yp1 $xp2 $yp2
+foreach ab $rs_sc {
+    lassign $ab a b lo hi
+    pr metal4 $a $lo $b [expr {$yp1 + 1.0}]
+    pr via4 [expr {$a + 0.05}] [expr {$yp1 + 0.4}] [expr {$b - 0.05}] [expr {$yp1 + 0.9}]
+}
+puts [format "CS: x %.2f .. %.2f, y %.2f .. %.2f; strips %s" $xp1 $xp2 $yp1 $yp2 $csx]
+
 # MIM area of the core
 set a_units [expr {128 * $cu_side ** 2}]
 set a_cc [expr {4 * $cc_side ** 2}]
 set a_strips [expr {2 * $dw * ($dl + $YT - $YA)}]
-puts [format "MIM: units %.0f, compensation and their dummies %.0f, dummy strips %.0f; core total %.0f um2 (the cmfb has none)" \
-    $a_units $a_cc $a_strips [expr {$a_units + $a_cc + $a_strips}]]
+set a_cs [expr {4 * $cm_cs ** 2}]
+puts [format "MIM: units %.0f, compensation and their dummies %.0f, dummy strips %.0f, sense bypass %.0f; core total %.0f um2" \
+    $a_units $a_cc $a_strips $a_cs [expr {$a_units + $a_cc + $a_strips + $a_cs}]]
 
 # channel tracks over the span of their taps
 foreach t $tracks {
@@ -810,7 +845,7 @@ foreach t $tracks {
     set b [expr {[tcl::mathfunc::max {*}$span($t)] + 1.0}]
     lassign $trk($t) y1 y2
     pr metal5 $a $y1 $b $y2
-    if {$t in {vss vdd vtail vctl g1 g2 g3 g4 z zb}} {
+    if {$t in {vss vdd vtail vctl g1 g2 g3 g4 z}} {
         plabel $t metal5 [expr {$a + 0.5}] [expr {($y1 + $y2) / 2.0}] [expr {$t in {vss vdd vtail}}]
     }
 }

@@ -5,12 +5,13 @@ V {}
 S {}
 E {}
 T {cmfb_core: common-mode feedback of the core's b1..b4.
-Four rhigh resistors average s1..s4 into sc; a degenerated PMOS pair compares sc with vcm
-and folds into NMOS cascodes; a cascoded PMOS mirror closes the output, vctl, the gate of the
-gm slices' NMOS loads (sc up -> vctl up -> loads sink more -> sc down).
-The b nodes' common mode sees 4 (C_g + C_par), about 55 pF, with the switches off, and the
-lines' 2 nF besides while the phases run. RZ CZ gives the PI zero, RZB CZB a lag that holds
-the crossover below 10 MHz in the first case.} -700 -1100 0 0 0.3 0.3 {}
+Four rhigh resistors average s1..s4 into sc; a PMOS pair compares sc with vcm and folds into
+NMOS cascodes; a cascoded PMOS mirror closes the output, vctl, the gate of the gm slices' NMOS
+loads (sc up -> vctl up -> loads sink more -> sc down).
+The b nodes' common mode is about 0.6 kohm (the slices' outputs) with 55 pF while the switches
+are off, and carries the lines' 2 nF behind 25 ohm besides while the phases run: that plant
+crosses near 1 MHz where the first crosses at 7 to 22 MHz. One flat gain spans both, so RZ CZ
+is a plain PI zero near 0.9 MHz, and CS1..CS4 carry the sense past its resistors' pole.} -700 -1100 0 0 0.3 0.3 {}
 C {ipin.sym} -900 -500 0 0 {name=p1 lab=s1}
 C {ipin.sym} -900 -460 0 0 {name=p2 lab=s2}
 C {ipin.sym} -900 -420 0 0 {name=p3 lab=s3}
@@ -31,8 +32,8 @@ C {lab_pin.sym} -400 -370 0 0 {name=l6 lab=sc}
 C {sg13g2_pr/rhigh.sym} -300 -400 0 0 {name=RS4 w=0.5u l=36.75u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -300 -430 0 0 {name=l7 lab=s4}
 C {lab_pin.sym} -300 -370 0 0 {name=l8 lab=sc}
-T {sense: 100 kohm each (73.5 squares of rhigh); 25 kohm into the pair's gate puts
-the averaging pole near 30 MHz, 3 times the crossover (200 kohm cost 10 deg)} -640 -480 0 0 0.2 0.2 {}
+T {sense: 100 kohm each (73.5 squares of rhigh); 25 kohm into the pair's gate alone
+would put the averaging pole near 25 MHz, at the switches-off crossover} -640 -480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -700 0 0 {name=MB l=2u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 -700 0 0 {name=l9 lab=nb}
 C {lab_pin.sym} 20 -730 0 0 {name=l10 lab=vdd}
@@ -47,32 +48,27 @@ T {15 kohm: 11 squares of 1 um rhigh} -80 -640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -700 0 0 {name=MT1 l=2u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 -700 0 0 {name=l15 lab=nb}
 C {lab_pin.sym} 220 -730 0 0 {name=l16 lab=vdd}
-C {lab_pin.sym} 220 -670 0 0 {name=l17 lab=t1}
+C {lab_pin.sym} 220 -670 0 0 {name=l17 lab=t}
 C {lab_pin.sym} 220 -700 0 0 {name=l18 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 -700 0 0 {name=MT2 l=2u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 480 -700 0 0 {name=l19 lab=nb}
 C {lab_pin.sym} 520 -730 0 0 {name=l20 lab=vdd}
-C {lab_pin.sym} 520 -670 0 0 {name=l21 lab=t2}
+C {lab_pin.sym} 520 -670 0 0 {name=l21 lab=t}
 C {lab_pin.sym} 520 -700 0 0 {name=l22 lab=vdd}
-T {split tails mirror MB 1:1; 32/2 um: 256 um2 each, so their mismatch
-is about 0.35 mV at the input} 260 -760 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 350 -630 0 0 {name=RD w=1u l=8u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 350 -660 0 0 {name=l23 lab=t1}
-C {lab_pin.sym} 350 -600 0 0 {name=l24 lab=t2}
-T {degeneration 2.1 kohm: G_m about 0.3 mS at tt (pair gm 0.5 mS), 0.26 to 0.36 over
-the corners against 0.39 to 0.70 bare: less spread, smaller RZ CZ} 380 -660 0 0 0.2 0.2 {}
+T {tails mirror MB 1:1 into the pair's common source; 32/2 um each} 260 -760 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -520 0 0 {name=M1 l=1u w=64u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 -520 0 0 {name=l25 lab=sc}
-C {lab_pin.sym} 220 -550 0 0 {name=l26 lab=t1}
+C {lab_pin.sym} 220 -550 0 0 {name=l26 lab=t}
 C {lab_pin.sym} 220 -490 0 0 {name=l27 lab=f1}
-C {lab_pin.sym} 220 -520 0 0 {name=l28 lab=t1}
+C {lab_pin.sym} 220 -520 0 0 {name=l28 lab=t}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 -520 0 0 {name=M2 l=1u w=64u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 480 -520 0 0 {name=l29 lab=vcm}
-C {lab_pin.sym} 520 -550 0 0 {name=l30 lab=t2}
+C {lab_pin.sym} 520 -550 0 0 {name=l30 lab=t}
 C {lab_pin.sym} 520 -490 0 0 {name=l31 lab=f2}
-C {lab_pin.sym} 520 -520 0 0 {name=l32 lab=t2}
-T {pair 64/1 um, own wells tied to the sources: near weak inversion (gm/Id 14),
-mismatch 0.39 mV; inputs near 0.3 V, the drains fold at about 0.2 V} 260 -580 0 0 0.2 0.2 {}
+C {lab_pin.sym} 520 -520 0 0 {name=l32 lab=t}
+T {pair 64/1 um, own wells tied to the sources, undegenerated: near weak inversion
+(gm/Id 14, G_m about 0.5 mS at tt), mismatch 0.39 mV; inputs near 0.3 V, the drains
+fold at about 0.2 V} 260 -580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 -700 0 0 {name=MBX l=2u w=48u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 780 -700 0 0 {name=l33 lab=nb}
 C {lab_pin.sym} 820 -730 0 0 {name=l34 lab=vdd}
@@ -140,47 +136,47 @@ C {sg13g2_pr/rhigh.sym} 80 -760 0 0 {name=RCP w=1u l=4u model=rhigh body=vss spi
 C {lab_pin.sym} 80 -790 0 0 {name=l75 lab=pg}
 C {lab_pin.sym} 80 -730 0 0 {name=l76 lab=a}
 T {5.4 kohm: I RCP (about 0.1 V) keeps MP3, MP4 saturated} 100 -780 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 700 -300 0 0 {name=RZ w=1u l=7.6u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 700 -300 0 0 {name=RZ w=1u l=4.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 -330 0 0 {name=l77 lab=vctl}
 C {lab_pin.sym} 700 -270 0 0 {name=l78 lab=z}
-T {RZ 2.0 kohm (7.6 squares of 1 um rppd): mid-band gain G_m RZ near 0.6 and, with CZ,
-the PI zero near 1 MHz, so that the loop settles within the start-up row; while the phases
-run, the lines' 2 nF sit on the b nodes too and the loop crosses at 0.5 to 0.9 MHz} 730 -350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 -160 0 0 {name=CZP[6:0] l=5u w=100u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {RZ 1.2 kohm (4.5 squares of 1 um rppd): mid-band gain G_m RZ near 0.6, so the running
+loop crosses at 0.7 to 1.0 MHz, at the PI zero (0.9 MHz with CZ), where the lines' 25 ohm
+already lift the plant's phase; the switches-off loop crosses at 7 to 22 MHz, below the
+OTA's own poles. A lower zero would slow the start-up row} 730 -350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 -160 0 0 {name=CZP[12:0] l=5u w=100u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 680 -160 0 0 {name=l79 lab=z}
 C {lab_pin.sym} 720 -190 0 0 {name=l80 lab=vdd}
 C {lab_pin.sym} 720 -130 0 0 {name=l81 lab=vdd}
 C {lab_pin.sym} 720 -160 0 0 {name=l82 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -160 0 0 {name=CZN[6:0] l=5u w=100u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -160 0 0 {name=CZN[12:0] l=5u w=100u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 -160 0 0 {name=l83 lab=z}
 C {lab_pin.sym} 1020 -190 0 0 {name=l84 lab=vss}
 C {lab_pin.sym} 1020 -130 0 0 {name=l85 lab=vss}
 C {lab_pin.sym} 1020 -160 0 0 {name=l86 lab=vss}
 T {CZ, MOS in inversion: z sits at 0.45 to 0.66 V, so the PMOS half (on vdd) and the
-NMOS half (on vss) each see 0.5 V or more of gate drive, about 11.5 fF/um2: 7 + 7 units
-of 100/5 um (5 fingers), 80 pF. Half on each rail, so a supply ramp carries z to about
+NMOS half (on vss) each see 0.5 V or more of gate drive, about 11.5 fF/um2: 13 + 13 units
+of 100/5 um (5 fingers), 150 pF. Half on each rail, so a supply ramp carries z to about
 vdd/2, near its final value} 730 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1300 -300 0 0 {name=RZB w=2u l=3u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1300 -330 0 0 {name=l87 lab=vctl}
-C {lab_pin.sym} 1300 -270 0 0 {name=l88 lab=zb}
-T {lag branch: RZB 0.42 kohm (1.5 squares of 2 um rppd) comes in parallel with RZ above
-about 1 MHz (CZB shorted) and cuts the gain to about 0.1: crossover 5.8 MHz (tt) to
-8.9 MHz (fast_cold) with the switches off} 1330 -350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -160 0 0 {name=CZBP[4:0] l=5u w=100u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1280 -160 0 0 {name=l89 lab=zb}
-C {lab_pin.sym} 1320 -190 0 0 {name=l90 lab=vdd}
-C {lab_pin.sym} 1320 -130 0 0 {name=l91 lab=vdd}
-C {lab_pin.sym} 1320 -160 0 0 {name=l92 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -160 0 0 {name=CZBN[4:0] l=5u w=100u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 -160 0 0 {name=l93 lab=zb}
-C {lab_pin.sym} 1620 -190 0 0 {name=l94 lab=vss}
-C {lab_pin.sym} 1620 -130 0 0 {name=l95 lab=vss}
-C {lab_pin.sym} 1620 -160 0 0 {name=l96 lab=vss}
-T {CZB, 5 + 5 units as CZ, 57 pF: the lag between 1.1 and 6.5 MHz} 1330 -110 0 0 0.2 0.2 {}
-C {capa.sym} -200 -300 0 0 {name=CWS m=1 value=20f footprint=1206 device="wire estimate"}
+C {sg13g2_pr/cap_cmim.sym} -600 -220 0 0 {name=CS1 model=cap_cmim w=12.9e-6 l=12.9e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -600 -250 0 0 {name=l202 lab=s1}
+C {lab_pin.sym} -600 -190 0 0 {name=l203 lab=sc}
+C {sg13g2_pr/cap_cmim.sym} -500 -220 0 0 {name=CS2 model=cap_cmim w=12.9e-6 l=12.9e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -500 -250 0 0 {name=l204 lab=s2}
+C {lab_pin.sym} -500 -190 0 0 {name=l205 lab=sc}
+C {sg13g2_pr/cap_cmim.sym} -400 -220 0 0 {name=CS3 model=cap_cmim w=12.9e-6 l=12.9e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -400 -250 0 0 {name=l206 lab=s3}
+C {lab_pin.sym} -400 -190 0 0 {name=l207 lab=sc}
+C {sg13g2_pr/cap_cmim.sym} -300 -220 0 0 {name=CS4 model=cap_cmim w=12.9e-6 l=12.9e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -300 -250 0 0 {name=l208 lab=s4}
+C {lab_pin.sym} -300 -190 0 0 {name=l209 lab=sc}
+T {CS1..CS4, 12.9 x 12.9 um cap_cmim (0.25 pF), top plate on the b node: with the pair's
+gate they divide the sense by 0.8 above 6 MHz, where the resistors alone would roll off
+(switches-off margin 22 to 30 deg without them). Each adds 0.25 pF to its node's C_BB} -640 -150 0 0 0.2 0.2 {}
+C {capa.sym} -200 -300 0 0 {name=CWS m=1 value=70f footprint=1206 device="wire estimate"}
 C {lab_pin.sym} -200 -330 0 0 {name=l97 lab=sc}
 C {lab_pin.sym} -200 -270 0 0 {name=l98 lab=vss}
-T {wire estimate: the sense node, resistor heads to the pair's gate} -170 -310 0 0 0.2 0.2 {}
+T {wire estimate: the sense node, resistor heads to the pair's gate and the CS bottom plates
+over the gm row (72 fF drawn)} -170 -310 0 0 0.2 0.2 {}
 C {capa.sym} 1000 -300 0 0 {name=CWV m=1 value=100f footprint=1206 device="wire estimate"}
 C {lab_pin.sym} 1000 -330 0 0 {name=l99 lab=vctl}
 C {lab_pin.sym} 1000 -270 0 0 {name=l100 lab=vss}

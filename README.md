@@ -62,7 +62,8 @@ signoff/filter.toml's open items stand in signoff/pending (marked listed). The d
 | insertion_loss_extracted (core alone) | <= 5 dB | 3.29 | 2.94 | 3.02 | 3.36 | extracted, core (signoff/core.toml) |
 | attenuation | >= 8 dB | 8.87 | 8.41 | 8.14 | 8.58 | extracted, whole |
 | blocker | <= 1 dB | 0.014 | 0.024 | -0.031 | 0.006 | extracted, blocker |
-| cmfb_pm, phases running | >= 50 deg | 38.4 (listed) | 42.4 (listed) | 57.4 | 36.7 (listed) | schematic, cmfb (core's and replica's loops, calibrated code; runs of 25 December 2026) |
+| cmfb_pm (worst of switches off, p1 on, phases running, replica) | >= 50 deg | 63.0 | 67.5 | 72.9 | 61.5 | schematic, cmfb (calibrated code; runs of 25 December 2026) |
+| cmfb_pm_running (own) | >= 50 deg | 63.0 | 67.8 | 72.9 | 64.6 | schematic, cmfb (phases running: 0.69 to 1.03 MHz crossover) |
 | cal_time | <= 2 us | 1.431 | 1.431 | 1.431 | 1.431 | extracted, whole (58th clkref edge) |
 | power, 0.9 GHz | <= 11 mW | 8.75 | - | - | - | extracted, whole |
 | startup | <= 1 us | 0.64 | 0.78 | 0.78 | 0.67 | extracted, startup |
@@ -84,9 +85,9 @@ Codes: whole 26, 50, 50, 12; the calibration block 26, 53, 52, 11; blocker 26, 5
 row): 5.15, 3.56, 3.71, 6.85 MHz. The model's own search lands at 25, 50, 49, 10; its
 attenuation at f0 - 60 MHz is 9.12, 8.72, 8.72, 8.72 dB against the transistors' 8.88,
 8.39, 8.07, 8.58 dB at their code. The pairs' common-mode step at a phase's end
-(open_loop, V2): 6.85, 6.17, 6.06, 8.30 mV. The drawn core is 610.9 x 333.4 um
-(0.204 mm2), DRC clean with MIM.gR and MIM.g, LVS matched (339 devices), 8.9 pF of wiring
-extracted; the IP holds 109,284 um2 of MIM by its netlists (`make mim-area`).
+(open_loop, V2): 6.85, 6.17, 6.06, 8.30 mV. The drawn core is 610.9 x 330.8 um
+(0.202 mm2), DRC clean with MIM.gR and MIM.g, LVS matched (343 devices), 9.1 pF of wiring
+extracted; the IP holds 109,949 um2 of MIM by its netlists (`make mim-area`).
 
 Outside CI (records in doc/): `make mismatch` (16 draws of whole at 0.9 GHz, tt):
 offset mean 5.037 MHz, sigma 0.131 MHz, worst 5.300 MHz; the lines' DC over 10 mV in 10

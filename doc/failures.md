@@ -628,3 +628,24 @@ ngspice runs at the typical corner unless stated.
 - Bench: the running case now counts in phase_margin_deg (row cmfb_pm) and has its own
   row, cmfb_pm_running; the bench (meas/cmfb_bench.py) runs the calibration block from
   reset first and holds the DAC at the code it reaches.
+- What bounds the fix: the b nodes' common mode is resistive (about 0.6 kohm, the slices'
+  outputs) up to about 4 MHz with the switches off, but the lines' 2 nF make it capacitive
+  from about 0.12 to 3 MHz while the phases run, so at equal gain the two loops cross a
+  factor of about 20 apart. A PI zero low enough for the running loop alone (0.1 to 0.3
+  MHz) leaves the start-up row without margin: the start-up bench showed the b nodes'
+  common mode 137 mV off at the end of the ramp, and that error decays at the zero's rate.
+  So the zero stays near 1 MHz and one flat gain has to span both crossovers, which put the
+  switches-off crossover near 20 MHz, onto the sense resistors' pole (25 MHz).
+- Fix (first attempt, met): cmfb_core's lag branch (RZB, CZB) removed; RZ 2.0 -> 1.2 kohm
+  with CZ 80 -> 150 pF (13 + 13 MOS units, the lag's units and one more pair), zero 0.9
+  MHz; the pair undegenerated (RD removed, G_m 0.3 -> 0.5 mS); 0.25 pF MIM (CS1..CS4) across
+  each sense resistor, which carries the sense past its pole. Without CS the switches-off
+  loop kept 22 to 30 deg. cmfb bench (schematic, codes 26, 53, 52, 11, with the drawn sense
+  node's 72 fF as its wire estimate): 63.0, 67.5, 72.9 and 61.5 deg at tt, slow_cold,
+  slow_hot, fast_cold, the running case 63.0 to 72.9 deg at 0.69 to 1.03 MHz, switches off
+  61.5 to 122.8 deg at 6.6 to 22.3 MHz. The start-up bench (schematic) is unchanged: 0.64,
+  0.78, 0.78, 0.68 us. The four CS sit in one row below the b buses, each fed by a strip of
+  its own node from the array; LVS matched, DRC clean.
+- The architecture's budget of at most 10 MHz for the switches-off crossover no longer
+  holds (6.6 to 22.3 MHz, listed under aim_cmfb_crossover): with the running case it can
+  only hold with a zero that the start-up row does not allow.
