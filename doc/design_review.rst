@@ -56,10 +56,10 @@ marked listed or open stand in ``signoff/pending``.
      - CMFB bench measured a frozen state; two CMFBs fought
      - AC freezes the switches; two loops joined through 32 ohm push 0.1 to 0.2 mA
      - high
-     - one cmfb owns b1..b4, the replica has its own; AC with switches off and one
-       phase on; a CM step while filtering
-     - ``cmfb_pm`` row; ``make cases`` (cm_step)
-     - cmfb_pm met, 56.1 to 88.9 deg (cmfb bench, both loops, four corners, CI run of 24 December 2026, commit e044bb9); the CM-step case (``make cases``) was last run before cmfb_core and not rerun
+     - one cmfb owns b1..b4, the replica has its own; AC with switches off, one
+       phase on and all four on (the running average); a CM step while filtering
+     - ``cmfb_pm`` and ``cmfb_pm_running`` rows; ``make cases`` (cm_step)
+     - cmfb_pm met, 61.5 to 72.9 deg (cmfb bench, both loops, four corners, schematic, runs of 25 December 2026); cm_step alone at tt (schematic, 25 December 2026): a 50 mV step peaks at 39.2 mV and is back within 1 mV in 0.89 us, undershoot 5.5 mV; the other cases of ``make cases`` not rerun
    * - R6
      - DAC could not reach slow_hot
      - code 63 buys +16 % against +23 % needed

@@ -646,6 +646,10 @@ ngspice runs at the typical corner unless stated.
   61.5 to 122.8 deg at 6.6 to 22.3 MHz. The start-up bench (schematic) is unchanged: 0.64,
   0.78, 0.78, 0.68 us. The four CS sit in one row below the b buses, each fed by a strip of
   its own node from the array; LVS matched, DRC clean.
+- In the time domain (cm_step case, schematic, tt, code 32, 50 mV of common mode on the
+  source while the phases run): the lines' common mode peaks at 39.2 mV and is back within
+  1 mV of its level 0.89 us after the step, with 5.5 mV of undershoot; before the fix it
+  swung 11.6 mV past and was not back within the 1 us record.
 - The architecture's budget of at most 10 MHz for the switches-off crossover no longer
   holds (6.6 to 22.3 MHz, listed under aim_cmfb_crossover): with the running case it can
   only hold with a zero that the start-up row does not allow.
