@@ -129,8 +129,8 @@ Application notes
 Electrical characteristics
 --------------------------
 
-Figures from the sign-off run of 24 December 2026 (``.ci/run`` on a clean clone at commit
-e044bb9; ``signoff run signoff/filter.toml`` and ``signoff/core.toml``), and from ``make
+Figures from the sign-off run of 25 December 2026 (``.ci/run`` on a clean clone at commit
+7a964e9; ``signoff run signoff/filter.toml`` and ``signoff/core.toml``), and from ``make
 mismatch`` where marked. Source: *extracted* is the drawn core's extraction inside the
 schematic rig; *schematic* the blocks' schematics; *model* the Python model with its
 parameters from block runs of the same corner and from the drawn core.
@@ -145,28 +145,28 @@ parameters from block runs of the same corner and from the drawn core.
      - source, bench
    * - passband offset below f0 after calibration, 0.9 GHz
      - 4.25 to 5.75 MHz
-     - 4.96
-     - 4.39 (slow_cold); 5.52 (fast_cold)
+     - 4.94
+     - 4.42 (slow_cold); 5.50 (fast_cold)
      - extracted, whole
    * - passband offset, 0.3 GHz
      - 4.25 to 5.75 MHz
-     - 5.02
-     - 4.81 (slow_cold); 5.26 (fast_cold)
+     - 5.01
+     - 4.78 (slow_hot); 5.24 (fast_cold)
      - extracted, whole
    * - offset over mismatch, 16 draws at 0.9 GHz
      - 4.25 to 5.75 MHz
      - mean 5.037, sigma 0.131
      - worst 5.300
-     - extracted, whole (make mismatch)
+     - extracted, whole (make mismatch, 24 December 2026, on the core's previous CM compensation)
    * - offset before calibration (code 32), 0.9 GHz
      - reported
      - 5.15
-     - 3.56 (slow_cold) to 6.85 (fast_cold)
+     - 3.57 (slow_cold) to 6.86 (fast_cold)
      - extracted, open_loop
    * - insertion loss, 0.9 GHz
      - at most 5 dB
-     - 3.13
-     - 3.30 (fast_cold)
+     - 3.14
+     - 3.29 (fast_cold)
      - extracted, whole
    * - insertion loss of the core alone, 0.9 GHz
      - at most 5 dB
@@ -175,18 +175,18 @@ parameters from block runs of the same corner and from the drawn core.
      - extracted, core
    * - attenuation at f0 - 60 MHz, 0.9 GHz
      - at least 8 dB
-     - 8.87
-     - 8.14 (slow_hot)
+     - 8.88
+     - 8.16 (slow_hot)
      - extracted, whole
    * - compression by a -5 dBm blocker at f0 + 80 MHz
      - at most 1 dB
-     - 0.014
-     - -0.031 (slow_hot)
+     - 0.017
+     - -0.062 (slow_cold)
      - extracted, blocker
    * - RF lines' DC from vcm, after calibration
      - at most 10 mV
-     - 2.1
-     - 6.9 (slow_hot); mismatch draws up to 54.5 (not met)
+     - 2.2
+     - 2.3 (fast_cold); mismatch draws up to 19.6 (not met)
      - extracted, whole
    * - CM loops' phase margin (core: switches off, p1 on, phases running; replica)
      - at least 50 deg
@@ -196,7 +196,7 @@ parameters from block runs of the same corner and from the drawn core.
    * - core's CM loop while the phases run (lines' 2 nF on the b nodes)
      - at least 50 deg
      - 63.0 at 0.90 MHz
-     - 64.6 at 1.03 MHz (fast_cold)
+     - 63.0 (tt); crossover 0.69 to 1.03 MHz
      - schematic, cmfb
    * - calibration time (done after reset release)
      - at most 2 us
@@ -230,13 +230,13 @@ parameters from block runs of the same corner and from the drawn core.
      - schematic, noise (.noise)
    * - model against transistors, calibrated, 0.9 GHz
      - at most 0.3 MHz
-     - 0.073
+     - 0.071
      - 0.184 (slow_cold)
      - model and extracted, model
    * - model's worst distance from 5.0 MHz, 0.3 to 0.9 GHz
      - at most 0.75 MHz
-     - 0.143
-     - 0.468 (slow_cold)
+     - 0.148
+     - 0.473 (slow_cold)
      - model, model
    * - routed SAR logic: violations, setup and hold slack
      - 0, at least 0, at least 0 ns
@@ -248,7 +248,7 @@ Main curves
 -----------
 
 The plots are written by ``tools/datasheet_plots.py`` from the sign-off run named above
-(``build/signoff/filter`` of the CI run at commit e044bb9): the response after calibration at tt (the model's curves at
+(``build/signoff/filter`` of the CI run at commit 7a964e9): the response after calibration at tt (the model's curves at
 0.3, 0.6 and 0.9 GHz with the transistors' tones at 0.3 and 0.9 GHz), the offset against
 f0 at each corner (model, with the transistor points on the extracted core) and the
 power split at tt, 0.9 GHz.
@@ -272,8 +272,9 @@ Not met
 Each of these stands in ``signoff/pending`` with its figures.
 
 - Mismatch: the offset holds in every draw, but the RF lines' DC leaves vcm after done:
-  two of the four sign-off draws (tt, 0.3 GHz) at 33.6 and 25.7 mV and 10 of 16 draws of
-  ``make mismatch`` over the 10 mV budget (worst 54.5 mV): the kept code is applied at
+  two of the four sign-off draws (tt, 0.3 GHz) at 19.6 and 17.2 mV, and 10 of 16 draws of
+  ``make mismatch`` over the 10 mV budget (worst 54.5 mV, run on the core's previous CM
+  compensation): the kept code is applied at
   done, as the phases start, and in draws whose two searches split widely it steps the
   cells' current while the lines slow the common-mode loop.
 - The phase path with the drawn gate wiring and the 168 um switches (out of reach after

@@ -45,8 +45,8 @@ The datasheet is `doc/datasheet.rst`.
 
 ## Results
 
-Figures from one run of `.ci/run` on a clean clone with an empty HOME, 24 December 2026,
-commit e044bb9 (`signoff run` on signoff/filter.toml and signoff/core.toml). The filter
+Figures from one run of `.ci/run` on a clean clone with an empty HOME, 25 December 2026,
+commit 7a964e9 (`signoff run` on signoff/filter.toml and signoff/core.toml). The filter
 rows run on the drawn core's extraction inside the schematic rig (marked extracted); the
 blocks outside the core are schematics; the model rows are the Python model with its
 parameters from block runs of the same corner. signoff/core.toml ends SIGNOFF PASS;
@@ -55,41 +55,42 @@ signoff/filter.toml's open items stand in signoff/pending (marked listed). The d
 
 | row | limit | tt | slow_cold | slow_hot | fast_cold | source, bench |
 |---|---|---|---|---|---|---|
-| function / offset, 0.9 GHz | 4.25..5.75 MHz | 4.96 | 4.39 | 4.56 | 5.52 | extracted, whole |
-| offset, 0.3 GHz | 4.25..5.75 MHz | 5.02 | 4.81 | 4.82 | 5.26 | extracted, whole |
-| offset_mismatch, 0.3 GHz, 4 draws | 4.25..5.75 MHz | 5.03, 5.22, 4.96, 5.00 | - | - | - | extracted, whole |
-| insertion_loss | <= 5 dB | 3.13 | 2.74 | 3.19 | 3.30 | extracted, whole |
-| insertion_loss_extracted (core alone) | <= 5 dB | 3.29 | 2.94 | 3.02 | 3.36 | extracted, core (signoff/core.toml) |
-| attenuation | >= 8 dB | 8.87 | 8.41 | 8.14 | 8.58 | extracted, whole |
-| blocker | <= 1 dB | 0.014 | 0.024 | -0.031 | 0.006 | extracted, blocker |
-| cmfb_pm (worst of switches off, p1 on, phases running, replica) | >= 50 deg | 63.0 | 67.5 | 72.9 | 61.5 | schematic, cmfb (calibrated code; runs of 25 December 2026) |
+| function / offset, 0.9 GHz | 4.25..5.75 MHz | 4.94 | 4.42 | 4.48 | 5.50 | extracted, whole |
+| offset, 0.3 GHz | 4.25..5.75 MHz | 5.01 | 4.80 | 4.78 | 5.24 | extracted, whole |
+| offset_mismatch, 0.3 GHz, 4 draws | 4.25..5.75 MHz | 5.05, 5.16, 4.93, 5.11 | - | - | - | extracted, whole |
+| insertion_loss | <= 5 dB | 3.14 | 2.75 | 3.11 | 3.29 | extracted, whole |
+| insertion_loss_extracted (core alone) | <= 5 dB | 3.29 | 2.94 | 3.03 | 3.36 | extracted, core (signoff/core.toml) |
+| attenuation | >= 8 dB | 8.88 | 8.41 | 8.16 | 8.59 | extracted, whole |
+| blocker | <= 1 dB | 0.017 | -0.062 | -0.038 | -0.004 | extracted, blocker |
+| cmfb_pm (worst of switches off, p1 on, phases running, replica) | >= 50 deg | 63.0 | 67.5 | 72.9 | 61.5 | schematic, cmfb (at the calibration block's code) |
 | cmfb_pm_running (own) | >= 50 deg | 63.0 | 67.8 | 72.9 | 64.6 | schematic, cmfb (phases running: 0.69 to 1.03 MHz crossover) |
 | cal_time | <= 2 us | 1.431 | 1.431 | 1.431 | 1.431 | extracted, whole (58th clkref edge) |
 | power, 0.9 GHz | <= 11 mW | 8.75 | - | - | - | extracted, whole |
-| startup | <= 1 us | 0.64 | 0.78 | 0.78 | 0.67 | extracted, startup |
-| model_match (calibrated against calibrated) | <= 0.3 MHz | 0.073 | 0.184 | 0.045 | 0.041 | model and extracted, model |
-| model_range | <= 0.75 MHz | 0.143 | 0.468 | 0.459 | 0.333 | model, model |
-| rf_dc (own, whole, 0.3 / 0.9 GHz) | <= 10 mV | 2.1 / 2.1 | 1.7 / 0.6 | 6.9 / 6.8 | 4.5 / 4.6 | extracted, whole |
-| rf_dc_open_loop / rf_dc_blocker (own) | <= 10 mV | 0.5 / 4.3 | 0.6 / 5.0 | 0.7 / 3.6 | 0.4 / 5.4 | extracted, open_loop / blocker |
-| rf_dc_mismatch (own), 4 draws at tt | <= 10 mV | 7.3, 33.6, 19.4, 25.7 (listed) | - | - | - | extracted, whole |
+| startup | <= 1 us | 0.64 | 0.78 | 0.78 | 0.69 | extracted, startup |
+| model_match (calibrated against calibrated) | <= 0.3 MHz | 0.071 | 0.184 | 0.053 | 0.026 | model and extracted, model |
+| model_range | <= 0.75 MHz | 0.148 | 0.473 | 0.464 | 0.327 | model, model |
+| rf_dc (own, whole, 0.3 / 0.9 GHz) | <= 10 mV | 2.2 / 2.2 | 1.7 / 1.8 | 0.4 / 0.3 | 1.6 / 2.3 | extracted, whole |
+| rf_dc_open_loop / rf_dc_blocker (own) | <= 10 mV | 0.9 / 2.2 | 0.7 / 5.3 | 1.2 / 2.7 | 1.5 / 2.7 | extracted, open_loop / blocker |
+| rf_dc_mismatch (own), 4 draws at tt | <= 10 mV | 2.2, 19.6, 9.8, 17.2 (listed) | - | - | - | extracted, whole |
 | cal_error (own) | +-3 % | -0.56 | -1.64 | -1.53 | +2.00 | schematic, cal |
 | cal_search_offset a / b (own) | 1..62 | 24 / 27 | 46 / 55 | 45 / 55 | 10 / 12 | schematic, cal_offset |
 | cal_gm_drift (own) | +-3 % | -0.65 | +0.15 | +0.15 | -1.35 | schematic, cal_temp |
 | cgm_start (own) | <= 1000 ns | 684 | 537 | 805 | 563 | schematic, cgm_ref (overshoot under 0.001 %) |
-| phase edge / power / line C (own) | 60 ps / 6.5 mW / 0.7 pF | 49.5 / 7.00 / 0.797 | 57.9 / - / 0.799 | 64.3 / - / 0.801 | 38.3 / - / 0.795 | schematic with the drawn wire loads, phase_path (out of reach, listed) |
+| phase edge / power / line C (own) | 60 ps / 6.5 mW / 0.7 pF | 49.4 / 7.00 / 0.797 | 57.9 / - / 0.799 | 64.3 / - / 0.801 | 38.2 / - / 0.795 | schematic with the drawn wire loads, phase_path (out of reach, listed) |
 | noise_figure (stretch estimate) | <= 6 dB | 5.23 | 4.61 | 5.75 | 4.75 | schematic core, noise (.noise, not a periodic noise analysis) |
 | flow violations / setup / hold | 0 / >= 0 / >= 0 ns | 0 / 17.19 / 0.097 | - | - | - | routed logic, flow (slow and fast libraries, 5 % derate) |
 
-Codes: whole 26, 50, 50, 12; the calibration block 26, 53, 52, 11; blocker 26, 53, 49, 12
+Codes: whole 26, 51, 49, 12; the calibration block 26, 53, 52, 11; blocker 26, 53, 49, 12
 (tt, slow_cold, slow_hot, fast_cold). Before calibration (open_loop, code 32, stretch
-row): 5.15, 3.56, 3.71, 6.85 MHz. The model's own search lands at 25, 50, 49, 10; its
-attenuation at f0 - 60 MHz is 9.12, 8.72, 8.72, 8.72 dB against the transistors' 8.88,
-8.39, 8.07, 8.58 dB at their code. The pairs' common-mode step at a phase's end
-(open_loop, V2): 6.85, 6.17, 6.06, 8.30 mV. The drawn core is 610.9 x 330.8 um
+row): 5.15, 3.57, 3.70, 6.86 MHz. The model's own search lands at 25, 50, 49, 10; its
+attenuation at f0 - 60 MHz is 9.14, 8.74, 8.74, 8.74 dB against the transistors' 8.89,
+8.41, 8.10, 8.60 dB at their code. The pairs' common-mode step at a phase's end
+(open_loop, V2): 6.67, 5.98, 5.88, 8.11 mV. The drawn core is 610.9 x 330.8 um
 (0.202 mm2), DRC clean with MIM.gR and MIM.g, LVS matched (343 devices), 9.1 pF of wiring
 extracted; the IP holds 109,949 um2 of MIM by its netlists (`make mim-area`).
 
-Outside CI (records in doc/): `make mismatch` (16 draws of whole at 0.9 GHz, tt):
+Outside CI (records in doc/): `make mismatch` (16 draws of whole at 0.9 GHz, tt; run of 24
+December 2026, on the core's previous CM compensation):
 offset mean 5.037 MHz, sigma 0.131 MHz, worst 5.300 MHz; the lines' DC over 10 mV in 10
 of 16 draws, worst 54.5 mV (listed). `make crossings`: startup 1.097 us at ff_cold_pwcs
 and the calibration error +3.63 % at ff_hot_lv miss (listed); the rest holds.
@@ -135,11 +136,12 @@ Longer runs, outside CI, each printing its result:
 
 ## Speed (one run, one corner, one thread)
 
-The CI run of 24 December 2026 (commit e044bb9, a clean clone, 8 cores) took 4877 s
-(81 min) against the 60 min aim (listed under speed): signoff/filter.toml 4831 s, of which
-its spec 3747 s and its faults 1084 s (cmfb_zero_resistor_short 325 s, cref_units_short
-1083 s, logic_chop_not_inverted 1 s, run side by side), and signoff/core.toml 547 s beside
-it (its layout fault 28 s). `make test` starts 1.5 signoff runs a core: signoff shares -j
+The CI run of 25 December 2026 (commit 7a964e9, a clean clone, 8 cores) took 4506 s
+(75 min) against the 60 min aim (listed under speed): signoff/filter.toml 4458 s, of which
+its spec 3503 s and its faults 954 s (cmfb_zero_resistor_short 560 s, cref_units_short
+953 s, logic_chop_not_inverted 1 s, run side by side), and signoff/core.toml 505 s beside
+it (its layout fault 23 s). The cmfb bench runs the calibration block from reset before its
+AC analysis (about 1.5 min of its 2.5 at tt). `make test` starts 1.5 signoff runs a core: signoff shares -j
 among the faults, and with one run a core the model fault's four corners ran two at a time
 (38 min in the run before, doc/failures.md 44). The model bench runs the transistors'
 calibration and multitone beside its own block runs.
