@@ -632,8 +632,10 @@ ngspice runs at the typical corner unless stated.
   outputs) up to about 4 MHz with the switches off, but the lines' 2 nF make it capacitive
   from about 0.12 to 3 MHz while the phases run, so at equal gain the two loops cross a
   factor of about 20 apart. A PI zero low enough for the running loop alone (0.1 to 0.3
-  MHz) leaves the start-up row without margin: the start-up bench showed the b nodes'
-  common mode 137 mV off at the end of the ramp, and that error decays at the zero's rate.
+  MHz) would leave the start-up row without margin: the start-up bench showed the b nodes'
+  common mode 137 mV off at the end of the ramp, and that error decays at the zero's rate
+  (a step response computed from the measured loop gains put it 100 times higher 1 us
+  after the ramp; no start-up transient was run with such a zero).
   So the zero stays near 1 MHz and one flat gain has to span both crossovers, which put the
   switches-off crossover near 20 MHz, onto the sense resistors' pole (25 MHz).
 - Fix (first attempt, met): cmfb_core's lag branch (RZB, CZB) removed; RZ 2.0 -> 1.2 kohm
@@ -650,6 +652,10 @@ ngspice runs at the typical corner unless stated.
   source while the phases run): the lines' common mode peaks at 39.2 mV and is back within
   1 mV of its level 0.89 us after the step, with 5.5 mV of undershoot; before the fix it
   swung 11.6 mV past and was not back within the 1 us record.
+- CI run at commit 7a964e9 (extracted core): every row that held still holds (offset 4.42
+  to 5.50 MHz, attenuation 8.16 to 8.88 dB, insertion loss 2.75 to 3.29 dB, start-up 0.64
+  to 0.78 us, power 8.75 mW); the lines' DC in the four mismatch draws 2.2, 19.6, 9.8, 17.2
+  mV (were 7.3, 33.6, 19.4, 25.7; still listed, 42).
 - The architecture's budget of at most 10 MHz for the switches-off crossover no longer
   holds (6.6 to 22.3 MHz, listed under aim_cmfb_crossover): with the running case it can
   only hold with a zero that the start-up row does not allow.
