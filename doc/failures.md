@@ -634,8 +634,8 @@ ngspice runs at the typical corner unless stated.
   factor of about 20 apart. A PI zero low enough for the running loop alone (0.1 to 0.3
   MHz) would leave the start-up row without margin: the start-up bench showed the b nodes'
   common mode 137 mV off at the end of the ramp, and that error decays at the zero's rate
-  (a step response computed from the measured loop gains put it 100 times higher 1 us
-  after the ramp; no start-up transient was run with such a zero).
+  (a step response computed from the measured loop gains put it 100 to 300 times higher
+  1 us after the ramp; no start-up transient was run with such a zero).
   So the zero stays near 1 MHz and one flat gain has to span both crossovers, which put the
   switches-off crossover near 20 MHz, onto the sense resistors' pole (25 MHz).
 - Fix (first attempt, met): cmfb_core's lag branch (RZB, CZB) removed; RZ 2.0 -> 1.2 kohm
