@@ -155,9 +155,9 @@ parameters from block runs of the same corner and from the drawn core.
      - extracted, whole
    * - offset over mismatch, 16 draws at 0.9 GHz
      - 4.25 to 5.75 MHz
-     - mean 5.037, sigma 0.131
-     - worst 5.300
-     - extracted, whole (make mismatch, 24 December 2026, on the core's previous CM compensation)
+     - mean 4.979, sigma 0.086
+     - worst 4.852
+     - extracted, whole (make mismatch, 25 December 2026)
    * - offset before calibration (code 32), 0.9 GHz
      - reported
      - 5.15
@@ -272,9 +272,8 @@ Not met
 Each of these stands in ``signoff/pending`` with its figures.
 
 - Mismatch: the offset holds in every draw, but the RF lines' DC leaves vcm after done:
-  two of the four sign-off draws (tt, 0.3 GHz) at 19.6 and 17.2 mV, and 10 of 16 draws of
-  ``make mismatch`` over the 10 mV budget (worst 54.5 mV, run on the core's previous CM
-  compensation): the kept code is applied at
+  two of the four sign-off draws (tt, 0.3 GHz) at 19.6 and 17.2 mV, and 8 of 16 draws of
+  ``make mismatch`` over the 10 mV budget (worst 41.0 mV): the kept code is applied at
   done, as the phases start, and in draws whose two searches split widely it steps the
   cells' current while the lines slow the common-mode loop.
 - The phase path with the drawn gate wiring and the 168 um switches (out of reach after

@@ -89,10 +89,9 @@ attenuation at f0 - 60 MHz is 9.14, 8.74, 8.74, 8.74 dB against the transistors'
 (0.202 mm2), DRC clean with MIM.gR and MIM.g, LVS matched (343 devices), 9.1 pF of wiring
 extracted; the IP holds 109,949 um2 of MIM by its netlists (`make mim-area`).
 
-Outside CI (records in doc/): `make mismatch` (16 draws of whole at 0.9 GHz, tt; run of 24
-December 2026, on the core's previous CM compensation):
-offset mean 5.037 MHz, sigma 0.131 MHz, worst 5.300 MHz; the lines' DC over 10 mV in 10
-of 16 draws, worst 54.5 mV (listed). `make crossings` (25 December 2026): startup 1.097
+Outside CI (records in doc/, runs of 25 December 2026): `make mismatch` (16 draws of whole
+at 0.9 GHz, tt): offset mean 4.979 MHz, sigma 0.086 MHz, worst 4.852 MHz; the lines' DC
+over 10 mV in 8 of 16 draws, worst 41.0 mV (listed). `make crossings` (25 December 2026): startup 1.097
 us at ff_cold_pwcs and the calibration error +3.63 % at ff_hot_lv miss (listed); the rest
 holds, the CM loops 57.2 to 58.5 deg (the running case 58.1 to 74.0).
 
