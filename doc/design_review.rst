@@ -297,7 +297,7 @@ marked listed or open stand in ``signoff/pending``.
      - offset_mismatch failed on a check that was not its own
      - draws 3 and 4 voided by the lines' DC (12.0, 11.5 mV)
      - high
-     - rf_dc_mv voids nothing; rows rf_dc, rf_dc_open_loop, rf_dc_blocker and rf_dc_mismatch in signoff/filter.toml; the core's own cmfb (cmfb_core) with its input-referred sigma about 0.6 to 0.8 mV (cmfb bench, 16 draws); the lines' DC in mismatch draws not mended (doc/failures.md 42)
+     - rf_dc_mv voids nothing; rows rf_dc, rf_dc_open_loop, rf_dc_blocker and rf_dc_mismatch in signoff/filter.toml; the core's own cmfb (cmfb_core) with its input-referred sigma about 0.4 to 0.5 mV and margins of 61.9 to 66.2 deg (cmfb bench, 16 draws at tt, 25 December 2026); the lines' DC in mismatch draws not mended (doc/failures.md 42)
      - ``offset_mismatch`` and the rf_dc rows; ``make mismatch``
      - offset_mismatch met (4.93 to 5.16 MHz; 16 draws at 0.9 GHz: sigma 0.086 MHz, worst 4.85, ``make mismatch`` of 25 December 2026); rf_dc_mismatch not met: 2.2, 19.6, 9.8, 17.2 mV (whole, extracted core, CI run of 25 December 2026, commit 7a964e9) and 8 of 16 ``make mismatch`` draws over 10 mV (listed): the kept code, applied at done after chopped searches that split by up to 28 codes, steps the cells' current as the lines join the CM loop (doc/failures.md 42)
    * - E5

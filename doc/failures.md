@@ -655,7 +655,9 @@ ngspice runs at the typical corner unless stated.
 - CI run at commit 7a964e9 (extracted core): every row that held still holds (offset 4.42
   to 5.50 MHz, attenuation 8.16 to 8.88 dB, insertion loss 2.75 to 3.29 dB, start-up 0.64
   to 0.78 us, power 8.75 mW); the lines' DC in the four mismatch draws 2.2, 19.6, 9.8, 17.2
-  mV (were 7.3, 33.6, 19.4, 25.7; still listed, 42).
+  mV (were 7.3, 33.6, 19.4, 25.7; still listed, 42). Over 16 mismatch draws at tt (cmfb
+  bench) the loop keeps 61.9 to 66.2 deg, its input-referred error sigma 0.40 mV with the
+  switches off and 0.47 mV running.
 - The architecture's budget of at most 10 MHz for the switches-off crossover no longer
   holds (6.6 to 22.3 MHz, listed under aim_cmfb_crossover): with the running case it can
   only hold with a zero that the start-up row does not allow.
