@@ -55,7 +55,8 @@ C {lab_pin.sym} 480 -700 0 0 {name=l19 lab=nb}
 C {lab_pin.sym} 520 -730 0 0 {name=l20 lab=vdd}
 C {lab_pin.sym} 520 -670 0 0 {name=l21 lab=t}
 C {lab_pin.sym} 520 -700 0 0 {name=l22 lab=vdd}
-T {tails mirror MB 1:1 into the pair's common source; 32/2 um each} 260 -760 0 0 0.2 0.2 {}
+T {tails mirror MB 1:1 into the pair's common source; 32/2 um each, long for output
+resistance; with one source node their mismatch only moves the tail current} 260 -760 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -520 0 0 {name=M1 l=1u w=64u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 -520 0 0 {name=l25 lab=sc}
 C {lab_pin.sym} 220 -550 0 0 {name=l26 lab=t}
