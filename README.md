@@ -156,7 +156,7 @@ Single runs here (`signoff sim`, six at once on eight cores, the extracted core)
 | blocker, tt | 5 min | 19.0 min | - |
 | open_loop, tt | 4 min | 12.0 min | 118 |
 | model, tt / slow_cold (its multitone alone 12.2 min) | 5 min | 17.0 / 17.3 min | - |
-| cmfb, tt (schematic core; the calibration block from reset 1.6 min, then the AC 0.9 min, measured alone) | - | 2.5 min | - |
+| cmfb, tt (schematic core; the calibration block from reset 1.6 min, then the AC 0.9 min, each timed as its own run, two at once on eight cores) | - | 2.5 min | - |
 
 A time point costs about 15.5 ms of CPU on the extracted core (9.5 ms on the schematic
 core before) at about 5 Newton iterations a point; the targets of whole, blocker,
